@@ -1,0 +1,22 @@
+.subckt cmfb sensep sensen vcm xp xn vbp vdd vss
+* sense network
+xrsp sensep sc vss sky130_fd_pr__res_high_po_0p35 l=2010 $ 2 mohm, loads the node with 0.25 us
+xrsn sensen sc vss sky130_fd_pr__res_high_po_0p35 l=2010
+xcsp sensep sc sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 ff, swamps the pair gate above 1 mhz
+xcsn sensen sc sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* error pair
+xmt t vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xms ds sc t t sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmr dr vcm t t sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmls ds ds vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmlr dr dr vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* half of the sense side into each cross-mirror input
+xmkp xp ds vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmkn xn ds vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* standing sources that balance the sinks
+xmbp xp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter tail, 2.5 ua
+xmbn xn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends

@@ -1,0 +1,169 @@
+"""Command-bench plumbing: decks around the filter, ngspice runs and the tune-code search."""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import response, wrdata
+from .errors import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+CODES = range(64)
+TARGET_HZ = {"low": 2.0e6, "high": 10.0e6}
+RANGE_LEVEL = {"low": 0, "high": 1}
+SOURCE_OHMS = 1000
+LOAD_FARADS = 0.2e-12
+RUN_LIMIT_S = 1500
+
+
+class Setting:
+    """Corner, supply and run folder as signoff hands them to a command."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not os.environ.get(name)]
+        if missing:
+            raise MeasureError(f"not run by signoff: {', '.join(missing)} unset")
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.corner = os.environ.get("SIGNOFF_CORNER", "")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise MeasureError(f"missing {path}")
+
+
+def code_bits(code):
+    if not 0 <= code <= 63:
+        raise MeasureError(f"code {code} outside 0 to 63")
+    return [(code >> bit) & 1 for bit in range(6)]
+
+
+def fixture(setting, range_name, code, source="ac"):
+    """The filter between a driving stage with its source impedance and the output load."""
+    vdd = setting.vdd
+    level = RANGE_LEVEL[range_name] * vdd
+    lines = [f"vdd vdd 0 {vdd}",
+             "iref vdd iref 10u",
+             f"vrange rangedrv 0 {level}",
+             "rrange rangedrv range 1k"]
+    for bit, value in enumerate(code_bits(code)):
+        lines.append(f"vcode{bit} codedrv{bit} 0 {value * vdd}")
+        lines.append(f"rcode{bit} codedrv{bit} code{bit} 1k")
+
+    # driving stage, centred on the filter's own vcm
+    lines.append("ecm cmdrv 0 vcm 0 1")
+    if source == "ac":
+        lines.append("vsp sp cmdrv dc 0 ac 0.5")
+        lines.append("vsn sn cmdrv dc 0 ac 0.5 180")
+    else:
+        lines.append(f"vsp sp cmdrv {source[0]}")
+        lines.append(f"vsn sn cmdrv {source[1]}")
+    lines.append(f"rsp sp vinp {SOURCE_OHMS} noisy=0")
+    lines.append(f"rsn sn vinn {SOURCE_OHMS} noisy=0")
+    lines.append(f"clp voutp 0 {LOAD_FARADS}")
+    lines.append(f"cln voutn 0 {LOAD_FARADS}")
+    lines.append("xdut vinp vinn voutp voutn vcm range code5 code4 code3 code2 code1 code0 iref vdd 0 sabrel")
+    return "\n".join(lines)
+
+
+def deck(setting, title, body, control):
+    top = (ROOT / "cells" / "sabrel.sp").read_text()
+    return "\n".join([title,
+                      f".include {setting.header}",
+                      f".include {setting.netlist}",
+                      top,
+                      body,
+                      ".control",
+                      "set num_threads=1",
+                      control,
+                      ".endc",
+                      ".end", ""])
+
+
+def alter_code(code, vdd):
+    return "\n".join(f"alter vcode{bit} dc = {value * vdd}" for bit, value in enumerate(code_bits(code)))
+
+
+def run(setting, name, text):
+    """Run one deck in the run folder; any ngspice error or abort is a failure."""
+    path = setting.folder / f"{name}.sp"
+    log = setting.folder / f"{name}.log"
+    path.write_text(text)
+    try:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=setting.folder, capture_output=True,
+                              text=True, timeout=RUN_LIMIT_S)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{name}: ngspice ran past {RUN_LIMIT_S} s")
+    output = done.stdout + done.stderr
+    log.write_text(output)
+    if done.returncode != 0:
+        raise MeasureError(f"{name}: ngspice exited {done.returncode}, see {log}")
+    bad = [line for line in output.splitlines()
+           if re.search(r"\berror\b|\baborted\b|singular matrix|timestep too small|no convergence",
+                        line, re.IGNORECASE)]
+    if bad:
+        raise MeasureError(f"{name}: ngspice reported '{bad[0].strip()}', see {log}")
+    return output
+
+
+def search_control(range_name, vdd, data, points="100 10k 100meg"):
+    """AC sweep of every code in one session, appended to one wrdata file."""
+    lines = ["set wr_vecnames", "set wr_singlescale", "set appendwrite"]
+    for code in CODES:
+        lines.append(alter_code(code, vdd))
+        lines.append(f"ac dec {points}")
+        lines.append(f"let gain = vdb(voutp, voutn)")
+        lines.append(f"wrdata {data} gain")
+        lines.append("destroy all")
+    return "\n".join(lines)
+
+
+def find_code(setting, range_name):
+    """Sweep all 64 codes, check that f_c rises with the code, and pick the nearest to target."""
+    data = setting.folder / f"search_{range_name}.txt"
+    if data.exists():
+        data.unlink()
+    text = deck(setting, f"code search, {range_name} range",
+                fixture(setting, range_name, 0),
+                search_control(range_name, setting.vdd, data.name))
+    run(setting, f"search_{range_name}", text)
+    blocks = wrdata.read_many(data)
+    if len(blocks) != len(CODES):
+        raise MeasureError(f"code search {range_name}: {len(blocks)} sweeps written, expected {len(CODES)}")
+    fc = []
+    peaking = []
+    for block in blocks:
+        f = block["frequency"]
+        gain = block["gain"]
+        fc.append(response.cutoff(f, gain))
+        peaking.append(response.peaking_db(f, gain))
+    choice = response.choose_code(list(CODES), fc, TARGET_HZ[range_name])
+    choice["peaking_db"] = peaking[choice["code"]]
+    best = blocks[choice["code"]]
+    f = best["frequency"]
+    choice["f0"], choice["q"], _ = response.fit_lowpass(f, best["gain"], f_max=3 * choice["fc"])
+    choice["fc_all"] = fc
+    return choice
+
+
+def report(figures):
+    """Print figures as 'name = number', the form signoff reads."""
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+def main(measure):
+    """Entry point for a command bench: any failure exits non-zero with its reason."""
+    try:
+        setting = Setting()
+        report(measure(setting))
+    except MeasureError as failure:
+        print(f"bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
