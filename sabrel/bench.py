@@ -61,8 +61,13 @@ def fixture(setting, range_name, code, source="ac"):
         lines.append("vsp sp cmdrv dc 0 ac 0.5")
         lines.append("vsn sn cmdrv dc 0 ac 0.5 180")
     else:
-        lines.append(f"vsp sp cmdrv {source[0]}")
-        lines.append(f"vsn sn cmdrv {source[1]}")
+        # each side is a chain of series sources, so tones add
+        for side, specs in zip(("sp", "sn"), source):
+            specs = [specs] if isinstance(specs, str) else list(specs)
+            nodes = [side] + [f"{side}{k}" for k in range(1, len(specs))] + ["cmdrv"]
+            for k, spec in enumerate(specs):
+                name = f"v{side}" if k == 0 else f"v{side}{k}"
+                lines.append(f"{name} {nodes[k]} {nodes[k + 1]} {spec}")
     lines.append(f"rsp sp vinp {SOURCE_OHMS} noisy=0")
     lines.append(f"rsn sn vinn {SOURCE_OHMS} noisy=0")
     lines.append(f"clp voutp 0 {LOAD_FARADS}")
@@ -111,44 +116,66 @@ def run(setting, name, text):
     return output
 
 
-def search_control(range_name, vdd, data, points="100 10k 100meg"):
-    """AC sweep of every code in one session, appended to one wrdata file."""
+def sweep_control(codes, vdd, data, points):
+    """AC sweep of the given codes in one session, appended to one wrdata file."""
     lines = ["set wr_vecnames", "set wr_singlescale", "set appendwrite"]
-    for code in CODES:
+    for code in codes:
         lines.append(alter_code(code, vdd))
         lines.append(f"ac dec {points}")
-        lines.append(f"let gain = vdb(voutp, voutn)")
+        lines.append("let gain = vdb(voutp, voutn)")
         lines.append(f"wrdata {data} gain")
         lines.append("destroy all")
     return "\n".join(lines)
 
 
-def find_code(setting, range_name):
-    """Sweep all 64 codes, check that f_c rises with the code, and pick the nearest to target."""
-    data = setting.folder / f"search_{range_name}.txt"
+def sweep(setting, range_name, codes, points, name):
+    data = setting.folder / f"{name}.txt"
     if data.exists():
         data.unlink()
-    text = deck(setting, f"code search, {range_name} range",
-                fixture(setting, range_name, 0),
-                search_control(range_name, setting.vdd, data.name))
-    run(setting, f"search_{range_name}", text)
+    text = deck(setting, f"{name}, {range_name} range", fixture(setting, range_name, 0),
+                sweep_control(codes, setting.vdd, data.name, points))
+    run(setting, name, text)
     blocks = wrdata.read_many(data)
-    if len(blocks) != len(CODES):
-        raise MeasureError(f"code search {range_name}: {len(blocks)} sweeps written, expected {len(CODES)}")
-    fc = []
-    peaking = []
-    for block in blocks:
-        f = block["frequency"]
-        gain = block["gain"]
-        fc.append(response.cutoff(f, gain))
-        peaking.append(response.peaking_db(f, gain))
-    choice = response.choose_code(list(CODES), fc, TARGET_HZ[range_name])
-    choice["peaking_db"] = peaking[choice["code"]]
-    best = blocks[choice["code"]]
-    f = best["frequency"]
-    choice["f0"], choice["q"], _ = response.fit_lowpass(f, best["gain"], f_max=3 * choice["fc"])
+    if len(blocks) != len(codes):
+        raise MeasureError(f"{name}: {len(blocks)} sweeps written, expected {len(codes)}")
+    return blocks
+
+
+def find_code(setting, range_name):
+    """Sweep all 64 codes, check that f_c rises with the code, and pick the nearest to target.
+
+    The coarse sweep decides monotonicity and the neighbourhood; a fine sweep of the chosen code
+    and its neighbours gives the reported cutoff, peaking and Q.
+    """
+    target = TARGET_HZ[range_name]
+    coarse = sweep(setting, range_name, list(CODES), f"20 {target / 100:g} {target * 10:g}",
+                   f"search_{range_name}")
+    fc = [response.cutoff(block["frequency"], block["gain"]) for block in coarse]
+    rough = response.choose_code(list(CODES), fc, target)
+    near = [code for code in (rough["code"] - 1, rough["code"], rough["code"] + 1) if code in CODES]
+    fine = sweep(setting, range_name, near, f"200 {target / 100:g} {target * 10:g}", f"fine_{range_name}")
+    fine_fc = [response.cutoff(block["frequency"], block["gain"]) for block in fine]
+    for code, value in zip(near, fine_fc):
+        fc[code] = value
+    choice = response.choose_code(list(CODES), fc, target)
+    best = fine[near.index(choice["code"])]
+    f, gain = best["frequency"], best["gain"]
+    choice["peaking_db"] = response.peaking_db(f, gain)
+    choice["f0"], choice["q"], _ = response.fit_lowpass(f, gain, f_max=3 * choice["fc"])
     choice["fc_all"] = fc
     return choice
+
+
+def uniform_record(record, start, step, points):
+    """The linearized record on its exact grid, after checking that ngspice wrote that grid."""
+    t = record["time"][:points]
+    if len(t) < points:
+        raise MeasureError(f"record holds {len(t)} samples, expected {points}")
+    grid = start + step * np.arange(points)
+    worst = np.max(np.abs(t - grid))
+    if worst > 1e-3 * step:
+        raise MeasureError(f"record is off the linearize grid by {worst / step:.3g} steps")
+    return grid
 
 
 def report(figures):

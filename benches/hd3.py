@@ -1,0 +1,50 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from sabrel import bench, spectrum, wrdata
+
+F0 = 200e3
+PEAK = float(os.environ.get("SABREL_HD3_PEAK", 0.075))  # per side, 150 mV differential
+SETTLE_PERIODS = 3
+PERIODS = 4
+POINTS = 4096
+MAX_STEP = 2e-9
+
+
+def measure(setting):
+    choice = bench.find_code(setting, "low")
+    code = choice["code"]
+
+    # settle, then whole periods
+    settle = SETTLE_PERIODS / F0
+    capture = PERIODS / F0
+    step = capture / POINTS
+    source = (f"sin(0 {PEAK:.6g} {F0:g})", f"sin(0 {-PEAK:.6g} {F0:g})")
+    body = "\n".join([bench.fixture(setting, "low", code, source=source),
+                      ".options reltol=1e-5 abstol=1e-13 vntol=1e-7"])
+    data = "hd3.txt"
+    control = "\n".join([
+        "set wr_vecnames", "set wr_singlescale",
+        "save v(voutp) v(voutn)",
+        f"tran {step!r} {settle + capture!r} {settle!r} {MAX_STEP!r}",
+        "linearize v(voutp) v(voutn)",
+        "let vout = v(voutp) - v(voutn)",
+        f"wrdata {data} vout"])
+    bench.run(setting, "hd3", bench.deck(setting, "hd3, low range", body, control))
+
+    record = wrdata.read(setting.folder / data, ["time", "vout"])
+    t = bench.uniform_record(record, settle, step, POINTS)
+    v = record["vout"][:POINTS]
+    fundamental = spectrum.tone_amplitude(t, v, F0)
+    return {"hd3_dbc": spectrum.hd3_dbc(t, v, F0, PERIODS),
+            "hd3_code": code,
+            "fundamental_mvpp": 2 * fundamental * 1e3}
+
+
+if __name__ == "__main__":
+    bench.main(measure)
