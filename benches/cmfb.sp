@@ -1,7 +1,19 @@
-sabrel cmfb probe test
+sabrel common-mode feedback loop phase margin, Middlebrook double injection at node a and node b
+* The loop of each node is broken between the node (x side: ap/an, voutp/voutn) and the CMFB
+* sense inputs of the cores that drive it (y side: sap/san for xg1..xg3, sbp/sbn for xg4).
+* One common-mode probe per node: a voltage source v_y = v_x + V1 and a current source pushing I1
+* into y, on both sides. Run 1: V1 = 1, I1 = 0 gives Tv = -v_x/v_y. Run 2: V1 = 0, I1 = 1 gives
+* Ti = -i_x/i_y, with i_x flowing from x to y through the probes and i_y = i_x + injected current.
+* T = (Tv*Ti - 1)/(Tv + Ti + 2) is the return ratio, near +|T| at low frequency, and the phase
+* margin is 180 + phase(T) in degrees (unwrapped from the lowest frequency) where |T| = 1.
+* Prints pm_deg, the least margin over node a and b, both ranges, codes 0, 32 and 63, and for each
+* case pm_<node>_<range>_c<code>, fu_<node>_<range>_c<code>_mhz, t0_<node>_<range>_c<code>_db.
 .include cells/sabrel.sp
+
 vdd vdd 0 {vdd}
 iref vdd iref 10u
+
+* static controls, altered by the control section
 vrange range 0 0
 vcode5 code5 0 0
 vcode4 code4 0 0
@@ -9,49 +21,161 @@ vcode3 code3 0 0
 vcode2 code2 0 0
 vcode1 code1 0 0
 vcode0 code0 0 0
+
+* driving stage at the filter's own common mode, 1 kohm each side; output load
 ecm cmdrv 0 vcm 0 1
 rsp cmdrv vinp 1k
 rsn cmdrv vinn 1k
 clp voutp 0 0.2p
 cln voutn 0 0.2p
-vpa sap ap dc 0 ac 1
-vna san an dc 0 ac 1
+
+* probes at node a (x = ap/an, y = sap/san) and node b (x = voutp/voutn, y = sbp/sbn)
+vpa sap ap dc 0 ac 0
+vna san an dc 0 ac 0
 ipa 0 sap dc 0 ac 0
 ina 0 san dc 0 ac 0
 vpb sbp voutp dc 0 ac 0
 vnb sbn voutn dc 0 ac 0
 ipb 0 sbp dc 0 ac 0
 inb 0 sbn dc 0 ac 0
+
 xdut vinp vinn voutp voutn ap an sap san sbp sbn vcm range code5 code4 code3 code2 code1 code0 iref vdd 0 sabrel_open
+
 .control
 set num_threads=1
 let vddv = @vdd[dc]
-print vddv
-echo "plot $curplot"
-op
-print v(ap) v(an) v(voutp) v(vcm) v(xdut.x1.xg1.x2.sc)
-echo "plot $curplot"
-ac dec 10 10 1g
-echo "plot $curplot"
-let vx = (v(ap)+v(an))/2
-let vy = (v(sap)+v(san))/2
-let tv = -vx/vy
-alter @vpa[acmag] = 0
-alter @vna[acmag] = 0
-alter @ipa[acmag] = 1
-alter @ina[acmag] = 1
-ac dec 10 10 1g
-echo "plot $curplot"
-let ix = -(i(vpa)+i(vna))
-let iy = ix + 2
-let ti = -ix/iy
-set p1 = ac1
-let tv2 = {$p1}.tv
-let tt = (tv2*ti-1)/(tv2+ti+2)
-print db(tt)[0] cph(tt)[0] db(tv2)[0] db(ti)[0]
-destroy all
-echo "plot $curplot"
-op
-echo "plot $curplot"
+set pmlist = ( )
+set fulist = ( )
+set t0list = ( )
+set cmlist = ( )
+
+foreach rng 0 1
+  if $rng = 0
+    set rname = low
+  else
+    set rname = high
+  end
+  let vr = $rng*vddv
+  alter vrange dc = $&vr
+  foreach code 0 32 63
+    * code bits onto the bench's own sources
+    let cv = $code
+    foreach bit 0 1 2 3 4 5
+      let bv = (floor(cv/2^$bit) - 2*floor(cv/2^($bit+1)))*vddv
+      alter vcode$bit dc = $&bv
+    end
+
+    * operating point: both nodes' common mode against the filter's vcm
+    op
+    let cma = abs((v(ap)+v(an))/2 - v(vcm))*1000
+    let cmb = abs((v(voutp)+v(voutn))/2 - v(vcm))*1000
+    set cmlist = ( $cmlist $&cma $&cmb )
+    destroy all
+
+    foreach nd 0 1
+      if $nd = 0
+        set nname = a
+        set xp = ap
+        set xn = an
+        set yp = sap
+        set yn = san
+        set vp = vpa
+        set vn = vna
+        set ip = ipa
+        set in = ina
+      else
+        set nname = b
+        set xp = voutp
+        set xn = voutn
+        set yp = sbp
+        set yn = sbn
+        set vp = vpb
+        set vn = vnb
+        set ip = ipb
+        set in = inb
+      end
+      set case = {$nname}_{$rname}_c{$code}
+
+      * run 1: voltage injection
+      alter $vp acmag = 1
+      alter $vn acmag = 1
+      alter $ip acmag = 0
+      alter $in acmag = 0
+      ac dec 40 1k 1g
+      let tv = -(v($xp)+v($xn))/(v($yp)+v($yn))
+      set p1 = $curplot
+
+      * run 2: current injection, 1 into each sense side
+      alter $vp acmag = 0
+      alter $vn acmag = 0
+      alter $ip acmag = 1
+      alter $in acmag = 1
+      ac dec 40 1k 1g
+      let ix = -(i($vp)+i($vn))
+      let ti = -ix/(ix+2)
+      let tv1 = {$p1}.tv
+      let tl = (tv1*ti - 1)/(tv1 + ti + 2)
+      let tdb = db(tl)
+      let tph = 180/pi*cph(tl)
+
+      * probes back to zero for the next case
+      alter $ip acmag = 0
+      alter $in acmag = 0
+
+      * crossings of |T| = 1, linear in dB and phase against log frequency;
+      * the margin is the least over all crossings
+      let fr = real(frequency)
+      let above = tdb gt 0
+      let npt = length(above)
+      let ncross = 0
+      let pm = 1000
+      let fu = 0
+      let i = 0
+      while i lt npt - 1
+        let j = i + 1
+        if above[$&i] ne above[$&j]
+          let w = tdb[$&i]/(tdb[$&i] - tdb[$&j])
+          let fk = fr[$&i]*(fr[$&j]/fr[$&i])^w
+          let pmk = 180 + tph[$&i] + w*(tph[$&j] - tph[$&i])
+          if pmk lt pm
+            let pm = pmk
+            let fu = fk
+          end
+          let ncross = ncross + 1
+        end
+        let i = i + 1
+      end
+      if ncross = 0
+        echo "$case: |T| does not cross 1 between 1 kHz and 1 GHz"
+        let pm = no_unity_crossing
+      end
+      let fumhz = fu/1e6
+      let t0 = tdb[0]
+      let ph0 = tph[0]
+      echo "pm_$case = $&pm"
+      echo "fu_{$case}_mhz = $&fumhz"
+      echo "t0_{$case}_db = $&t0"
+      echo "ncross_$case = $&ncross"
+      echo "ph0_{$case}_deg = $&ph0"
+      set pmlist = ( $pmlist $&pm )
+      set fulist = ( $fulist $&fumhz )
+      set t0list = ( $t0list $&t0 )
+      destroy all
+    end
+  end
+end
+
+compose pms values $pmlist
+compose fus values $fulist
+compose t0s values $t0list
+compose cms values $cmlist
+let pm_deg = vecmin(pms)
+let fu_min = vecmin(fus)
+let t0_min = vecmin(t0s)
+let cm_max = vecmax(cms)
+echo "pm_deg = $&pm_deg"
+echo "fu_min_mhz = $&fu_min"
+echo "t0_min_db = $&t0_min"
+echo "cm_error_max_mv = $&cm_max"
 .endc
 .end
