@@ -1,13 +1,18 @@
 sabrel common-mode feedback loop phase margin, Middlebrook double injection at node a and node b
-* The loop of each node is broken between the node (x side: ap/an, voutp/voutn) and the CMFB
-* sense inputs of the cores that drive it (y side: sap/san for xg1..xg3, sbp/sbn for xg4).
-* One common-mode probe per node: a voltage source v_y = v_x + V1 and a current source pushing I1
-* into y, on both sides. Run 1: V1 = 1, I1 = 0 gives Tv = -v_x/v_y. Run 2: V1 = 0, I1 = 1 gives
-* Ti = -i_x/i_y, with i_x flowing from x to y through the probes and i_y = i_x + injected current.
-* T = (Tv*Ti - 1)/(Tv + Ti + 2) is the return ratio, near +|T| at low frequency, and the phase
-* margin is 180 + phase(T) in degrees (unwrapped from the lowest frequency) where |T| = 1.
-* Prints pm_deg, the least margin over node a and b, both ranges, codes 0, 32 and 63, and for each
-* case pm_<node>_<range>_c<code>, fu_<node>_<range>_c<code>_mhz, t0_<node>_<range>_c<code>_db.
+* Each node's CM loop is broken between the node (x side: ap/an, or voutp/voutn with the output
+* load) and the CMFB sense inputs of the cores that drive it (y side: sap/san, all three of
+* xg1..xg3 at once, or sbp/sbn of xg4). One common-mode probe per node: on each side a voltage
+* source v_y = v_x + V1 and a current source pushing I1 into y.
+*   run 1: V1 = 1, I1 = 0:  Tv = -v_x/v_y            (common-mode averages of the two sides)
+*   run 2: V1 = 0, I1 = 1:  Ti = -i_x/i_y, i_x = -(i(vp)+i(vn)) flows from x to y, i_y = i_x + 2
+*   T = (Tv*Ti - 1)/(Tv + Ti + 2), the return ratio a*Zi/(Zi+Zo), exact for finite Zi and Zo.
+* The margin is 180 + phase(T) in degrees, the phase unwrapped from 1 kHz (where it must be near 0),
+* at |T| = 1, the least over all crossings; the other node's probes stay at zero.
+* Cases: node a and b, low (range = 0) and high (range = vdd) range, codes 0, 32 and 63.
+* Prints, per case <n>_<range>_c<code>: pm_<case> (deg), fu_<case>_mhz (unity-gain frequency),
+* gain_<case>_db (|T| at 1 kHz); then pm_deg (least margin), fu_min_mhz, gain_min_db and
+* cm_error_max_mv (largest |node CM - vcm| at the operating point, a check that the loop holds).
+* A case whose |T| never crosses 1, or whose phase at 1 kHz is not near 0, voids the run.
 .include cells/sabrel.sp
 
 vdd vdd 0 {vdd}
@@ -44,10 +49,11 @@ xdut vinp vinn voutp voutn ap an sap san sbp sbn vcm range code5 code4 code3 cod
 .control
 set num_threads=1
 let vddv = @vdd[dc]
-set pmlist = ( )
-set fulist = ( )
-set t0list = ( )
-set cmlist = ( )
+* running extremes live in the const plot, which destroy all keeps
+let pm_deg = 1000
+let fu_min = 1e6
+let t0_min = 1000
+let cm_max = 0
 
 foreach rng 0 1
   if $rng = 0
@@ -69,7 +75,10 @@ foreach rng 0 1
     op
     let cma = abs((v(ap)+v(an))/2 - v(vcm))*1000
     let cmb = abs((v(voutp)+v(voutn))/2 - v(vcm))*1000
-    set cmlist = ( $cmlist $&cma $&cmb )
+    let cmx = (cma + cmb + abs(cma - cmb))/2
+    set pop = $curplot
+    setplot const
+    let cm_max = (cm_max + {$pop}.cmx + abs(cm_max - {$pop}.cmx))/2
     destroy all
 
     foreach nd 0 1
@@ -149,33 +158,30 @@ foreach rng 0 1
         echo "$case: |T| does not cross 1 between 1 kHz and 1 GHz"
         let pm = no_unity_crossing
       end
+      * sign check: a negative-feedback return ratio starts near 0 degrees
+      let ph0 = tph[0]
+      if abs(ph0) gt 45
+        echo "$case: loop phase $&ph0 deg at 1 kHz, not a negative-feedback return ratio"
+        let pm = wrong_loop_sign
+      end
       let fumhz = fu/1e6
       let t0 = tdb[0]
-      let ph0 = tph[0]
       echo "pm_$case = $&pm"
       echo "fu_{$case}_mhz = $&fumhz"
-      echo "t0_{$case}_db = $&t0"
-      echo "ncross_$case = $&ncross"
-      echo "ph0_{$case}_deg = $&ph0"
-      set pmlist = ( $pmlist $&pm )
-      set fulist = ( $fulist $&fumhz )
-      set t0list = ( $t0list $&t0 )
+      echo "gain_{$case}_db = $&t0"
+      set p2 = $curplot
+      setplot const
+      let pm_deg = (pm_deg + {$p2}.pm - abs(pm_deg - {$p2}.pm))/2
+      let fu_min = (fu_min + {$p2}.fumhz - abs(fu_min - {$p2}.fumhz))/2
+      let t0_min = (t0_min + {$p2}.t0 - abs(t0_min - {$p2}.t0))/2
       destroy all
     end
   end
 end
 
-compose pms values $pmlist
-compose fus values $fulist
-compose t0s values $t0list
-compose cms values $cmlist
-let pm_deg = vecmin(pms)
-let fu_min = vecmin(fus)
-let t0_min = vecmin(t0s)
-let cm_max = vecmax(cms)
 echo "pm_deg = $&pm_deg"
 echo "fu_min_mhz = $&fu_min"
-echo "t0_min_db = $&t0_min"
+echo "gain_min_db = $&t0_min"
 echo "cm_error_max_mv = $&cm_max"
 .endc
 .end

@@ -142,7 +142,10 @@ def sweep(setting, range_name, codes, points, name):
 
 
 def find_code(setting, range_name):
-    """Sweep all 64 codes, check that f_c rises with the code, and pick the nearest to target.
+    """Sweep all 64 codes and pick the one whose f_c is nearest the target.
+
+    Whether f_c rises with every code is returned as first_fall (None when it does), so that
+    the cutoff bench can hold it to its own row while still reporting the cutoff error.
 
     The coarse sweep decides monotonicity and the neighbourhood; a fine sweep of the chosen code
     and its neighbours gives the reported cutoff, peaking and Q.
@@ -151,13 +154,13 @@ def find_code(setting, range_name):
     coarse = sweep(setting, range_name, list(CODES), f"20 {target / 100:g} {target * 10:g}",
                    f"search_{range_name}")
     fc = [response.cutoff(block["frequency"], block["gain"]) for block in coarse]
-    rough = response.choose_code(list(CODES), fc, target)
+    rough = response.choose_code(list(CODES), fc, target, require_rising=False)
     near = [code for code in (rough["code"] - 1, rough["code"], rough["code"] + 1) if code in CODES]
     fine = sweep(setting, range_name, near, f"200 {target / 100:g} {target * 10:g}", f"fine_{range_name}")
     fine_fc = [response.cutoff(block["frequency"], block["gain"]) for block in fine]
     for code, value in zip(near, fine_fc):
         fc[code] = value
-    choice = response.choose_code(list(CODES), fc, target)
+    choice = response.choose_code(list(CODES), fc, target, require_rising=False)
     best = fine[near.index(choice["code"])]
     f, gain = best["frequency"], best["gain"]
     choice["peaking_db"] = response.peaking_db(f, gain)

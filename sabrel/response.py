@@ -89,8 +89,20 @@ def fit_lowpass(f, mag_db, f_max=None):
     return float(10 ** c_f0), float(10 ** c_q), float(k_db)
 
 
-def choose_code(codes, fc, target):
-    """Tune code whose cutoff is nearest the target, with the step sizes around it."""
+def first_fall(codes, fc):
+    """The first code at which fc does not rise, or None when it rises with every code."""
+    for n in range(len(fc) - 1):
+        if not fc[n + 1] > fc[n]:
+            return codes[n + 1]
+    return None
+
+
+def choose_code(codes, fc, target, require_rising=True):
+    """Tune code whose cutoff is nearest the target, with the step sizes around it.
+
+    With require_rising, a cutoff that does not rise with the code raises; without it the
+    choice is still made over all codes and the first fall is returned for its own check.
+    """
     codes = list(codes)
     fc = np.asarray(fc, dtype=float)
     if fc.ndim != 1 or len(codes) != len(fc) or len(fc) < 2:
@@ -103,10 +115,11 @@ def choose_code(codes, fc, target):
     for a, b in zip(codes, codes[1:]):
         if not b > a:
             raise MeasureError(f"choose_code: codes not ascending at {a} -> {b}")
-    for n in range(len(fc) - 1):
-        if not fc[n + 1] > fc[n]:
-            raise MeasureError(f"choose_code: fc does not rise with code: {fc[n]:.6g} Hz at code "
-                               f"{codes[n]} -> {fc[n + 1]:.6g} Hz at code {codes[n + 1]}")
+    fall = first_fall(codes, fc)
+    if require_rising and fall is not None:
+        n = codes.index(fall) - 1
+        raise MeasureError(f"choose_code: fc does not rise with code: {fc[n]:.6g} Hz at code "
+                           f"{codes[n]} -> {fc[n + 1]:.6g} Hz at code {codes[n + 1]}")
 
     signed_error = (fc - target) / target * 100
     best = int(np.argmin(np.abs(signed_error)))
@@ -124,4 +137,5 @@ def choose_code(codes, fc, target):
         "largest_step_pct": float(np.max(steps_pct)),
         "step_pct": float(max(near)),
         "in_range": bool(fc[0] <= target <= fc[-1]),
+        "first_fall": fall,
     }

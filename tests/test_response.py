@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from sabrel.errors import MeasureError
-from sabrel.response import choose_code, cutoff, fit_lowpass, peaking_db
+from sabrel.response import choose_code, cutoff, first_fall, fit_lowpass, peaking_db
 from sabrel.wrdata import read
 
 F = np.logspace(3, 9, 6 * 400 + 1)
@@ -152,3 +152,14 @@ def test_non_monotonic_raises():
         choose_code(CODES, FC[:-1], 1.3e6)
     with pytest.raises(MeasureError, match="ascending"):
         choose_code([0, 2, 1, 3, 4, 5], FC, 1.3e6)
+
+
+def test_first_fall_reported_without_raising():
+    codes = [0, 1, 2, 3]
+    fc = [1.0e6, 1.1e6, 1.05e6, 1.2e6]
+    choice = choose_code(codes, fc, 1.2e6, require_rising=False)
+    assert choice["first_fall"] == 2
+    assert choice["code"] == 3
+    assert first_fall(codes, [1.0e6, 1.1e6, 1.2e6, 1.2e6]) == 3
+    assert first_fall(codes, [1.0e6, 1.1e6, 1.2e6, 1.3e6]) is None
+    assert choose_code(codes, [1.0e6, 1.1e6, 1.2e6, 1.3e6], 1.1e6)["first_fall"] is None

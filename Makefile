@@ -1,0 +1,42 @@
+CONFIG := signoff/sabrel.toml
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: typical setup test pytest signoff headroom offset300 gmid plots clean
+
+typical: setup
+	signoff sim $(CONFIG) cutoff --corner tt --out build/signoff/typical.cutoff
+	signoff sim $(CONFIG) main --corner tt --out build/signoff/typical.main
+
+setup: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+test: setup pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+		signoff run $$config || status=1; done; exit $$status
+
+headroom: setup
+	signoff sim $(CONFIG) headroom --corner slow --out build/signoff/headroom
+
+offset300: setup
+	signoff sim $(CONFIG) offset --corner tt --samples 300 --out build/signoff/offset300
+
+gmid: setup
+	$(PYTHON) sweeps/gmid.py
+
+plots: setup
+	$(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
+	$(PYTHON) sweeps/gmid.py plot
+
+clean:
+	rm -rf build
