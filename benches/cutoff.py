@@ -20,6 +20,10 @@ def measure(setting):
         figures[f"{range_name}_q"] = choice["q"]
         figures[f"{range_name}_fc_code0_mhz"] = choice["fc_all"][0] / 1e6
         figures[f"{range_name}_fc_code63_mhz"] = choice["fc_all"][-1] / 1e6
+        figures[f"{range_name}_rises"] = 1 if choice["first_fall"] is None else 0
+        if choice["first_fall"] is not None:
+            figures[f"{range_name}_first_fall_code"] = choice["first_fall"]
+    figures["rises"] = min(figures["low_rises"], figures["high_rises"])
     return figures
 
 
