@@ -1,15 +1,12 @@
-import os
 import sys
 from pathlib import Path
-
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sabrel import bench, spectrum, wrdata
 
 F0 = 200e3
-PEAK = float(os.environ.get("SABREL_HD3_PEAK", 0.075))  # per side, 150 mV differential
+PEAK = 0.075  # per side, 150 mV differential
 SETTLE_PERIODS = 3
 PERIODS = 4
 POINTS = 4096

@@ -8,16 +8,16 @@ BODY = """* tail gate
 
 * master cascode gate
 xmp2 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xr2 vcn r2 vss sky130_fd_pr__res_high_po_0p69 l=40 $ 20 kohm sets the master vds near 0.2 v
+xr2 vcn r2 vss sky130_fd_pr__res_high_po_0p69 l=50 $ 25 kohm sets the master vds near 0.2 v
 xmn2 r2 r2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * slave cascode gate
 xmp3 vcns vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xr3 vcns r3 vss sky130_fd_pr__res_high_po_0p69 l=70 $ 35 kohm holds the slaves in saturation at code 63
+xr3 vcns r3 vss sky130_fd_pr__res_high_po_0p69 l=80 $ 40 kohm holds the slaves in saturation at code 63
 xmn3 r3 r3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/15 width mimics the slave cascode at 150 ua
 
 * pmos cascode gate
-{UNITS:xmn4:vcp}xr4 r4 vcp vss sky130_fd_pr__res_high_po_0p69 l=80 $ 40 kohm keeps the cross mirror saturated at code 63
+{UNITS:xmn4:vcp}xr4 r4 vcp vss sky130_fd_pr__res_high_po_0p69 l=100 $ 50 kohm keeps the cross mirror saturated at code 63 and fast
 xmp4 r4 r4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ quarter width mimics the cascode at 40 ua
 
 * common-mode reference

@@ -19,7 +19,7 @@ save {$device}[id] {$device}[gm] {$device}[gds] {$device}[vdsat] {$device}[vth]
 save {$device}[cgg] {$device}[cgso] {$device}[cgdo] {$device}[cgbo]
 foreach drain_voltage $vds_list
   alter vdrain dc = $drain_voltage
-  dc vgate 0 1.8 0.005
+  dc vgate 0 1.8 0.02
   let vds = 0*{$device}[gm] + $drain_voltage
   let id = abs({$device}[id])
   let gm = {$device}[gm]
