@@ -8,7 +8,6 @@ xmp1 a1 inp s1 s1 sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps
 xmp2 a2 inn s2 s2 sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xrs1 s1 sm vss sky130_fd_pr__res_high_po_0p69 l=30.7 $ 15 kohm
 xrs2 sm s2 vss sky130_fd_pr__res_high_po_0p69 l=30.7
-xcc s1 s2 sky130_fd_pr__cap_mim_m3_1 w=6.5 l=6.5 $ 89 ff, phase lead that holds q at 0.707 in the high range
 
 * mirror 1, master
 xmc1 a1 vcn m1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

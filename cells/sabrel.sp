@@ -15,7 +15,7 @@ xg4 ap an voutp voutn sbp sbn vcm vbp vcn vcns vcp vtp vtn vdd vss gm_core
 xca ap an range vdd vss cap_bank
 xcb1 voutp voutn range vdd vss cap_bank
 xcb2 voutp voutn range vdd vss cap_bank
-xcq voutp voutn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 2 pa - pb, sets q = 0.707 with the node parasitics
+xcq voutp voutn sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3 $ 0.61 pf: 2 pa - pb plus the share that offsets the cores' excess phase, q = 0.707 in both ranges
 
 * estimated wire loads
 cwap ap vss 30f
