@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from .errors import MeasureError
+from .errors import MeasureError, check_curve
 
 # ngspice 45 .noise names (noise1 spectra / noise2 integrals):
 #   onoise_spectrum / onoise_total                      whole output
@@ -21,17 +21,9 @@ _POLY_LEAVES = {"rbody", "rhead", "rend1", "rend2"}
 
 def integrate_vrms(f, density, f_lo, f_hi):
     """Rms volts of a V/sqrt(Hz) density over [f_lo, f_hi], power law between points."""
-    f = np.asarray(f, dtype=float)
-    density = np.asarray(density, dtype=float)
-    if f.ndim != 1 or f.shape != density.shape or len(f) < 2:
-        raise MeasureError(f"integrate_vrms: f and density must be 1-d of equal length >= 2, "
-                           f"got {f.shape} and {density.shape}")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(density))):
-        raise MeasureError("integrate_vrms: non-finite value in f or density")
+    f, density = check_curve(f, density, "integrate_vrms", "density")
     if np.any(density < 0):
         raise MeasureError("integrate_vrms: negative noise density")
-    if not (f[0] > 0 and np.all(np.diff(f) > 0)):
-        raise MeasureError("integrate_vrms: f must be positive and strictly increasing")
     if not 0 < f_lo < f_hi:
         raise MeasureError(f"integrate_vrms: need 0 < f_lo < f_hi, got {f_lo:g}, {f_hi:g}")
     if f_lo < f[0] * (1 - 1e-9) or f_hi > f[-1] * (1 + 1e-9):

@@ -1,24 +1,10 @@
 import numpy as np
 
-from .errors import MeasureError
+from .errors import MeasureError, check_curve
 
 
 def _curve(f, mag_db, what):
-    f = np.asarray(f, dtype=float)
-    mag_db = np.asarray(mag_db, dtype=float)
-    if f.ndim != 1 or f.shape != mag_db.shape or len(f) < 2:
-        raise MeasureError(f"{what}: f and mag_db must be 1-d of equal length >= 2, "
-                           f"got {f.shape} and {mag_db.shape}")
-    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(mag_db))):
-        raise MeasureError(f"{what}: non-finite value in f or mag_db")
-    if not f[0] > 0:
-        raise MeasureError(f"{what}: frequencies must be positive")
-    falls = np.nonzero(np.diff(f) <= 0)[0]
-    if len(falls):
-        i = falls[0]
-        raise MeasureError(f"{what}: f not strictly increasing at index {i + 1} "
-                           f"({f[i]:g} -> {f[i + 1]:g} Hz)")
-    return f, mag_db
+    return check_curve(f, mag_db, what, "mag_db")
 
 
 def cutoff(f, mag_db, ref_db=None):
