@@ -12,7 +12,8 @@ sabrel common-mode feedback loop phase margin, Middlebrook double injection at n
 * Prints, per case <n>_<range>_c<code>: pm_<case> (deg), fu_<case>_mhz (unity-gain frequency),
 * gain_<case>_db (|T| at 1 kHz); then pm_deg (least margin), fu_min_mhz, gain_min_db and
 * cm_error_max_mv (largest |node CM - vcm| at the operating point, a check that the loop holds).
-* A case whose |T| never crosses 1, or whose phase at 1 kHz is not near 0, voids the run.
+* A case whose |T| never crosses 1, or whose phase at 1 kHz is not near 0, voids the run: pm_deg
+* is then not printed at all, so the row cannot read a margin from the cases that remained.
 .include cells/sabrel.sp
 
 vdd vdd 0 {vdd}
@@ -54,6 +55,7 @@ let pm_deg = 1000
 let fu_min = 1e6
 let t0_min = 1000
 let cm_max = 0
+let voided = 0
 
 foreach rng 0 1
   if $rng = 0
@@ -154,15 +156,16 @@ foreach rng 0 1
         end
         let i = i + 1
       end
+      let bad = 0
       if ncross = 0
         echo "$case: |T| does not cross 1 between 1 kHz and 1 GHz"
-        let pm = no_unity_crossing
+        let bad = 1
       end
       * sign check: a negative-feedback return ratio starts near 0 degrees
       let ph0 = tph[0]
       if abs(ph0) gt 45
         echo "$case: loop phase $&ph0 deg at 1 kHz, not a negative-feedback return ratio"
-        let pm = wrong_loop_sign
+        let bad = 1
       end
       let fumhz = fu/1e6
       let t0 = tdb[0]
@@ -174,12 +177,17 @@ foreach rng 0 1
       let pm_deg = (pm_deg + {$p2}.pm - abs(pm_deg - {$p2}.pm))/2
       let fu_min = (fu_min + {$p2}.fumhz - abs(fu_min - {$p2}.fumhz))/2
       let t0_min = (t0_min + {$p2}.t0 - abs(t0_min - {$p2}.t0))/2
+      let voided = voided + {$p2}.bad
       destroy all
     end
   end
 end
 
-echo "pm_deg = $&pm_deg"
+if voided gt 0
+  echo "cmfb: $&voided cases voided, so no pm_deg is printed"
+else
+  echo "pm_deg = $&pm_deg"
+end
 echo "fu_min_mhz = $&fu_min"
 echo "gain_min_db = $&t0_min"
 echo "cm_error_max_mv = $&cm_max"

@@ -161,6 +161,9 @@ def find_code(setting, range_name):
     for code, value in zip(near, fine_fc):
         fc[code] = value
     choice = response.choose_code(list(CODES), fc, target, require_rising=False)
+    if choice["code"] not in near:
+        raise MeasureError(f"code search {range_name}: the fine sweep of codes {near} moved the "
+                           f"nearest code to {choice['code']}, outside it")
     best = fine[near.index(choice["code"])]
     f, gain = best["frequency"], best["gain"]
     choice["peaking_db"] = response.peaking_db(f, gain)

@@ -12,7 +12,7 @@ These notes keep the first cut's operating point, where it departs from the plan
 | Masters | g_m/I_D near 15, L about 0.5 µm | nfet_01v8 4/0.5, g_m/I_D about 17 | scratch operating point, tt |
 | R_T | near 7 kΩ | 10 kΩ (res_high_po_0p69, l = 20.3) | |
 | I_T at code 63 | 3 to 4 I_B | 25.2 µA (63 units of 0.4 µA) | |
-| Gm at code 0 | about 47 µS | 49.6 µS | tune bench, tt |
+| Gm at code 0 | about 47 µS | 45.2 µS tt, 45.0 slow, 47.4 fast | tune bench in `signoff run signoff/sabrel.toml` |
 | Gm ratio, code 63 to 0 | at least 2.5 | 3.23 tt, 3.80 slow, 2.81 fast | tune bench in `signoff run signoff/sabrel.toml` |
 | Cross mirror | 1:1 or 1:2 | 1:1, pfet_01v8 40/0.5 with pfet_01v8_lvt 30/1 cascodes | |
 | C_C | cancels the mirror pole | none (removed, see F9) | cutoff bench, three corners |
@@ -45,4 +45,4 @@ These notes keep the first cut's operating point, where it departs from the plan
 
 ## Open items
 
-The rows still missed are noise (857 to 1029 µVrms against 250; mirror-master flicker noise and the poly resistors) and offset (−138 and +133 mV at tt against ±30 mV; mirror masters and input pair too small for their referral). No attempt at either has been made yet: they wait for the noise and mismatch work, which will segment the tune devices and enlarge the masters. The headroom of the cross-side slave cascodes at slow and code 63 (F10) is open too, though no row misses from it at the three corners. All of these stand in signoff/pending with their figures, together with the model, the drawn core, the datasheet and the runs at the crossings of the specification's ranges.
+The rows still missed are noise (857 to 1029 µVrms against 250; mirror-master flicker noise and the poly resistors) and offset (−138 and +133 mV at tt against ±30 mV; not yet broken down by device, with the mirror masters the first suspects). No attempt at either has been made yet: they wait for the noise and mismatch work, which will segment the tune devices and enlarge the masters. The headroom of the cross-side slave cascodes at slow and code 63 (F10) is open too, though no row misses from it at the three corners. All of these stand in signoff/pending with their figures, together with the model, the drawn core, the datasheet and the runs at the crossings of the specification's ranges.
