@@ -72,7 +72,7 @@ The plan was reviewed before design by reading it against the specification and 
      - noise over 250 µVrms
      - Not yet: segmenting the tune sources by the upper code bits changes the DAC and the core, and waits for the noise work
      - noise bench with its largest contributions
-     - Open: the row misses at 953 µVrms tt, 1029 slow and 857 fast, with the mirror masters' flicker noise (244 to 277 µVrms each) and the poly resistors (183 to 187 µVrms) the largest parts; listed in signoff/pending
+     - Open: the row misses at 953 µVrms tt, 1029 slow and 857 fast, with the mirror masters' flicker noise (217 to 277 µVrms each, fast to slow) and the poly resistors (170 to 187 µVrms) the largest parts; listed in signoff/pending
    * - S3
      - The CMFB deck named no tune code, while the cross-mirror pole falls with the code.
      - a stable reading at code 63 can hide 49° at code 0
