@@ -155,6 +155,10 @@ def find_code(setting, range_name):
                    f"search_{range_name}")
     fc = [response.cutoff(block["frequency"], block["gain"]) for block in coarse]
     rough = response.choose_code(list(CODES), fc, target, require_rising=False)
+    # rising is judged on the one coarse grid: its interpolation error moves little from one code
+    # to the next, while a seam of coarse and fine values can be off by more than the top codes'
+    # steps of 0.2 to 0.5%
+    fall = rough["first_fall"]
     near = [code for code in (rough["code"] - 1, rough["code"], rough["code"] + 1) if code in CODES]
     fine = sweep(setting, range_name, near, f"200 {target / 100:g} {target * 10:g}", f"fine_{range_name}")
     fine_fc = [response.cutoff(block["frequency"], block["gain"]) for block in fine]
@@ -169,6 +173,7 @@ def find_code(setting, range_name):
     choice["peaking_db"] = response.peaking_db(f, gain)
     choice["f0"], choice["q"], _ = response.fit_lowpass(f, gain, f_max=3 * choice["fc"])
     choice["fc_all"] = fc
+    choice["first_fall"] = fall
     return choice
 
 
