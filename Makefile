@@ -3,7 +3,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical setup test pytest signoff headroom offset300 gmid plots clean
+.PHONY: typical setup test pytest signoff headroom offset300 gmid devices plots clean
 
 typical: setup
 	signoff sim $(CONFIG) cutoff --corner tt --out build/signoff/typical.cutoff
@@ -31,12 +31,27 @@ headroom: setup
 offset300: setup
 	signoff sim $(CONFIG) offset --corner tt --samples 300 --out build/signoff/offset300
 
+.PHONY: offset_shares offset_slow
+
+offset_shares: setup
+	signoff sim $(CONFIG) offset_shares --corner tt --out build/signoff/offset_shares
+
+offset_slow: setup
+	signoff sim $(CONFIG) offset --corner slow --samples 30 --out build/signoff/offset_slow
+
 gmid: setup
 	$(PYTHON) sweeps/gmid.py
+
+devices: setup
+	$(PYTHON) sweeps/mirror_devices.py
 
 plots: setup
 	$(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
 	$(PYTHON) sweeps/gmid.py plot
+
+.PHONY: crossings
+crossings: setup
+	$(PYTHON) sweeps/crossings.py
 
 clean:
 	rm -rf build

@@ -1,10 +1,10 @@
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sabrel import bench, printed
+from sabrel.devices import list_devices
 from sabrel.errors import MeasureError
 
 RANGE = "low"
@@ -12,52 +12,6 @@ FULL_CODE = 63
 TIGHT_MV = 40
 DC = ("dc 0", "dc 0")
 RAILS = {"0", "vdd"}
-
-# "listing e" lines: "  2484 : m.xdut.x1.xg1.x1.xmm1.msky130_fd_pr__nfet_01v8 d g s b model w=..."
-ELEMENT = re.compile(r"^\s*\d+ : (m\.xdut\.\S+) (\S+) (\S+) (\S+) (\S+) (\S+)")
-MODEL = re.compile(r"^\s*\d+ : \.model (\S+?)(\.\d+)? ([np]mos)\b")
-
-
-class Device:
-    def __init__(self, name, drain, gate, source, polarity):
-        self.name = name
-        self.gate = gate
-        self.ends = {drain, source}
-        self.polarity = polarity
-        self.instance, leaf = name[2:].rsplit(".", 1)
-        self.model = leaf[1:].removeprefix("sky130_fd_pr__")
-
-
-def list_devices(setting, code):
-    """Every MOSFET of the filter as ngspice flattens it, with its nets and polarity."""
-    listing = setting.folder / "devices.lst"
-    listing.unlink(missing_ok=True)
-    body = bench.fixture(setting, RANGE, code, source=DC)
-    bench.run(setting, "devices", bench.deck(setting, "devices", body, f"listing e > {listing.name}\nquit 0"))
-    if not listing.is_file():
-        raise MeasureError(f"ngspice wrote no {listing}")
-    elements, polarity = [], {}
-    with listing.open() as lines:
-        for line in lines:
-            element = ELEMENT.match(line)
-            if element:
-                elements.append(element.groups())
-                continue
-            model = MODEL.match(line)
-            if model:
-                polarity[model.group(1)] = model.group(3)
-    # megabytes of model cards
-    listing.unlink()
-
-    devices = []
-    for name, drain, gate, source, _, model in elements:
-        if model not in polarity:
-            raise MeasureError(f"no nmos or pmos model {model} for {name}")
-        devices.append(Device(name, drain, gate, source, polarity[model]))
-    if not devices:
-        raise MeasureError("ngspice lists no MOSFETs in the filter")
-    return devices
-
 
 def triode_roles(devices, code):
     """Role of each device meant to sit in triode at this code: switch on, switch off or idle."""
@@ -136,7 +90,7 @@ def table(setting, codes, devices, points, roles):
 def measure(setting):
     code = bench.find_code(setting, RANGE)["code"]
     codes = [code, FULL_CODE]
-    devices = list_devices(setting, code)
+    devices = list_devices(setting, RANGE, code)
     points = {c: operating_point(setting, devices, c) for c in codes}
     roles = {c: triode_roles(devices, c) for c in codes}
 

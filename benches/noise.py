@@ -15,6 +15,7 @@ PER_DECADE = 50
 # one grid point at or past f_hi
 F_STOP = F_HI * 10 ** (1 / PER_DECADE)
 TOP = 5
+GROUPS = 3
 
 
 def measure(setting):
@@ -22,15 +23,20 @@ def measure(setting):
     code = choice["code"]
 
     data = "noise_spectrum.txt"
+    parts_data = "noise_parts.txt"
     control = "\n".join([
         "set sqrnoise",
         "set wr_vecnames", "set wr_singlescale",
         f"noise v(voutp, voutn) vsp dec {PER_DECADE} {F_LO:g} {F_STOP:.6g} 1",
         "print all",
         "setplot noise1",
-        f"wrdata {data} onoise_spectrum"])
+        f"wrdata {data} onoise_spectrum",
+        f"wrdata {parts_data} all"])
     body = "\n".join([bench.fixture(setting, "low", code), ".options sparse"])
-    output = bench.run(setting, "noise", bench.deck(setting, "noise, low range", body, control))
+    text = bench.deck(setting, "noise, low range", body, control)
+    for stale in (data, parts_data):
+        (setting.folder / stale).unlink(missing_ok=True)
+    output = bench.run(setting, "noise", text)
     if "Using SPARSE" not in output:
         raise MeasureError("noise: ngspice did not use its sparse solver (KLU breaks .noise)")
 
@@ -49,11 +55,31 @@ def measure(setting):
     top = noise.top_contributions(contrib, TOP)
     poly = noise.thermal_check(contrib)
 
-    figures = {"noise_uvrms": total * 1e6, "noise_code": code}
+    # flicker and white, from the noise1 spectra of every generator
+    parts_path = setting.folder / parts_data
+    f_parts, parts = noise.read_parts(parts_path)
+    # megabytes of spectra
+    parts_path.unlink()
+    if not np.array_equal(f_parts, f):
+        raise MeasureError(f"{parts_data} and {data} have different frequency grids")
+    cells = noise.cell_map([setting.netlist.read_text(), text])
+    split = noise.split_noise(f_parts, parts, F_LO, F_HI, lambda device: noise.device_group(device, cells))
+    if not math.isclose(split["total"], total, rel_tol=1e-9):
+        raise MeasureError(f"total of {parts_data} {split['total']:.6g} V differs from {data}'s {total:.6g} V")
+    print(f"noise, {F_LO:g} to {F_HI:g} Hz, low range, code {code}, per device group:", file=sys.stderr)
+    print(noise.split_table(split), file=sys.stderr)
+
+    figures = {"noise_uvrms": total * 1e6, "noise_code": code,
+               "noise_flicker_uvrms": split["flicker"] * 1e6, "noise_white_uvrms": split["white"] * 1e6}
     for rank, (device, vrms) in enumerate(top, 1):
         print(f"top{rank}: {device}")
         figures[f"top{rank}_uvrms"] = vrms * 1e6
     figures["poly_res_uvrms"] = math.sqrt(poly) * 1e6
+    for rank, part in enumerate(split["groups"][:GROUPS], 1):
+        print(f"group{rank}: {part['group']}")
+        figures[f"group{rank}_uvrms"] = part["vrms"] * 1e6
+        figures[f"group{rank}_flicker_uvrms"] = part["flicker"] * 1e6
+        figures[f"group{rank}_white_uvrms"] = part["white"] * 1e6
     return figures
 
 

@@ -1,49 +1,49 @@
 .subckt gm inp inn outp outn xp xn vbp vcn vcns vcp vtp vtn vdd vss
-* split tails
-xmt1 s1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/id near 10 for a quiet tail with 0.25 v at slow
-xmt2 s2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* split tails, three bias units each
+xmt1 s1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 30 ua, 192 um2 so the tail share of offset stays near 0.3 mv
+xmt2 s2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * degenerated input pair
-xmp1 a1 inp s1 s1 sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm1*rs near 2.4, area for 2.4 mv sigma
-xmp2 a2 inn s2 s2 sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrs1 s1 sm vss sky130_fd_pr__res_high_po_0p69 l=30.7 $ 15 kohm
-xrs2 sm s2 vss sky130_fd_pr__res_high_po_0p69 l=30.7
+xmp1 a1 inp s1 s1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 $ 200 um2 for 0.8 mv sigma, weak inversion keeps 1/gm1 near 1.9 kohm
+xmp2 a2 inn s2 s2 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
+xrs1 s1 sm vss sky130_fd_pr__res_high_po_0p69 l=5.2 $ 3 kohm, i_b*r_eff near 0.146 v
+xrs2 sm s2 vss sky130_fd_pr__res_high_po_0p69 l=5.2
 
 * mirror 1, master
-xmc1 a1 vcn m1 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmm1 m1 a1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/id near 15 at 10 ua
-xmk1 a1 vtn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tune sink, vdsat 0.35 v at code 63
-xrt1 a1 g1 vss sky130_fd_pr__res_high_po_0p69 l=20.3 $ 10 kohm, 0.3 v at 30 ua
-xmu1 g1 vtp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tune source, lvt leaves vtp 0.5 v at slow and code 63
+xmc1 a1 vcn m1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmm1 m1 a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=39 l=2 ad=11.31 as=11.31 pd=78.58 ps=78.58 $ gm/id near 15 at 30 ua; lvt for a third of the flicker of nfet_01v8
+xmk1 a1 vtn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tune sink, saturated at code 63 and fast
+xrt1 a1 g1 vss sky130_fd_pr__res_high_po_1p41 l=21 $ 5.1 kohm, 0.19 v at code 63; wide for matching
+xmu1 g1 vtp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tune source, l=8 keeps gm/id low at the code in use
 
-* mirror 1, slaves
-xms1a d1a g1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* mirror 1, slaves at a third of the master
+xms1a d1a g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=13 l=2 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xmsc1a outp vcns d1a vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ wide so its vgs moves little from code 0 to 63
-xms1b d1b g1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms1b d1b g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=13 l=2 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xmsc1b xn vcns d1b vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * mirror 2, master
-xmc2 a2 vcn m2 vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmm2 m2 a2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmc2 a2 vcn m2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmm2 m2 a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=39 l=2 ad=11.31 as=11.31 pd=78.58 ps=78.58
 xmk2 a2 vtn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrt2 a2 g2 vss sky130_fd_pr__res_high_po_0p69 l=20.3
-xmu2 g2 vtp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrt2 a2 g2 vss sky130_fd_pr__res_high_po_1p41 l=21
+xmu2 g2 vtp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * mirror 2, slaves
-xms2a d2a g2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms2a d2a g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=13 l=2 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xmsc2a outn vcns d2a vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xms2b d2b g2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xms2b d2b g2 vss vss sky130_fd_pr__nfet_01v8_lvt w=13 l=2 ad=3.77 as=3.77 pd=26.58 ps=26.58
 xmsc2b xp vcns d2b vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * cross mirror into outn, 1:1
-xmpd1 e1 xn vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ standard vt leaves its lvt cascode room at fast, lvt would not
+xmpd1 e1 xn vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.75 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ 45 um2 for its offset share; standard vt leaves its lvt cascode room at fast
 xmpc1 xn vcp e1 vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ l=1 so the 0.5 v drain difference moves the mirror little
-xmpo1 f1 xn vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmpo1 f1 xn vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.75 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xmpoc1 outn vcp f1 vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * cross mirror into outp, 1:1
-xmpd2 e2 xp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmpd2 e2 xp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.75 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xmpc2 xp vcp e2 vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xmpo2 f2 xp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xmpo2 f2 xp vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.75 ad=17.4 as=17.4 pd=120.58 ps=120.58
 xmpoc2 outp vcp f2 vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 .ends

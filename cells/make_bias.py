@@ -1,18 +1,18 @@
 import re
 from pathlib import Path
 
-UNITS = 25
+UNITS = 17
 UNIT = "sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58"
 BODY = """* tail gate
-{UNITS:xmn1:vbp}xmp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ replica of the split tails
+{UNITS:xmn1:vbp}xmp1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a third of each split tail
 
 * master cascode gate
-xmp2 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp2 vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xr2 vcn r2 vss sky130_fd_pr__res_high_po_0p69 l=50 $ 25 kohm sets the master vds near 0.2 v
-xmn2 r2 r2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmn2 r2 r2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same density as the 12/0.5 cascode at 30 ua
 
 * slave cascode gate
-xmp3 vcns vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp3 vcns vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xr3 vcns r3 vss sky130_fd_pr__res_high_po_0p69 l=80 $ 40 kohm holds the slaves in saturation at code 63
 xmn3 r3 r3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/15 width mimics the slave cascode at 150 ua
 

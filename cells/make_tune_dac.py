@@ -12,8 +12,8 @@ PFET = "sky130_fd_pr__pfet_01v8"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 
 # (w, l) in um; the kit sets .option scale=1e-6
-UNIT = (1, 4)      # unit source, same device as the bias block diode units
-PDIODE = (8, 2)    # vtp diode, replicated 1:1 as each transconductor's tune source
+UNIT = (1, 4)      # unit source, same device as the bias block diode units, 10/17 ua
+PDIODE = (12, 8)   # vtp diode, replicated 1:1 as each transconductor's tune source
 PDIODE_LVT = True  # True: the vtp diode and its copy are pfet_01v8_lvt
 NDIODE = (8, 4)    # vtn diode, replicated 1:1 as each transconductor's tune sink
 SWITCH_L = 0.15

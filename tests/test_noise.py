@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from sabrel.errors import MeasureError
-from sabrel.noise import group_by_device, integrate_vrms, thermal_check, top_contributions
+from sabrel.noise import (cell_map, device_group, group_by_device, integrate_vrms, read_parts,
+                          split_noise, split_table, thermal_check, top_contributions)
 
 F = np.logspace(1, 8, 71)
 
@@ -142,3 +143,174 @@ def test_thermal_check_raises():
         thermal_check(silent)
     with pytest.raises(MeasureError, match="kind"):
         thermal_check(NOISE2, kind="mos")
+
+
+# split into flicker and white: two cores of one cell, a resistor and a plain bench resistor
+NETLIST = """\
+.subckt core inp inn out vdd vss
+xmm1 out inp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5
+xmm2 out inn vss vss sky130_fd_pr__nfet_01v8 w=4
++ l=0.5 $ second half
+xrt1 out vdd vss sky130_fd_pr__res_high_po_0p69 l=20.3
+.ends
+.subckt top a b out vdd vss
+xg1 a b out vdd vss core
+xg2 b a out vdd vss core
+.ends
+xdut a b out vdd 0 top
+rl out 0 1k
+"""
+CELLS = cell_map([NETLIST])
+FS = np.logspace(2, 7, 251)
+FLICKER_A = 4e-12
+WHITE_M = 1e-17
+WHITE_R = 3e-18
+
+
+def synthetic(flicker_a=FLICKER_A):
+    parts = {}
+    total = np.zeros_like(FS)
+
+    def add(device, sep, generators):
+        nonlocal total
+        whole = sum(generators.values())
+        parts["onoise" + sep + device] = whole
+        for name, s in generators.items():
+            parts["onoise" + sep + device + sep + name] = s
+        total = total + whole
+
+    for core in ("xg1", "xg2"):
+        for half in ("xmm1", "xmm2"):
+            mos = f"m.xdut.{core}.{half}.msky130_fd_pr__nfet_01v8"
+            add(mos, ".", {"1overf": flicker_a / 4 / FS, "id": np.full_like(FS, WHITE_M / 4),
+                           "rs": np.zeros_like(FS)})
+        add(f"r.xdut.{core}.xrt1.x0.rbody", "_", {"thermal": np.full_like(FS, WHITE_R / 2),
+                                                 "1overf": np.zeros_like(FS)})
+    add("rl", "_", {"thermal": np.full_like(FS, 1e-19), "1overf": np.zeros_like(FS)})
+    parts["onoise_spectrum"] = total
+    parts["inoise_spectrum"] = total * 7
+    return parts
+
+
+def group(device):
+    return device_group(device, CELLS)
+
+
+def test_split_known_answer():
+    got = split_noise(FS, synthetic(), 1e3, 2e6, group)
+    flicker = math.sqrt(FLICKER_A * math.log(2e6 / 1e3))
+    white = math.sqrt((WHITE_M + WHITE_R + 1e-19) * (2e6 - 1e3))
+    assert got["flicker"] == pytest.approx(flicker, rel=1e-9)
+    assert got["white"] == pytest.approx(white, rel=1e-9)
+    # the total's sum of 1/f and flat is not one power law between points
+    assert got["total"] == pytest.approx(math.hypot(flicker, white), rel=1e-4)
+    names = [g["group"] for g in got["groups"]]
+    assert names == ["core.xmm", "core.xrt", "top.rl"]
+    mm = got["groups"][0]
+    assert mm["devices"] == 4
+    assert mm["flicker"] == pytest.approx(flicker, rel=1e-9)
+    assert mm["white"] == pytest.approx(math.sqrt(WHITE_M * (2e6 - 1e3)), rel=1e-9)
+    assert got["groups"][1]["flicker"] == 0
+    assert got["groups"][1]["white"] == pytest.approx(math.sqrt(WHITE_R * (2e6 - 1e3)), rel=1e-9)
+    assert "core.xmm" in split_table(got)
+
+
+def test_split_order_both_ways():
+    # resistors louder than the transistors
+    loud = synthetic(flicker_a=1e-16)
+    for name in ("onoise_r.xdut.xg1.xrt1.x0.rbody", "onoise_r.xdut.xg2.xrt1.x0.rbody"):
+        extra = loud[name + "_thermal"] * 1e4
+        loud[name + "_thermal"] = loud[name + "_thermal"] + extra
+        loud[name] = loud[name] + extra
+        loud["onoise_spectrum"] = loud["onoise_spectrum"] + extra
+    names = [g["group"] for g in split_noise(FS, loud, 1e3, 2e6, group)["groups"]]
+    assert names[:2] == ["core.xrt", "core.xmm"]
+
+
+def test_split_fails_on_missing_generator():
+    parts = synthetic()
+    del parts["onoise.m.xdut.xg1.xmm1.msky130_fd_pr__nfet_01v8.1overf"]
+    with pytest.raises(MeasureError, match="add up"):
+        split_noise(FS, parts, 1e3, 2e6, group)
+    # generators dropped with their device sum: the total no longer adds up
+    parts = synthetic()
+    for name in [k for k in parts if ".xg1.xmm1." in k]:
+        del parts[name]
+    with pytest.raises(MeasureError, match="apart"):
+        split_noise(FS, parts, 1e3, 2e6, group)
+
+
+def test_split_fails_on_garbled_input():
+    parts = synthetic()
+    parts["onoise.m.xdut.xg1.xmm1.msky130_fd_pr__nfet_01v8.newgen"] = np.full_like(FS, 1e-18)
+    with pytest.raises(MeasureError, match="no generators"):
+        split_noise(FS, parts, 1e3, 2e6, group)
+    parts = synthetic()
+    del parts["onoise_spectrum"]
+    with pytest.raises(MeasureError, match="no onoise_spectrum"):
+        split_noise(FS, parts, 1e3, 2e6, group)
+    parts = synthetic()
+    parts["onoise_rl_thermal"] = parts["onoise_rl_thermal"][:-1]
+    with pytest.raises(MeasureError, match="points"):
+        split_noise(FS, parts, 1e3, 2e6, group)
+    parts = synthetic()
+    parts["onoise_rl_thermal"] = -parts["onoise_rl_thermal"]
+    parts["onoise_rl"] = -parts["onoise_rl"]
+    with pytest.raises(MeasureError, match="negative"):
+        split_noise(FS, parts, 1e3, 2e6, group)
+    with pytest.raises(MeasureError, match="no noise generators"):
+        split_noise(FS, {"onoise_spectrum": np.ones_like(FS)}, 1e3, 2e6, group)
+    with pytest.raises(MeasureError, match="does not cover"):
+        split_noise(FS, synthetic(), 1e3, 2e8, group)
+
+
+def test_device_group():
+    assert group("m.xdut.xg2.xmm2.msky130_fd_pr__nfet_01v8") == "core.xmm"
+    assert group("r.xdut.xg1.xrt1.x0.rbody") == "core.xrt"
+    assert group("rl") == "top.rl"
+    with pytest.raises(MeasureError, match="xg9"):
+        group("m.xdut.xg9.xmm1.msky130_fd_pr__nfet_01v8")
+    with pytest.raises(MeasureError, match="inside"):
+        group("m.xdut.xg1")
+
+
+def write_parts(path, names, rows):
+    text = " " + " ".join(f"{n:<15}" for n in names) + " \n"
+    text += "".join(" " + " ".join(f"{x:.8e}" for x in row) + " \n" for row in rows)
+    path.write_text(text)
+    return path
+
+
+def test_read_parts(tmp_path):
+    names = ["frequency", "frequency", "inoise_spectrum", "onoise_spectrum", "onoise_rl_thermal"]
+    rows = [[1e3, 1e3, 1.0, 2.0, 2.0], [2e3, 2e3, 1.5, 2.5, 2.5]]
+    f, parts = read_parts(write_parts(tmp_path / "a.txt", names, rows))
+    assert list(f) == [1e3, 2e3]
+    assert set(parts) == {"inoise_spectrum", "onoise_spectrum", "onoise_rl_thermal"}
+    assert list(parts["onoise_spectrum"]) == [2.0, 2.5]
+    f, parts = read_parts(write_parts(tmp_path / "b.txt", names[1:], [r[1:] for r in rows]))
+    assert list(parts["inoise_spectrum"]) == [1.0, 1.5]
+
+
+def test_read_parts_raises(tmp_path):
+    names = ["frequency", "frequency", "onoise_spectrum"]
+    good = write_parts(tmp_path / "good.txt", names, [[1e3, 1e3, 1.0], [2e3, 2e3, 2.0]])
+    text = good.read_text()
+    with pytest.raises(MeasureError, match="no such file"):
+        read_parts(tmp_path / "missing.txt")
+    cases = {
+        "empty": ("", "empty"),
+        "truncated": (text[:-3], "newline"),
+        "garbled": (text.replace("2.00000000e+00", "2.0000O000e+00"), "non-numeric"),
+        "short": (text.replace(" 2.00000000e+00 \n", " \n"), "fields"),
+        "header": (text.split("\n")[0] + "\n", "data rows"),
+        "noheader": (text.split("\n", 1)[1], "not frequency"),
+        "scales": (text.replace(" 2.00000000e+03  2.00000000e+03", " 2.00000000e+03 3.00000000e+03")
+                   .replace("2.00000000e+03 2.00000000e+03", "2.00000000e+03 3.00000000e+03"), "differ"),
+        "twice": (text.replace("onoise_spectrum", "frequency      "), "twice"),
+    }
+    for name, (body, match) in cases.items():
+        path = tmp_path / f"{name}.txt"
+        path.write_text(body)
+        with pytest.raises(MeasureError, match=match):
+            read_parts(path)
