@@ -4,17 +4,17 @@ xmi1 rangeb range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 xmi2 rangeb range vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * fixed capacitor
-xc1 p n sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pf, small since node a's parasitics and the trim fill the high range
+xc1 p n sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8 $ 0.51 pf, small since node a's parasitics and the trim fill the high range
 
 * p side switch
 xmtn1 p rangeb ptop vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ about 250 ohm at ss, 0.65 v
 xmtp1 p range ptop vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=0.35 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ l=0.35 is the lvt minimum
 
 * switched capacitor
-xc2 ptop nbot sky130_fd_pr__cap_mim_m3_1 w=21.97 l=21.97 $ 4 units, 3.86 pf at tt
-xc3 ptop nbot sky130_fd_pr__cap_mim_m3_1 w=21.97 l=21.97
-xc4 ptop nbot sky130_fd_pr__cap_mim_m3_1 w=21.97 l=21.97
-xc5 ptop nbot sky130_fd_pr__cap_mim_m3_1 w=21.97 l=21.97
+xc2 ptop nbot sky130_fd_pr__cap_mim_m3_1 w=23.15 l=23.15 $ 4 units, 4.36 pf at tt, scaled with gm
+xc3 ptop nbot sky130_fd_pr__cap_mim_m3_1 w=23.15 l=23.15
+xc4 ptop nbot sky130_fd_pr__cap_mim_m3_1 w=23.15 l=23.15
+xc5 ptop nbot sky130_fd_pr__cap_mim_m3_1 w=23.15 l=23.15
 
 * n side switch
 xmtn2 n rangeb nbot vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58

@@ -13,7 +13,7 @@ xmn2 r2 r2 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 
 * slave cascode gate
 xmp3 vcns vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xr3 vcns r3 vss sky130_fd_pr__res_high_po_0p69 l=80 $ 40 kohm holds the slaves in saturation at code 63
+xr3 vcns r3 vss sky130_fd_pr__res_high_po_0p69 l=57 $ 27 kohm holds the slaves in saturation at code 63 and leaves the cross-side cascodes room at slow
 xmn3 r3 r3 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1/15 width mimics the slave cascode at 150 ua
 
 * pmos cascode gate
