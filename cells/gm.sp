@@ -4,9 +4,9 @@ xmt1 s1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 
 xmt2 s2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * degenerated input pair
-xmp1 a1 inp s1 s1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 $ 200 um2 for 0.8 mv sigma, weak inversion keeps 1/gm1 near 1.9 kohm
+xmp1 a1 inp s1 s1 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 $ 200 um2 for 0.8 mv sigma, weak inversion keeps 1/gm1 near 2.3 kohm
 xmp2 a2 inn s2 s2 sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
-xrs1 s1 sm vss sky130_fd_pr__res_high_po_0p69 l=4.1 $ 2.46 kohm, i_b*r_eff near 0.13 v: hd3 near -50 dbc keeps the stretch goal, noise and mirror offset fall with v_l
+xrs1 s1 sm vss sky130_fd_pr__res_high_po_0p69 l=4.1 $ 2.46 kohm; with 1/g_m1 of 2.28 kohm, i_b*r_eff is 0.142 v: hd3 near -50 dbc keeps the stretch goal, noise and mirror offset fall with it
 xrs2 sm s2 vss sky130_fd_pr__res_high_po_0p69 l=4.1
 
 * mirror 1, master
@@ -17,7 +17,7 @@ xrt1 a1 g1 vss sky130_fd_pr__res_high_po_1p41 l=21 $ 5.1 kohm, 0.19 v at code 63
 xmu1 g1 vtp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tune source, l=8 keeps gm/id low at the code in use
 
 * mirror 1, slaves at a third of the master
-xms1a d1a g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2.45 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a third of the master at its length, so the ratio holds; their gates with r_t make a pole near 10 mhz's excess phase
+xms1a d1a g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2.45 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ a third of the master at its length, so the ratio holds; their gates and r_t make part of the core's excess phase at 10 mhz
 xmsc1a outp vcns d1a vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ wide so its vgs moves little from code 0 to 63
 xms1b d1b g1 vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2.45 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmsc1b xn vcns d1b vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58

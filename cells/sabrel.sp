@@ -15,7 +15,7 @@ xg4 ap an voutp voutn sbp sbn vcm vbp vcn vcns vcp vtp vtn vdd vss gm_core
 xca ap an range vdd vss cap_bank
 xcb1 voutp voutn range vdd vss cap_bank
 xcb2 voutp voutn range vdd vss cap_bank
-xcq voutp voutn sky130_fd_pr__cap_mim_m3_1 w=40.8 l=40.8 $ 3.36 pf: 2 pa - pb plus the share that offsets the cores' excess phase; it centres the high range's q (0.70 to 0.75 over the corners) and leaves the low range's near 0.67
+xtq voutp voutn range vdd vss trim $ node-b trim: 2.07 pf in both ranges, 1.29 pf more switched in for the high range
 
 * common-mode load on node a, where three cmfb loops add up
 xcma ap vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pf lowers the crossing for phase margin
