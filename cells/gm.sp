@@ -12,7 +12,7 @@ xrs2 sm s2 vss sky130_fd_pr__res_high_po_0p69 l=4.1
 * mirror 1, master
 xmc1 a1 vcn m1 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmm1 m1 a1 vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=2.45 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ gm/id near 15 at 30 ua; lvt for a third of the flicker of nfet_01v8; 118 um2, larger spreads the high-range q past 0.66 to 0.76
-xmk1 a1 vtn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tune sink, saturated at code 63 and fast
+xmk1 a1 vtn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ tune sink, l=4 keeps its g_m low; lvt, as its dac diode, so the dac copy stays saturated at 1.71 v, hot, code 63, and its flicker is lower
 xrt1 a1 g1 vss sky130_fd_pr__res_high_po_1p41 l=21 $ 5.1 kohm, 0.19 v at code 63; wide for matching
 xmu1 g1 vtp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ tune source, l=8 keeps gm/id low at the code in use
 
@@ -25,7 +25,7 @@ xmsc1b xn vcns d1b vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=6
 * mirror 2, master
 xmc2 a2 vcn m2 vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmm2 m2 a2 vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=2.45 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xmk2 a2 vtn vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmk2 a2 vtn vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrt2 a2 g2 vss sky130_fd_pr__res_high_po_1p41 l=21
 xmu2 g2 vtp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
