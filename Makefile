@@ -1,4 +1,6 @@
 CONFIG := signoff/sabrel.toml
+# runs at once for the long runs outside CI (make offset300 JOBS=3)
+JOBS ?= 1
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -29,7 +31,7 @@ headroom: setup
 	signoff sim $(CONFIG) headroom --corner slow --out build/signoff/headroom
 
 offset300: setup
-	signoff sim $(CONFIG) offset --corner tt --samples 300 --out build/signoff/offset300
+	signoff sim $(CONFIG) offset --corner tt --samples 300 -j $(JOBS) --out build/signoff/offset300
 
 .PHONY: offset_shares offset_slow
 
@@ -37,7 +39,7 @@ offset_shares: setup
 	signoff sim $(CONFIG) offset_shares --corner tt --out build/signoff/offset_shares
 
 offset_slow: setup
-	signoff sim $(CONFIG) offset --corner slow --samples 30 --out build/signoff/offset_slow
+	signoff sim $(CONFIG) offset --corner slow --samples 30 -j $(JOBS) --out build/signoff/offset_slow
 
 gmid: setup
 	$(PYTHON) sweeps/gmid.py
@@ -51,7 +53,7 @@ plots: setup
 
 .PHONY: crossings
 crossings: setup
-	$(PYTHON) sweeps/crossings.py
+	$(PYTHON) sweeps/crossings.py -j $(JOBS)
 
 clean:
 	rm -rf build

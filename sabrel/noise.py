@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from .errors import MeasureError, check_curve
+from .wrdata import numbered_lines
 
 # ngspice 45 .noise names (noise1 spectra / noise2 integrals):
 #   onoise_spectrum / onoise_total                      whole output
@@ -78,21 +79,30 @@ def _split(body):
     return body, None
 
 
-def group_by_device(contrib):
-    """Output noise per device in V^2, summing each device's generators."""
+def _by_device(items):
+    """Each device's own sum and its generators from (name, value) pairs of a noise plot."""
     sums, generators = {}, {}
-    for name, v2 in contrib.items():
-        v2 = float(v2)
-        if not (math.isfinite(v2) and v2 >= 0):
-            raise MeasureError(f"noise contribution {name!r} is {v2}, need finite V^2 >= 0")
+    for name, value in items:
         body = _body(name)
         if body is None:
             continue
         device, generator = _split(body)
         if generator is None:
-            sums[device] = v2
+            sums[device] = value
         else:
-            generators.setdefault(device, {})[generator] = v2
+            generators.setdefault(device, {})[generator] = value
+    return sums, generators
+
+
+def group_by_device(contrib):
+    """Output noise per device in V^2, summing each device's generators."""
+    values = {}
+    for name, v2 in contrib.items():
+        v2 = float(v2)
+        if not (math.isfinite(v2) and v2 >= 0):
+            raise MeasureError(f"noise contribution {name!r} is {v2}, need finite V^2 >= 0")
+        values[name] = v2
+    sums, generators = _by_device(values.items())
     if not sums and not generators:
         raise MeasureError(f"no output noise contributions among {len(contrib)} names")
 
@@ -150,14 +160,7 @@ _FIELD = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 def read_parts(path):
     """Frequency and every noise1 vector of a 'wrdata FILE all' file, keyed by name."""
     path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: no such file")
-    text = path.read_text(errors="replace")
-    if not text.strip():
-        raise MeasureError(f"{path}: file is empty")
-    if not text.endswith("\n"):
-        raise MeasureError(f"{path}: last line has no newline (truncated file)")
-    lines = [(n + 1, line.split()) for n, line in enumerate(text.splitlines()) if line.strip()]
+    lines = numbered_lines(path)
     _, header = lines[0]
     if header[0] != "frequency":
         raise MeasureError(f"{path} line 1: first column is {header[0]!r}, not frequency "
@@ -247,19 +250,13 @@ def split_noise(f, parts, f_lo, f_hi, group=lambda device: device, total="onoise
     white. Raises unless flicker^2 + white^2 is the total^2 within rel_tol."""
     if total not in parts:
         raise MeasureError(f"split_noise: no {total} among {len(parts)} vectors")
-    sums, generators = {}, {}
+    spectra = {}
     for name, spectrum in parts.items():
         spectrum = np.asarray(spectrum, dtype=float)
         if spectrum.shape != np.shape(f):
             raise MeasureError(f"split_noise: {name} has {spectrum.shape} points, frequency {np.shape(f)}")
-        body = _body(name)
-        if body is None:
-            continue
-        device, generator = _split(body)
-        if generator is None:
-            sums[device] = spectrum
-        else:
-            generators.setdefault(device, {})[generator] = spectrum
+        spectra[name] = spectrum
+    sums, generators = _by_device(spectra.items())
     if not generators:
         raise MeasureError(f"split_noise: no noise generators among {len(parts)} vectors")
     for device, spectrum in sums.items():

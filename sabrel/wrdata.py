@@ -26,7 +26,8 @@ def _is_header(fields):
     return not any(_is_number(x) for x in fields)
 
 
-def _lines(path):
+def numbered_lines(path):
+    """The non-blank lines of a whole wrdata file, split into fields, with their line numbers."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -92,7 +93,7 @@ def _block(rows, where, names):
 
 
 def _blocks(path):
-    rows = _lines(path)
+    rows = numbered_lines(path)
     first_line, first = rows[0]
     if not _is_header(first):
         raise MeasureError(f"{path} line {first_line}: no header line of vector names "

@@ -1,8 +1,122 @@
 # Design notes
 
-These notes keep the first cut's operating point, where it departs from the plan, and each design failure met on the way with its cause and fix. Figures are from the schematic (no layout exists yet) and name the run that produced them. Scratch runs of one transconductor were made with ideal tune currents standing in for the DAC, in a scratch deck outside the project; every other figure is from a bench of `signoff/sabrel.toml`.
+These notes keep the operating point of each cut, the attempts at the noise and offset rows with what bound each, the noise and offset shares set against the plan's budgets, where the plan was wrong, and each design failure met on the way with its cause and fix. Every figure is from the schematic (no layout is drawn and no model is built) and names the run that made it. "Scratch copy" means a copy of the project with one change, run with the project's own benches (`signoff sim signoff/sabrel.toml BENCH --corner C --out ...`); "scratch core deck" means a deck outside the project of one transconductor with ideal tune currents, used in the first two attempts only. Unless a row says otherwise, the second cut's figures come from single-bench runs of `signoff sim signoff/sabrel.toml BENCH --corner C` on commit 69a2b10, one run folder a bench and corner, schematic netlists.
 
-## Operating point of the first cut
+## Operating point of the second cut
+
+| Quantity | Plan (Sabrel architecture, "Noise and offset") | First cut | Second cut | Source |
+|---|---|---|---|---|
+| Input pair | at least 80 µm² a device | pfet_01v8_lvt 20/1 | pfet_01v8_lvt 200/1, g_m 438 µS at 30 µA | offset_shares bench, tt |
+| I_B per side | raised to I_B/r with r below 1 | 10.6 µA | 30 µA (tails pfet_01v8 48/4) | |
+| R_S | lowered by r | 15 kΩ | 2.46 kΩ (res_high_po_0p69, l = 4.1) | |
+| R_eff = R_S + 1/g_m1, I_B·R_eff | about 15 kΩ, 0.15 V | about 22 kΩ, 0.23 V | 4.74 kΩ, 0.142 V | offset_shares bench, tt |
+| Masters | g_m/I_D 15 to 16, area up to the pole | nfet_01v8 4/0.5 | nfet_01v8_lvt 48/2.45, g_m/I_D 14.8 | offset_shares bench, tt |
+| Slaves, r | r below 1 | nfet_01v8 4/0.5, r = 1 | nfet_01v8_lvt 16/2.45, r = 1/3 | |
+| k = (g_m/I_D)·I_B·R_eff | near 2.4 | about 3.7 | 2.1 | |
+| R_T, I_T(63) | R_T and I_T unchanged | 10 kΩ, 25.2 µA | 5.1 kΩ (res_high_po_1p41, l = 21), 37 µA (63 units of 0.588 µA) | |
+| Tune source, sink | segmented by the upper code bits | pfet_01v8_lvt 8/2, nfet_01v8 8/4 | pfet_01v8_lvt 12/8 and nfet_01v8_lvt 8/4, not segmented (see the departures) | |
+| Cross mirror | share bounded by its pole | pfet_01v8 40/0.5 | pfet_01v8 75/0.8 with pfet_01v8_lvt 30/1 cascodes | |
+| CMFB injection | one small device split by matched resistors | push-pull into xp and xn | one sink (nfet_01v8 2/0.5) and one source (pfet_01v8_lvt 4/0.5), each split into xp and xn by two res_high_po_0p69 of 19.8 kΩ | |
+| Gm at code 0, 20, 63, one core | | 45.2 µS at code 0 | 116.0, 207.6, 375.9 µS | core bench, tt |
+| Excess phase a core at 10 MHz, code 0, 20, 63 | constant over code and corner | 3.6° at code 0 | 24.1°, 22.5°, 22.0° | core bench, tt |
+| Banks | | fixed 0.69 pF, switched 3.11 pF | fixed 0.51 pF, switched 4.36 pF | |
+| Node-B trim | | 0.61 pF | its own cell, trim: 2.07 pF in both ranges and 1.29 pF switched in for the high range (F19, F21) | |
+| Node-A common-mode capacitors | | none | 0.46 pF from each side of node A to vss | |
+| Supply power, high range, code 63 | bounds I_B | 3.88 mW | 3.23 mW | power bench, tt |
+
+## Choice of the mirror device
+
+`make devices` (sweeps/mirror_devices.py, results in doc/mirror_devices.md) swept one device at the same current and g_m/I_D. Per unit of gate capacitance nfet_01v8_lvt has 2.6 to 3.4 times less gate-referred flicker noise at 1 kHz than nfet_01v8 of the same length, and nfet_01v8 has 1.3 to 1.6 times less V_th mismatch (the kit's coefficients are 3.356 and 5.456 mV·µm). At a 50 MHz pole proxy and 10 µA, nfet_01v8 2.3 µm long gives 19 µVrms of gate-referred flicker and 0.63 mV of σV_th; nfet_01v8_lvt 2.1 µm long gives 3.7 µVrms and 1.0 mV. Flicker was 83% of the first cut's noise power, and the first two attempts below were still bound by nfet_01v8 flicker, so the mirrors are nfet_01v8_lvt, and the mismatch they cost is bought back with area up to the high range's Q spread.
+
+## Attempts at the noise and offset rows
+
+| No. | Sizes | Noise (µVrms) | Offset | Other rows | What bound it |
+|---|---|---|---|---|---|
+| 1 | r = 1/2, I_B 20 µA; nfet_01v8 masters 20/2, slaves 10/2; pair 100/1; R_S 4.4 kΩ; tails 32/4; CMFB split injection | 315.7 tt (noise bench, scratch copy) | not run | HD3 −59.0 dBc tt; tune_ratio 2.29 at fast, a miss; excess phase 18.7° a core | nfet_01v8 flicker (masters 26 and slaves 30 µVrms a core, input-referred), then R_T's and the tune source's white noise; the tune ratio at fast |
+| 2 | r = 1/3, I_B 30 µA; nfet_01v8 masters 30/2; pair 200/1; R_S 2 kΩ; 22 DAC units | about 224 tt, from one core's 57.1 µVrms input-referred (scratch core deck; the filter measured about 1.96 times the core's figure in attempt 3) | not run | tune_ratio 2.97 at fast; power about 4.1 mW estimated from the core's current | power: 22 units for the tune ratio put the power row over 4 mW; noise shares slave flicker 25, R_T 26, source 22 µVrms a core |
+| 3 | nfet_01v8_lvt masters 39/2, slaves 13/2; R_T 5.1 kΩ; 17 units; source pfet_01v8_lvt 12/8, sink nfet_01v8 8/4; R_S 2.97 kΩ (I_B·R_eff 0.158 V); cross mirror 60/0.75 | 163.7 to 167.9 at the three corners, met | −32.6 / +30.0 mV, 3σ of 30 samples at tt, a miss; breakdown σ 8.92 mV | HD3 −55.3 to −53.6 dBc; cmfb_pm 65.3° at fast; q_high 0.701 to 0.757 (`signoff run signoff/sabrel.toml -j 5` on commit cb976f4) | offset: slaves 5.05, cross-mirror outputs 4.31, masters 4.05, cross-mirror diodes 3.26 mV of output σ (offset_shares bench, tt). With R_S at 2.46 kΩ the noise was 153.5 tt but HD3 −50.1 dBc, so R_S was first raised to keep HD3's margin |
+| 4 | R_S 2.46 kΩ (I_B·R_eff 0.142 V); masters 48/2.45, slaves 16/2.45; cross mirror 75/0.8; banks scaled by 1.11 with Gm; fixed trim 3.36 pF (commit bb027de) | 150.2 tt, 144.7 slow, 149.4 fast | −25.8 / +23.5 mV at tt, 3σ of 30 samples, met; breakdown σ 7.16 mV; 300 samples −22.8 / +21.6; slow −30.0 / +27.3 | HD3 −50.5 to −51.2 dBc; cmfb_pm 60.9° at fast; q_low 0.667 to 0.680, q_high 0.686 to 0.754; q_high 0.763 at the slow, hot crossing, a miss (F21) | mirror area by the high range's Q spread; cross-mirror area by node A's CMFB margin at fast and the diode node's headroom at slow; I_B·R_eff by HD3's margin to its stretch goal |
+| 4, trim split | as 4, with the trim split into 2.07 pF fixed and 1.29 pF switched in for the high range (commit 5d97aa8) | 150.5 tt, 144.7 slow, 150.6 fast | −24.8 / +22.8 mV at tt, 3σ of 30 samples, met; breakdown σ 6.98 mV; slow −28.9 / +26.4 | HD3 −49.0 to −49.7 dBc; rejection 28.3 to 28.6 dB; q_low 0.703 to 0.717, q_high 0.684 to 0.741; every row met at the five crossings, but the DAC's sink copy 23 to 35 mV into triode at code 63 at the two 1.71 V, hot crossings (F22) | as 4; with the smaller fixed trim the low range's found code fell from 20–23 to 16–18, and HD3 rose by 1.1 to 1.9 dB at those codes |
+| 4, kept | as 4 with the split trim, and the tune sinks and their DAC diode nfet_01v8_lvt 8/4 (commit 69a2b10) | 146.9 tt, 141.1 slow, 147.4 fast | −21.3 / +18.7 mV at tt, 3σ of 30 samples, met; breakdown σ 7.03 mV; 300 samples −21.3 / +21.1, slow −24.8 / +21.6 ("Runs outside CI") | HD3 −49.0 to −49.7 dBc; tune_ratio 2.69 at fast; q_low 0.703 to 0.717, q_high 0.684 to 0.745 | as 4 |
+
+Steps inside attempt 4, each in a scratch copy of commit cb976f4 with the bias change of F15, the banks scaled by 1.11 and the trim at 2.55 pF unless a row says otherwise, measured with the offset_shares bench at tt, the cmfb and tune benches at fast and the cutoff bench at the three corners:
+
+| Step | Breakdown σ (mV) | cmfb_pm at fast (°) | tune_ratio at fast | q_high, slow to fast | Kept? |
+|---|---|---|---|---|---|
+| R_S 2.46 kΩ and cross mirror 80/1 | 7.37 | 55.1 | 2.61 | 0.695 to 0.760 | no: 0.1° from the limit at fast before layout |
+| R_S 2.46 kΩ alone | 8.16 | 65.1 | 2.61 | 0.683 to 0.743 | base of the next steps |
+| and masters 48/2.45, slaves 16/2.45 | 7.40 | 65.0 | 2.67 | 0.783 to 0.852 at the old trim | yes |
+| and masters 55.2/2.83, slaves 18.4/2.83 (twice the area) | 6.96 | 64.9 | 2.66 | 0.888 to 0.979 at the old trim, a spread of 0.091 | no: the spread leaves no room in 0.66 to 0.76 |
+| 1.5 times the area and cross mirror 60/1 | 6.85 | 59.6 | 2.66 | 0.688 to 0.753 at a 3.36 pF trim | no: slave-b cascodes 21.9 mV from triode at slow, code 63 (F17) |
+| 1.5 times the area and cross mirror 70/1 | 6.75 | 57.2 | 2.66 | 0.790 to 0.867 at the old trim | no: CMFB margin |
+| 1.5 times the area and cross mirror 75/0.8 | 7.16 | 60.9 | 2.67 | 0.686 to 0.754 at a 3.36 pF trim | yes (headroom 56.9 mV) |
+
+## Noise by part, against the plan
+
+Output noise, 1 kHz to 2 MHz, low range, at the found code, summed over the four cores (noise bench, commit 69a2b10; code 18 tt, 16 slow, 17 fast). The plan's columns are the first cut's measured breakdown, which "Noise and offset" of the Sabrel architecture gives in place of the first plan's shares, and rule 7's estimate for the second cut. Each cell is µVrms; the parts add in root-sum-square.
+
+| Part | First cut, tt | Plan's estimate, second cut | Second cut tt (flicker / white) | slow | fast |
+|---|---|---|---|---|---|
+| All | 957 | about 295 tt, 315 slow | 146.9 (34.9 / 142.7) | 141.1 (35.4 / 136.6) | 147.4 (32.3 / 143.8) |
+| Flicker, all parts | 830 of the mirrors alone | about 175 | 34.9 | 35.4 | 32.3 |
+| R_T | 172 | | 73.3 (0 / 73.3) | 77.2 | 66.9 |
+| Masters | 188 white | | 63.0 (10.9 / 62.1) | 57.2 | 65.5 |
+| Slaves, straight to the output | 105 white, all slaves | | 52.2 (14.1 / 50.2) | 44.8 | 58.8 |
+| Slaves, into the cross mirror | | | 39.5 (10.7 / 38.1) | 36.6 | 40.4 |
+| Tune sources | 195 white | | 47.6 (7.5 / 47.0) | 50.5 | 41.5 |
+| Tune sinks | 150 white | | 31.2 (7.9 / 30.2) | 28.0 | 32.0 |
+| Cross mirror, outputs | 78 white, all | | 43.6 (19.3 / 39.1) | 40.1 | 45.9 |
+| Cross mirror, diodes | | | 33.0 (14.6 / 29.6) | 32.7 | 31.4 |
+| R_S | 61 | | 24.4 | 22.4 | 25.3 |
+| Input pair | | | 21.1 | 17.0 | 24.7 |
+| Tails | 61 | | 17.7 | 17.7 | 16.7 |
+| CMFB split resistors, each of four groups | | | 9.3 | 7.5 | 11.0 |
+
+Flicker is 6% of the noise power at tt, against 83% in the first cut. R_T is the largest part (25% of the power at tt, 30% at slow); a smaller R_T needs more tune current for the same gain, and so more power (D4), and the row is met by about 100 µVrms. With nfet_01v8 sinks (commit 5d97aa8) the sinks gave 45.0 µVrms at tt, 28.5 of it flicker, and the total was 150.5.
+
+## Offset by part, against the plan
+
+The offset_shares bench (commit 69a2b10, tt, low range, code 18) moves each of the 148 MOSFETs in the four cores by +1σ of the kit's V_th draw, one at a time in one ngspice session, and prints the change of the differential output. In attempt 4 each core gave the same 3.57 to 3.60 mV, so a core's share is the output figure over 2, which is how the plan's per-core budget counts (output σ = 2 σ_core for four equal cores, as its 3σ = 6σ_core assumes).
+
+| Part | Plan, σ a core (mV) | Second cut, σ a core (mV) | Output σ, four cores (mV) | Attempt 3, output σ (mV) |
+|---|---|---|---|---|
+| All | at most 5, aimed at 4.5 | 3.52 | 7.03 | 8.92 |
+| Input pair | 1.2 | 0.99 | 1.97 | 1.97 |
+| Tails | 1.0 | 0.32 | 0.65 | 0.78 |
+| NMOS mirrors (slaves, masters, cascodes) | 2.5 | 2.38 (slaves 1.86, masters 1.49) | 4.77 (slaves 3.72, masters 2.98) | 6.47 |
+| PMOS cross mirror | 3 to 4 | 2.15 (outputs 1.72, diodes 1.30) | 4.30 (outputs 3.43, diodes 2.59) | 5.40 |
+| Tune source against sink | 1.5 | 0.99 (sources 0.77, sinks 0.63) | 1.99 | 1.98 |
+| CMFB split | 0.2 | below 0.001 | below 0.001 | below 0.001 |
+
+The 30-sample row at tt measured σ = 6.67 mV against the breakdown's 7.03 mV; the 300-sample run below gives the better estimate of the spread.
+
+## Where the plan was wrong
+
+- Noise. Rule 7 and the second review estimated about 295 µVrms at tt and 315 at slow, and expected the row might be out of reach within the power row. The second cut measures 146.9 tt, 141.1 slow and 147.4 fast at 3.23 mW (noise and power benches, commit 69a2b10). The estimate assumed nfet_01v8 mirrors; nfet_01v8_lvt cuts flicker per unit of gate capacitance by 2.6 to 3.4 (`make devices`), and r = 1/3 at I_B = 30 µA cut the input-side white shares. Attempt 1 (nfet_01v8, 315.7 µVrms) agrees with the estimate for that device.
+- Offset, largest share. The plan and D2 put the PMOS cross mirror's share largest. The breakdown of attempt 3 (commit cb976f4) put the slaves first (5.05 mV), the cross mirror's outputs second (4.31); in the second cut the slaves are still first (3.72) with the cross mirror's outputs close behind (3.43).
+- Offset, tails. The plan budgeted 1.0 mV a core for the tails; they give 0.32 (48/4 at 30 µA).
+- Cross mirror bound. D2 bounds the cross mirror by its pole. The bound met was node A's CMFB margin at fast (80 µm² gave 55.1°) and, with the length raised, the slave-b cascodes' headroom at slow (60/1 left 21.9 mV at code 63); a wider, shorter device of the same area (75/0.8) keeps both.
+- Excess phase. Rule 1 expected a 50 to 80 MHz mirror pole, a lag constant over corner, and Q within 0.68 to 0.77 after the trim. The core bench measures 22° to 24° of excess phase a core at 10 MHz (tt), and the high range's Q moves mostly with temperature: 0.684 at slow (−40 C) and 0.745 at fast (85 C), and at the crossings up to 0.763 hot with a fixed trim (F21). A fixed trim that takes it also lowered the low range's Q to 0.667 (F19); the trim is now split by range.
+- D5, unsegmented sinks. The review found long unsegmented sinks leaving saturation at fast, code 63. The 8/4 sink at I_T(63) = 37 µA keeps 123.9 mV above V_DSsat at fast, code 63, and 337.5 mV at slow (headroom bench at fast and slow, commit 69a2b10). The device that did leave saturation was the DAC's PMOS copy that feeds the sink diode, at the 1.71 V, hot crossings (F22).
+
+## Departures from the plan
+
+- The tune sources and sinks are not segmented (rule 3). Long devices (source pfet_01v8_lvt 12/8 at g_m/I_D near 4 at the code in use, sink nfet_01v8_lvt 8/4) keep their g_m low; together they give 56.9 µVrms of the 146.9 at tt, and the row is met without the DAC change that segmenting needs.
+- R_T is 5.1 kΩ with I_T(63) = 37 µA, not the first cut's 10 kΩ and 25 µA: with r = 1/3 the master carries 30 µA, and the lower R_T cuts its noise, the largest part.
+- The CMFB injects through one sink and one source, each split into xp and xn by a matched pair of 19.8 kΩ res_high_po_0p69 (rule 5). Node A carries 0.46 pF from each side to vss, and the CMFB's internal node a 100 fF capacitor, for the common-mode margin (F13).
+- The cross-mirror devices are pfet_01v8 with pfet_01v8_lvt cascodes, as in the first cut (F8). Source degeneration of the cross mirror (rule 4) was not tried: the least headroom at slow, code 63 is 57.3 mV, in the slaves that feed the diode node, and a drop of I·R there would take it.
+- The plan's C_C across the degeneration is not used. Q is set by the capacitor ratio with a trim across node B that takes 2 P_A − P_B and the share that offsets the cores' excess phase (F9): 2.07 pF in both ranges and 1.29 pF more switched in for the high range through the banks' transmission gates (cell trim), so that each range's Q is centred on its own (F19, F21).
+
+## Runs outside CI
+
+The runs that CI does not make are recorded in doc/runs.md with their commands and commits, superseded runs included; the crossings' table is doc/crossings.md. On commit 69a2b10:
+
+- `make offset300`: −21.30 / +21.13 mV (mean −0.08, σ 7.07 mV) over 300 samples at tt, met; σ is 0.6% above the breakdown's 7.03 mV, and the CI row's 30 samples (σ 6.67) are its first 30.
+- `make offset_slow` (slow corner, its own codes 15 to 18): −24.77 / +21.55 mV, σ 7.72 mV, met. On bb027de it was −29.99 / +27.28 mV, met by 0.01 mV.
+- `make crossings`: all 50 row figures pass at the five crossings; q_high is 0.672 to 0.756, cmfb_pm at least 60.3°, tune_ratio at least 2.67, and every device at least 40.0 mV out of triode at code 63. The static common-mode error is 15.7 mV at the slow, hot crossing (F23).
+- `make headroom`: at slow every device is at least 132.8 mV out of triode at the code in use and 57.3 mV at code 63.
+
+## Operating point of the first cut (history)
 
 | Quantity | Plan | First cut | Source |
 |---|---|---|---|
@@ -20,7 +134,7 @@ These notes keep the first cut's operating point, where it departs from the plan
 | Node B trim | none | 0.61 pF fixed across node B (cap_mim_m3_1 17.3 × 17.3) | cutoff bench, three corners |
 | Supply power, high range, code 63 | at most 3.4 mW | 3.88 mW | power bench in `signoff run signoff/sabrel.toml`, tt |
 
-### Departures from the plan
+### Departures of the first cut from the plan
 
 - R_T is 10 kΩ and I_T(63) is 25 µA rather than 7 kΩ and 35 µA. The slaves' DC current rises faster than the small-signal mirror gain (about 10 I_B at a_i = 2.8), so the plan's tune current put the power row over 4 mW. A larger R_T reaches the same gain with less tune current, at a cost in R_T noise.
 - The tune sources are pfet_01v8_lvt 8/2 and the sinks nfet_01v8 8/4. A pfet_01v8 source cannot carry the top-code current at the slow corner with vtp above the DAC's compliance, because its threshold is 1.13 V cold.
@@ -41,8 +155,21 @@ These notes keep the first cut's operating point, where it departs from the plan
 | F7 | Output common mode 96 mV low at slow and 292 mV high at fast after start-up | The CMFB's range was ±2.5 µA against a common-mode imbalance of up to 5 µA in the cross mirror | Push-pull CMFB output with a range of ±10 µA; the error was then 16 mV tt and 6 mV slow |
 | F8 | At fast the output common mode was 86 mV high, and f_c fell from code 60 to 61 in the low range | At ff and 85 C the LVT cross mirror's V_SG was only about 0.35 V, too little for the V_DSsat of the mirror and of its low-voltage cascode, so the diode-side cascode left saturation and the mirror copied 7% high | Fixed on the fourth attempt. Tried and not kept, each in a scratch copy: a wider mirror with more cascode bias (the fall moved to code 62, the common-mode error rose to 132 mV); a self-biased cascode; a larger CMFB pair with added compensation, a 2:1 CMFB mirror ratio and L = 1 µm CMFB mirrors. Kept: pfet_01v8 40/0.5 cross mirror with pfet_01v8_lvt 30/1 cascodes and larger cascode bias resistors in the bias block. `signoff run signoff/sabrel.toml`: power_up 26.5 mV tt, 24.8 slow, 33.7 fast; tune_rises met at all three corners |
 | F9 | Rejection at slow was 23.39 dB in the high range (code 17), against 25; high-range Q spread from 0.666 at slow to 0.760 at fast | C_C across R_S adds a zero: its phase lead raised the gain near 5 f_c (the slow response was −27.9 dB at 79 MHz against −34 dB for an ideal biquad), and its lead scales with R_S·C_C, both high at slow and low at fast, while the cores' lag does not follow it. Without C_C, in a scratch copy, the cutoff bench gave a high-range Q of 0.821 slow, 0.829 tt and 0.837 fast: the excess Q hardly moves with the corner, so a capacitor ratio can take it | C_C removed, node-B trim raised from 0.10 pF to 0.61 pF. A first try of 0.75 pF gave Q 0.685 at tt (cutoff bench, tt); 0.61 pF gives, in `signoff run signoff/sabrel.toml`, rejection 27.67 dB tt, 27.46 slow, 27.79 fast, high-range Q 0.705 to 0.715 and low-range Q 0.693 to 0.696. The trim lowers f_c at code 0 in the high range to 4.9 MHz at tt, so the found codes rose to 16 to 20; the largest relative step is now 6.3% at slow near code 0, a code used only where the passives run low, which the crossings item covers |
-| F10 | At slow and code 63, the slave cascodes that feed the cross-mirror inputs (xmsc1b, xmsc2b in every core) have 64 mV of V_DS against 121 mV of V_DSsat, 57 mV into triode; at the code in use (15) their margin is 38 mV | The pfet_01v8 cross mirror of F8 needs more V_SG cold than the LVT mirror did, which lowers the mirror input node | Open, found by `make headroom` (schematic, slow, low range). f_c still rises with every code at slow and the Gm ratio there is 3.80, so no row misses at the three corners; the top codes matter only where the passives run high, at the crossings. Listed in signoff/pending as headroom_code63_slow; the fix belongs to the corner work (a lower cascode bias for the cross-side slaves, or a 1:2 cross mirror) |
+| F10 | At slow and code 63, the slave cascodes that feed the cross-mirror inputs (xmsc1b, xmsc2b in every core) had 64 mV of V_DS against 121 mV of V_DSsat, 57 mV into triode; at the code in use (15) their margin was 38 mV | The pfet_01v8 cross mirror of F8 needs more V_SG cold than the LVT mirror did, which lowers the mirror input node | Fixed in the second cut by F15 and F17: `make headroom` (commit bb027de, slow) shows every device at least 96.9 mV out of triode at the code in use (20) and 56.9 mV at code 63 |
+| F11 | A capacitor across R_T, meant to cancel the pole of R_T with the slave gates, took 0.6° of about 17° of excess phase a core | The R_T pole gives about 5.6° of it; most of the rest is at the master node, which a capacitor across R_T does not reach | Dropped (core bench, scratch copy); the node-B trim takes the excess phase |
+| F12 | With the CMFB's current split into xp and xn by resistors, Gm fell 12%, by a different amount at each code | The split joins xp and xn through the resistors' common node, a differential shunt across the two cross-mirror inputs | One sink and one source, each split by a matched pair of 19.8 kΩ res_high_po_0p69 (l = 41), large against the diode node's 2.7 kΩ |
+| F13 | A wider CMFB error pair cut node A's common-mode margin at fast to 41° | Its larger g_m raised the crossing of node A's loop, where three cores' loops add | 0.45 pF from each side of node A to vss and 100 fF on the CMFB's internal node; cmfb_pm 60.9° fast, 63.6° tt, 65.8° slow (cmfb bench, commit bb027de) |
+| F14 | CMFB mirrors of L = 1 µm lowered the margin further | Their poles fell towards node A's crossing | Kept at L = 0.5 µm |
+| F15 | With the second cut's first sizes, the slave-b cascodes were about 40 mV into triode at slow, code 63 | The slave cascode bias (xr3, 40 kΩ) left the cascode too little V_DS under the cross-mirror diode node | xr3 27 kΩ (l = 57) lowers vcns by about 100 mV; min margin 54.8 mV at code 63 (`make headroom`, slow, work tree on cb976f4) |
+| F16 | The larger node-B trim pushed the high range's codes up | More capacitance at node B needs more Gm | The banks' fixed capacitor cut from 0.78 to 0.45 pF at that step (0.51 pF after scaling with Gm) |
+| F17 | Cross mirror 60/1 (for its offset share) left the slave-b cascodes 21.9 mV from triode at slow, code 63 | The longer device needs more V_SG, which lowers the diode node | Cross mirror 75/0.8, the same 60 µm² at W/L 94: 56.9 mV (headroom bench, slow, bb027de). Slave cascodes of 60/0.5 with a 1/15 replica gave 44.3 mV too, but raised q_high at fast to 0.767 (cutoff bench, scratch copy), so were not kept |
+| F18 | Cross mirror 80/1 cut node A's margin at fast to 55.1° | Its gate capacitance lowers the pole at xp and xn inside the common-mode loop | 60 µm² (75/0.8): 60.9° |
+| F19 | With one fixed trim of 3.36 pF, q_low was 0.667 at slow against 0.66 while q_high was 0.754 at fast against 0.76 | The fixed trim across node B takes the high range's excess phase and lowers the low range's Q with it | The trim split by range (F21). Before that, a larger fixed bank capacitor (0.72 pF) did not narrow the high range's spread (0.063) and pushed the found codes to 48 at fast (cutoff bench, scratch copy) |
+| F20 | Mirrors of twice the area (55.2/2.83 and 18.4/2.83) spread q_high over 0.091 from slow to fast | The mirror capacitance adds excess phase that moves with the corner | Mirrors of 1.5 times the area (48/2.45 and 16/2.45): spread 0.069 |
+| F21 | At the slow, hot crossing (ss, 1.71 V, 85 C, passives high) q_high was 0.763 against 0.76 (`make crossings`, commit bb027de) | The high range's Q rises with temperature (0.686 at slow, −40 C; 0.754 at fast, 85 C): the lag at the 1/g_m nodes grows as g_m/I_D falls when hot, and no fixed trim also keeps q_low above 0.66 | A new cell, trim: 2.07 pF across node B in both ranges, and 1.29 pF more through transmission gates in the high range alone. Four sizes were tried in scratch copies (cutoff bench at tt, slow, fast and the two crossings with the widest Q); 32 × 32 and 25.2 × 25.2 µm give q_low 0.703 to 0.717 and q_high 0.684 to 0.741 at the three corners (commit 5d97aa8) |
+| F22 | At the two 1.71 V, 85 C crossings the DAC's PMOS copy of the vtp diode (xmc, pfet_01v8_lvt 12/8), which feeds the vtn diode, was 23 mV (slow, hot) and 35 mV (fast, 1.71 V) into triode at code 63; no row missed (`make crossings`, commit 5d97aa8) | At 37 µA its V_DSsat is 0.79 to 0.83 V, and the nfet_01v8 vtn diode takes about 0.95 V of the 1.71 V | The vtn diode and the tune sinks it copies to made nfet_01v8_lvt 8/4: at least 40 mV at code 63 at all five crossings and the three corners; the sinks' flicker fell from 28.5 to 7.9 µVrms (commit 69a2b10; headroom and noise benches) |
+| F23 | The static common-mode error is 15.7 mV at the slow, hot crossing (code 0, high range), against the 15 mV this project aims for at every code; power_up there is 12.7 mV against 50 | An operating-point probe shows the CMFB's error pair 17% out of balance: its ratio-2 mirrors (sink 2/0.5 from a 1/0.5 diode, source 4/0.5 from 2/0.5) copy 2.34 and 1.88 times, the narrow-width effect of F6 plus λ at L = 0.5 µm | Open. Sink and source made of unit-width copies brought the slow, hot figure at code 0 to −9.4 mV, but the largest error then moved to code 63, where the loop gain is lowest (41 dB), at 17.3 to 23.3 mV at the three corners and four of the crossings (startup bench, scratch copy), so it was not kept. More loop gain at code 63 without costing node A's margin is the fix; listed in signoff/pending |
 
 ## Open items
 
-The rows still missed are noise (857 to 1029 µVrms against 250; mirror-master flicker noise and the poly resistors) and offset (−138 and +133 mV at tt against ±30 mV; not yet broken down by device, with the mirror masters the first suspects). No attempt at either has been made yet: they wait for the noise and mismatch work, which will segment the tune devices and enlarge the masters. The headroom of the cross-side slave cascodes at slow and code 63 (F10) is open too, though no row misses from it at the three corners. All of these stand in signoff/pending with their figures, together with the model, the drawn core, the datasheet and the runs at the crossings of the specification's ranges.
+Every row that a transistor bench judges is met on the schematic at the three corners and at the five crossings, noise and offset included. Open, and listed in signoff/pending: the static common-mode error at the slow, hot crossing (F23; 15.7 mV against the 15 mV aimed for, with no row missed); the Verilog-A model with model_agreement, dynamic_range and the R_T fault; the drawn and extracted core with its extracted cmfb_pm and tune_ratio and the layout fault; the datasheet. Margins to watch once the core is extracted: q_high 0.756 at the slow, hot crossing against 0.76; cmfb_pm 60.3° at the typical-low crossing and 60.9° at fast against 55; the straight slaves 40.0 mV from triode at code 63 at the fast, 1.71 V crossing; HD3 −49.0 dBc against the −46 dBc stretch goal. The tune devices are not segmented (rule 3); the noise row does not need it.

@@ -1,0 +1,52 @@
+# Runs outside CI
+
+The long runs that CI does not make, each with its command, the commit it ran on and its result, failures and superseded runs too. All are schematic runs (no layout is drawn); none comes from the model (not built). The circuit signed off by CI is that of commit 69a2b10; later commits change documents and comments only, not the circuit. The design notes give the reasons for each change between the runs.
+
+## Offset over 300 samples at tt
+
+`make offset300 JOBS=3` (`signoff sim signoff/sabrel.toml offset --corner tt --samples 300 -j 3`), fixed seeds, low range, each sample at its own found code.
+
+| Commit | Result (mean ± 3σ) | σ | Samples' range | Found codes | Status |
+|---|---|---|---|---|---|
+| 69a2b10 | −21.30 / +21.13 mV (mean −0.08 mV) | 7.07 mV | −22.04 to +20.09 mV | 16 to 20 | met; the first 30 samples are the CI row's (−21.30 / +18.70 mV) |
+| bb027de | −22.77 / +21.58 mV | 7.39 mV | −27.26 to +18.22 mV | 21 to 26 | met; superseded by the trim split and the LVT sinks |
+
+## Offset at the slow corner at its own code
+
+`make offset_slow JOBS=2` (`signoff sim signoff/sabrel.toml offset --corner slow --samples 30 -j 2`): 30 fixed-seed samples at ss, 1.71 V, −40 C with the passives high, each at the code its own search finds at slow.
+
+| Commit | Result (mean ± 3σ) | σ | Samples' range | Found codes | Status |
+|---|---|---|---|---|---|
+| 69a2b10 | −24.77 / +21.55 mV (mean −1.61 mV) | 7.72 mV | −20.18 to +13.31 mV | 15 to 18 | met |
+| 5d97aa8 | −28.88 / +26.44 mV | 9.22 mV | −31.31 to +15.77 mV | 15 to 18 | met by 1.1 mV; superseded |
+| bb027de | −29.99 / +27.28 mV | 9.54 mV | −32.04 to +16.91 mV | 19 to 22 | met by 0.01 mV; superseded |
+
+The tune sinks' change to nfet_01v8_lvt moved the mismatch draws of the whole circuit as well as the sinks' own share, so the drop from 5d97aa8 to 69a2b10 is not the sinks' share alone; the offset_shares bench gives 6.98 and 7.03 mV of output σ at tt for the two.
+
+## Crossings of the specification's ranges
+
+`make crossings JOBS=3` (`python3 sweeps/crossings.py -j 3`): each block's shortest bench (cutoff, tune, cmfb, startup, headroom) at the five crossings in sweeps/crossings.toml, schematic netlists without mismatch. The table of the last run is doc/crossings.md, which the script writes.
+
+| Commit | Rows | Other findings | Status |
+|---|---|---|---|
+| 69a2b10 | 50 pass, 0 miss | every device at least 40.0 mV out of triode at code 63 (least at fast, 1.71 V, 85 C) and 65.5 mV at the code in use; the static common-mode error is 15.7 mV at the slow, hot crossing (code 0), against the 15 mV aimed for (F23, in signoff/pending) | kept: doc/crossings.md |
+| 5d97aa8 | 50 pass, 0 miss | the DAC's sink copy 23.4 mV (slow, hot) and 34.9 mV (fast, 1.71 V) into triode at code 63 (F22) | superseded |
+| bb027de | 49 pass, 1 miss: q_high 0.7631 at slow, hot against 0.76 (F21) | the same DAC triode at code 63 (F22) | superseded |
+
+## Headroom
+
+The headroom bench (`make headroom` runs it at slow; `signoff sim signoff/sabrel.toml headroom --corner C` at the others) prints every device's |V_DS| less its V_DSsat at the code in use and at code 63, except the switches that are in triode by design.
+
+| Commit | Corner | Least margin at the code in use | Least margin at code 63 | Devices under 40 mV |
+|---|---|---|---|---|
+| 69a2b10 | slow | 132.8 mV (code 16) | 57.3 mV (the slaves into the cross mirror) | 0 |
+| 69a2b10 | tt | 104.8 mV (code 18) | 51.6 mV (the straight slaves) | 0 |
+| 69a2b10 | fast | 66.8 mV (code 17) | 41.3 mV (the straight slaves) | 0 |
+
+## Offset breakdown and noise breakdown
+
+`make offset_shares` (offset_shares bench, tt) and the noise bench at the three corners, commit 69a2b10: their tables are set against the plan's budgets in the design notes ("Noise by part" and "Offset by part").
+
+## Mirror-device comparison
+
+`make devices` (sweeps/mirror_devices.py) ran on commit a2d83dd; it depends on the kit alone, not on the circuit. Its tables and conclusion are in doc/mirror_devices.md.
