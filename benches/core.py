@@ -18,7 +18,7 @@ GROUPS = 8
 
 
 def fixture(setting, code):
-    """One gm_core from the tune DAC and bias, outputs held at vcm, node a's bank as load."""
+    """One gm_core from the tune DAC and bias, its outputs held at vcm through ammeters."""
     vdd = setting.vdd
     lines = [f"vdd vdd 0 {vdd}",
              "iref vdd iref 10u",
@@ -38,7 +38,6 @@ def fixture(setting, code):
               "voutp outp cmo 0",
               "voutn outn cmo 0",
               "xdut inp inn outp outn outp outn vcm vbp vcn vcns vcp vtp vtn vdd 0 gm_core",
-              "xbank outp outn 0 vdd 0 cap_bank",
               "hp op 0 ccvs voutp 1",
               "hn od op ccvs voutn -1",
               "rod od 0 1g noisy=0"]
@@ -98,10 +97,11 @@ def measure_code(setting, code):
           file=sys.stderr)
     print(noise.split_table(split), file=sys.stderr)
 
-    # the output current is inverted against the input: excess phase is the lag past 180 degrees
+    # excess phase: the phase at F_PHASE less that at F_LO, wrapped into one turn
     lag = math.degrees(phase[1] - phase[0])
     lag = (lag + 180) % 360 - 180
-    figures = {f"gm_us_c{code}": magnitude[0] * 1e6,
+    # Gm as the tune bench reads it: half the differential output current per differential volt
+    figures = {f"gm_us_c{code}": magnitude[0] / 2 * 1e6,
                f"excess_phase_deg_c{code}": lag,
                f"supply_ua_c{code}": -supply[0] * 1e6,
                f"noise_in_uvrms_c{code}": total * 1e6,

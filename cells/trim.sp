@@ -7,7 +7,7 @@ xmi2 rangeb range vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.24
 xc1 p n sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2.07 pf: 2 pa - pb plus the low range's share of the cores' excess phase, q near 0.71 in the low range
 
 * p side switch, on in the high range
-xmtn1 p range ptop vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ the banks' switch, about 250 ohm at ss against 1.29 pf
+xmtn1 p range ptop vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ the banks' transmission gate at the same sizes, so both switch alike over the corners
 xmtp1 p rangeb ptop vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=0.35 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ l=0.35 is the lvt minimum
 
 * switched part, high range only

@@ -32,7 +32,7 @@ All figures come from the schematic netlists (no layout is drawn yet, and no mod
 | Gm at code 63 over code 0 (tune_ratio) | ≥ 2.5 | 3.24 | 4.04 | 2.69 |
 | Supply power, high range, code 63 (power) | ≤ 4 mW | 3.23 | — (set at tt only) | — (set at tt only) |
 | Output common-mode error after supply ramp (power_up) | ≤ 50 mV | 4.7 | 8.0 | 1.6 |
-| Static common-mode error, largest over every code and both ranges (printed by the startup bench beside power_up; no row) | | 7.2 | 10.8 | 2.6 |
+| Static common-mode error, largest over every low-range code and codes 0 and 63 of the high range (printed by the startup bench beside power_up; no row) | | 7.2 | 10.8 | 2.6 |
 | f_c rises with every code, both ranges (tune_rises) | 1 | 1 | 1 | 1 |
 | Passband peaking, low / high range (peaking_low, peaking_high) | ≤ 0.5 dB | 0.00001 / 0 | 0 / 0 | 0.0013 / 0 |
 | Fitted pole Q, low / high range (q_low, q_high) | 0.66 to 0.76 | 0.711 / 0.714 | 0.703 / 0.684 | 0.717 / 0.745 |

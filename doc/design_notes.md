@@ -17,7 +17,7 @@ These notes keep the operating point of each cut, the attempts at the noise and 
 | Tune source, sink | segmented by the upper code bits | pfet_01v8_lvt 8/2, nfet_01v8 8/4 | pfet_01v8_lvt 12/8 and nfet_01v8_lvt 8/4, not segmented (see the departures) | |
 | Cross mirror | share bounded by its pole | pfet_01v8 40/0.5 | pfet_01v8 75/0.8 with pfet_01v8_lvt 30/1 cascodes | |
 | CMFB injection | one small device split by matched resistors | push-pull into xp and xn | one sink (nfet_01v8 2/0.5) and one source (pfet_01v8_lvt 4/0.5), each split into xp and xn by two res_high_po_0p69 of 19.8 kΩ | |
-| Gm at code 0, 20, 63, one core | | 45.2 µS at code 0 | 116.0, 207.6, 375.9 µS | core bench, tt |
+| Gm at code 0, 20, 63, one core (half the differential output current per differential volt, as the tune bench reads it) | | 45.2 µS at code 0 | 58.0, 103.8, 188.0 µS | core bench, tt, circuit of 69a2b10; the tune bench gives the same 58.0 and 188.0 |
 | Excess phase a core at 10 MHz, code 0, 20, 63 | constant over code and corner | 3.6° at code 0 | 24.1°, 22.5°, 22.0° | core bench, tt |
 | Banks | | fixed 0.69 pF, switched 3.11 pF | fixed 0.51 pF, switched 4.36 pF | |
 | Node-B trim | | 0.61 pF | its own cell, trim: 2.07 pF in both ranges and 1.29 pF switched in for the high range (F19, F21) | |
