@@ -5,9 +5,9 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical setup test pytest signoff headroom offset300 gmid devices plots clean
+.PHONY: typical setup test pytest signoff layout headroom offset300 gmid devices plots clean
 
-typical: setup
+typical: setup layout
 	signoff sim $(CONFIG) cutoff --corner tt --out build/signoff/typical.cutoff
 	signoff sim $(CONFIG) main --corner tt --out build/signoff/typical.main
 
@@ -23,22 +23,27 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# the drawn transconductor, from its schematic
+layout: setup
+	mkdir -p build/gds
+	$(PYTHON) layout/gm_core.py build/gds/gm_core.gds
+
+signoff: layout
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		signoff run $$config || status=1; done; exit $$status
 
-headroom: setup
+headroom: setup layout
 	signoff sim $(CONFIG) headroom --corner slow --out build/signoff/headroom
 
-offset300: setup
+offset300: setup layout
 	signoff sim $(CONFIG) offset --corner tt --samples 300 -j $(JOBS) --out build/signoff/offset300
 
 .PHONY: offset_shares offset_slow
 
-offset_shares: setup
+offset_shares: setup layout
 	signoff sim $(CONFIG) offset_shares --corner tt --out build/signoff/offset_shares
 
-offset_slow: setup
+offset_slow: setup layout
 	signoff sim $(CONFIG) offset --corner slow --samples 30 -j $(JOBS) --out build/signoff/offset_slow
 
 gmid: setup
@@ -50,9 +55,11 @@ devices: setup
 plots: setup
 	$(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
 	$(PYTHON) sweeps/gmid.py plot
+	mkdir -p build/gds
+	$(PYTHON) layout/gm_core.py build/gds/gm_core.gds --png doc/gm_core_layout.png
 
 .PHONY: crossings
-crossings: setup
+crossings: setup layout
 	$(PYTHON) sweeps/crossings.py -j $(JOBS)
 
 clean:

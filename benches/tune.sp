@@ -1,4 +1,8 @@
 tune ratio of one transconductor
+* the bias, the tune DAC and the bank as schematics, where the configuration does not supply them
+.include cells/bias.sp
+.include cells/tune_dac.sp
+.include cells/cap_bank.sp
 vdd vdd 0 {vdd}
 iref vdd iref 10u
 xbias iref vbp vcn vcns vcp vcm vdd 0 bias

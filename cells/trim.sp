@@ -11,7 +11,7 @@ xmtn1 p range ptop vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22
 xmtp1 p rangeb ptop vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=0.35 ad=3.19 as=3.19 pd=22.58 ps=22.58 $ l=0.35 is the lvt minimum
 
 * switched part, high range only
-xc2 ptop nbot sky130_fd_pr__cap_mim_m3_1 w=25.2 l=25.2 $ 1.29 pf for the larger excess phase at 10 mhz, which the low range must not see; centres q_high over corners and crossings
+xc2 ptop nbot sky130_fd_pr__cap_mim_m3_1 w=26.75 l=26.75 $ 1.45 pf for the larger excess phase at 10 mhz, which the low range must not see; centres q_high of the extracted core over corners and crossings
 
 * n side switch
 xmtn2 n range nbot vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 ad=3.19 as=3.19 pd=22.58 ps=22.58

@@ -42,6 +42,25 @@ def read_config(path, seen=()):
     return own, corners, specs, benches
 
 
+def drawn_cells(path, seen=()):
+    """Cells that the configuration or its includes simulate from a layout."""
+    path = Path(path)
+    if path in seen:
+        raise SystemExit(f"crossings: {path} includes itself")
+    data = tomllib.loads((ROOT / path).read_text())
+    drawn = [entry["name"] for entry in data.get("cell", []) if entry.get("layout")]
+    includes = data.get("include", [])
+    for name in [includes] if isinstance(includes, str) else includes:
+        drawn += drawn_cells(name, seen + (path,))
+    return drawn
+
+
+def netlist_text(drawn):
+    if not drawn:
+        return "schematic netlists"
+    return f"{', '.join(drawn)} extracted from its layout and the other blocks schematic"
+
+
 def parse_summary(output, bench, corner, folder=None):
     """Figures of signoff sim's summary line 'BENCH CORNER: a=1, b=2'; else (None, reason).
 
@@ -166,11 +185,11 @@ def cell(text):
     return str(text).replace("|", "/").replace("\n", " ")
 
 
-def write_table(path, crossings, benches, specs, runs, partial, state, as_printed):
+def write_table(path, crossings, benches, specs, runs, partial, state, as_printed, netlists="schematic netlists"):
     names = [c["name"] for c in crossings]
     when = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     lines = [f"<!-- {BANNER} -->", "", "# Crossings of the specification's ranges", "",
-             f"Ran on the {state}, {when}, schematic netlists without mismatch, "
+             f"Ran on the {state}, {when}, {netlists}, without mismatch, "
              f"{', '.join(benches)} at each crossing.", ""]
     if partial:
         lines += [f"Partial run: {partial}.", ""]
@@ -277,7 +296,8 @@ def main():
     table = Path(arguments.table)
     table = table if table.is_absolute() else ROOT / table
     state = source_state(arguments.table)
-    counts, failed = write_table(table, crossings, benches, specs, runs, "; ".join(partial), state, as_printed)
+    counts, failed = write_table(table, crossings, benches, specs, runs, "; ".join(partial), state, as_printed,
+                                 netlist_text(drawn_cells(CONFIG)))
     print(f"crossings: {counts['pass']} pass, {counts['miss']} miss, {counts['fail']} not measured, "
           f"{failed} runs failed; table {table}")
     sys.exit(1 if counts["miss"] or counts["fail"] or failed else 0)

@@ -94,3 +94,9 @@ def test_parse_summary_cut_short(tmp_path):
     assert figures is None and "count" in reason
     figures, reason = crossings.parse_summary(cut, "cmfb", "tt", tmp_path / "missing")
     assert figures is None and "0 bench logs" in reason
+
+
+def test_netlist_text_names_the_drawn_cells():
+    assert crossings.drawn_cells(crossings.CONFIG) == ["gm_core"]
+    assert crossings.netlist_text([]) == "schematic netlists"
+    assert crossings.netlist_text(["gm_core"]).startswith("gm_core extracted")
