@@ -7,7 +7,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 
-import gm_core as layout  # noqa: E402
+import drawing as layout  # noqa: E402
+import gm_core as plan  # noqa: E402
 
 
 @pytest.fixture(scope="module")
@@ -31,22 +32,23 @@ def test_flatten(core):
 def test_every_unit_in_the_floorplan_once(core):
     _, devices = core
     names = {d["name"] for d in devices}
-    assert set(layout.SPLIT) <= names and set(layout.SNAKE) <= names
-    wanted = {(d["name"], k) for d in devices for k in range(len(layout.units(d)))}
-    listed = layout.leaves(layout.FLOORPLAN)
+    assert set(plan.SPLIT) <= names and set(plan.SNAKE) <= names
+    wanted = {(d["name"], k) for d in devices for k in range(len(layout.units(d, plan)))}
+    listed = layout.leaves(plan.FLOORPLAN)
     assert sorted(listed) == sorted(wanted)
 
 
 def test_units_keep_the_schematic_sizes(core):
     _, devices = core
     by_name = {d["name"]: d for d in devices}
-    pair = layout.units(by_name["x1.xmp2"])
+    pair = layout.units(by_name["x1.xmp2"], plan)
     assert len(pair) == 4
     assert sum(p["w"] * p["nf"] for _, _, p in pair) == pytest.approx(200)
-    (_, gen, snake), = layout.units(by_name["x2.xrsn"])
+    (_, gen, snake), = layout.units(by_name["x2.xrsn"], plan)
     assert gen == "res_high_po_0p35" and snake["nx"] == 60
     bends = (snake["nx"] - 1) * layout.BEND_LENGTH[gen]
-    assert snake["l"] * snake["nx"] + bends == pytest.approx(2010, abs=0.05)
+    # segments on a 10 nm grid: within 0.1%, inside the match's 1%
+    assert snake["l"] * snake["nx"] + bends == pytest.approx(2010, rel=1e-3)
 
 
 def box(x0, y0, x1, y1):
