@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading it against the specification and working concrete cases through it. The findings below are the project's record of each fault, its fix, and the test or run that covers it. R1 to R8 come from the first review of the plan; S1 to S3 from a second review; D1 to D5 from the review of the noise and offset rules after the first cut was measured. Status says whether the covering run exists now or waits for the corner, layout or model work.
+The plan was reviewed before design by reading it against the specification and working concrete cases through it. The findings below are the project's record of each fault, its fix, and the test or run that covers it. R1 to R8 come from the first review of the plan; S1 to S3 from a second review; D1 to D5 from the review of the noise and offset rules after the first cut was measured; L1 to L4 from working the drawn core's extraction through the rows. Status says whether the covering run exists now or waits for the model work. From commit 96926a0 the filter's benches simulate gm_core extracted from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -17,26 +17,26 @@ The plan was reviewed before design by reading it against the specification and 
      - A square-law mirror gain overstated a_i(63). Swept curves gave 2.0 at fast and 1.25 with a starved slave, so no code reached the cutoff at the slow, hot crossing.
      - tune_ratio fails everywhere, cutoff fails at a crossing
      - Masters in moderate inversion (first cut g_m/I_D 17 at L = 0.5 µm; second cut nfet_01v8_lvt 48/2.45 at g_m/I_D 14.8), slaves with their own cascode bias set for code 63, sizes taken from the committed gm/ID sweeps (sweeps/gmid.py) and the mirror-device comparison (``make devices``)
-     - tune bench at three corners (3.24 tt, 4.04 slow, 2.69 fast, commit 69a2b10, schematic); tune and cutoff benches at the five crossings (``make crossings``, doc/crossings.md)
+     - tune bench at three corners (3.10 tt, 3.80 slow, 2.61 fast, commit 2887567, extracted core; 3.24, 4.04, 2.69 on the schematic, 69a2b10); tune and cutoff benches at the five crossings (``make crossings``, doc/crossings.md)
      - Covered at the three corners and the crossings; the rows there are in doc/crossings.md
    * - R2
      - The noise budget left out the split tails and R_T, and gave the tune source too little noise; one core came to about 150 nV/√Hz.
      - noise fails by about 4 dB
      - Shares for every part, flicker included, measured by the noise bench. The second cut: I_B 30 µA, R_S 2.46 kΩ (I_B·R_eff 0.142 V), nfet_01v8_lvt mirrors, R_T 5.1 kΩ, long tune devices (design notes, attempts 1 to 4)
      - noise bench at three corners, printing its flicker and white totals, each device group's share and the five largest contributions
-     - Covered; the second cut meets the row: 146.9 µVrms tt, 141.1 slow, 147.4 fast (noise bench, commit 69a2b10, schematic)
+     - Covered; the second cut meets the row: 148.5 µVrms tt, 143.8 slow, 147.9 fast on the extracted core (commit 2887567; 146.9, 141.1, 147.4 on the schematic, 69a2b10)
    * - R3
      - Mirror mismatch is referred to the input several times over, the 1:4 cross mirror multiplied it, and the tune source against its sink had no share.
      - offset fails
      - 1:1 cross mirror, I_B·R_S lowered, tune devices as large matched pairs on vtp and vtn
      - offset row with 30 samples in CI; ``make offset300`` for 300 samples; ``make offset_slow`` at slow at its own code; the offset_shares bench for each device's share
-     - Covered: −21.3 and +18.7 mV at tt over 30 samples (commit 69a2b10); the 300-sample and slow-corner runs are in doc/runs.md
+     - Covered: −16.8 and +18.1 mV at tt over 30 samples on the extracted core (commit 2887567); the 300-sample and slow-corner runs, on the schematic (69a2b10), are in doc/runs.md
    * - R4
      - Three cores sense and drive node A, so its common-mode loop gain is the sum of three and a probe in one core never reaches 0 dB.
      - cmfb_pm unmeasurable and short
      - Each CMFB sized for the triple loop; node A measured with all three sense inputs broken by one common-mode probe (separate sense ports on gm_core)
      - cmfb bench, both nodes and both ranges, three corners; the planted fault with the sense and reference inputs exchanged fails power_up
-     - Covered on the schematic; the extracted core waits for layout
+     - Covered on the extracted core: least margin 62.4° (fast), 64.5° tt, 66.3° slow, at least 61.9° at the crossings (commit 2887567)
    * - R5
      - Sense resistors of 500 kΩ load the nodes, lower Q and move f_c 4 to 9% from a lossless model.
      - model_agreement fails, function loses margin
@@ -46,7 +46,7 @@ The plan was reviewed before design by reading it against the specification and 
    * - R6
      - A 1:4 cross mirror's pole falls to about 60 MHz at code 0 at fast and lifts f_3dB 4.7% in the high range.
      - cutoff_high fails at a crossing
-     - 1:1 cross mirror (second cut pfet_01v8 75/0.8). C_C was tried for the excess phase and removed (its zero cost rejection at slow); the node-B trim takes the excess phase, with a part switched in for the high range alone, and the high range's Q is 0.684 to 0.745 at the three corners and 0.672 to 0.756 at the crossings
+     - 1:1 cross mirror (second cut pfet_01v8 75/0.8). C_C was tried for the excess phase and removed (its zero cost rejection at slow); the node-B trim takes the excess phase, with a part switched in for the high range alone, and the high range's Q is 0.670 to 0.757 at the three corners and 0.671 to 0.756 at the crossings on the extracted core (commit 2887567)
      - cutoff bench in the high range at fast; the ff, 1.89 V, −40 C crossing
      - Covered at the three corners and the crossings (doc/crossings.md); the trim is now split by range (design notes, F21)
    * - R7
@@ -60,13 +60,13 @@ The plan was reviewed before design by reading it against the specification and 
      - headroom breaks at slow
      - vcm 0.65 V from a supply divider, ±25 mV for the driving stage
      - ``make headroom``: V_DS less V_DSsat of every device at slow, at the found code and at code 63
-     - Covered by the run: at slow every device is at least 132.8 mV out of triode at the code in use (16) and 57.3 mV at code 63 (commit 69a2b10); at least 40.0 mV at code 63 at every crossing (doc/crossings.md)
+     - Covered by the run: at slow every device is at least 133.4 mV out of triode at the code in use (15) and 50.5 mV at code 63 (commit 2887567, extracted core); at code 63 the straight slaves keep 34.6 mV at the fast, 1.71 V crossing and every device at least 40.9 mV at the others (doc/crossings.md, design notes F31)
    * - S1
      - With banks in a 1:2 ratio, node A's larger fixed capacitance raises Q in the high range. Held in the first cut: Q 0.867 and 0.50 dB of peaking at tt, and excess phase added to it.
      - the Q of 0.707 missed with every row passing
-     - A trim across node B, outside the banks (cell trim), which takes 2 P_A − P_B and the share that offsets the cores' excess phase: 2.07 pF in both ranges and 1.29 pF more in the high range, where the excess phase is larger. A C_C across R_S for the excess phase was tried first and removed: its lead followed R_S·C_C across the corners and cost rejection at slow. One fixed trim (0.61 pF in the first cut, 3.36 pF in the second) could not keep both ranges' Q centred once the mirrors grew
+     - A trim across node B, outside the banks (cell trim), which takes 2 P_A − P_B and the share that offsets the cores' excess phase: 2.07 pF in both ranges and 1.45 pF more in the high range, where the excess phase is larger (1.29 pF before the drawn core). A C_C across R_S for the excess phase was tried first and removed: its lead followed R_S·C_C across the corners and cost rejection at slow. One fixed trim (0.61 pF in the first cut, 3.36 pF in the second) could not keep both ranges' Q centred once the mirrors grew
      - cutoff bench, rows q_low, q_high, peaking_low and peaking_high
-     - Covered; the trim is split by range (2.07 pF fixed, 1.29 pF in the high range): q_low 0.703 to 0.717 and q_high 0.684 to 0.745 at the three corners, 0.672 to 0.756 at the crossings (commit 69a2b10)
+     - Covered on the extracted core: q_low 0.709 to 0.726 and q_high 0.670 to 0.757 at the three corners, 0.671 to 0.756 at the crossings (commit 2887567); see L1
    * - S2
      - R_T, master and tune-device noise exceed their shares, and the tune devices' g_m at the code in use is far above the 20 µS that the shares assume.
      - noise over 250 µVrms
@@ -78,13 +78,13 @@ The plan was reviewed before design by reading it against the specification and 
      - a stable reading at code 63 can hide 49° at code 0
      - The cmfb bench runs codes 0, 32 and 63 in both ranges on both nodes and reports the least margin
      - cmfb bench
-     - Covered: least margin 60.9° at fast, 63.6° tt, 65.8° slow (cmfb bench, commit 69a2b10, schematic); 60.3° to 66.4° at the crossings
+     - Covered: least margin 62.4° at fast, 64.5° tt, 66.3° slow (cmfb bench, commit 2887567, extracted core); 61.9° to 66.8° at the crossings
    * - D1
      - A mirror at g_m/I_D 9 gives a slave-to-master gain ratio of about 1.5 at fast, and its V_DSsat at code 63 breaks the slow corner's headroom.
      - tune_ratio fails at fast; headroom breaks at slow
      - Masters nfet_01v8_lvt 48/2.45 at g_m/I_D 14.8 (30 µA), slaves 16/2.45 at a third of the master; area raised to the limit that the high range's Q spread allows (design notes, attempt 4)
      - tune bench at three corners and the crossings; ``make headroom``
-     - Covered: tune_ratio 3.24 tt, 4.04 slow, 2.69 fast, at least 2.67 at the crossings; at slow every device at least 57.3 mV out of triode at code 63
+     - Covered on the extracted core: tune_ratio 3.10 tt, 3.80 slow, 2.61 fast, at least 2.58 at the crossings; at slow every device at least 50.5 mV out of triode at code 63 (commit 2887567)
    * - D2
      - The PMOS cross mirror's error is referred by g_mp·R_eff/a_i and is bounded by its pole; the tune source's error counts (1 + g_mm·R_T) times at the master node.
      - offset about 35 mV at 3σ against 30
@@ -96,16 +96,40 @@ The plan was reviewed before design by reading it against the specification and 
      - cmfb_pm fails at fast
      - One small sink (2/0.5) and one small source (4/0.5), each split into xp and xn by matched 19.8 kΩ res_high_po_0p69; 0.46 pF from each side of node A to vss and 100 fF on the CMFB's internal node (design notes, F12 to F14)
      - cmfb bench at codes 0, 32, 63, both ranges and nodes, three corners and the crossings
-     - Covered on the schematic: least margin 60.9° (fast); the extracted core waits for layout
+     - Covered on the extracted core: least margin 62.4° (fast, commit 2887567)
    * - D4
      - The slaves carry about a_i(63)² I_B at code 63, so the power row bounds I_B.
      - power over its budget, and no room to raise I_B
      - r = 1/3 lets I_B rise to 30 µA with the slaves' current unchanged; 17 DAC units of 0.588 µA set I_T(63) = 37 µA for a tune ratio of 2.69 at fast
      - power bench at tt; tune bench at fast
-     - Covered: 3.23 mW at tt; tune_ratio 2.69 at fast on the schematic; the extracted figure waits for layout
+     - Covered: 3.30 mW at tt; tune_ratio 2.61 at fast on the extracted core, in the filter's bench and in the drawn core's own configuration (commit 2887567)
    * - D5
      - The kit's white drain noise is about 2.1·4kT·g_m for nfet_01v8, so the tune devices' noise was under-budgeted, and long unsegmented sinks leave saturation at fast, code 63.
      - noise short by about 100 µVrms; tune_ratio loses about 5% at fast
      - Not segmented: a long source (pfet_01v8_lvt 12/8) and sink (nfet_01v8_lvt 8/4) keep g_m low, and the noise row is met with them (departure recorded in the design notes)
      - noise bench's breakdown at three corners; the headroom bench at code 63 at fast and slow
      - Covered: sources 47.6 and sinks 31.2 µVrms of 146.9 at tt; the sink keeps 123.9 mV above V_DSsat at fast, code 63, and the DAC's sink copy at least 40 mV at every crossing once the sinks are nfet_01v8_lvt (commit 69a2b10)
+   * - L1
+     - Node A takes the outputs and sense inputs of three cores and the inputs of two, so the drawn core's wiring loads it far more than node B, and the internal nodes add excess phase: on the first extracted core q_high was 0.833 at fast.
+     - q_high fails at fast and at the hot crossings
+     - A compact floorplan (R_T and R_S beside the pair, the tune sources beside the masters, the sense resistors and capacitors in one strip), the banks' fixed part cut to 0.30 pF and the trim's high-range part raised to 1.45 pF, sized on the extracted core (design notes F27, F28)
+     - cutoff bench at three corners in CI and at the crossings, on the extracted core
+     - Covered: q_high 0.670 to 0.757 at the corners, 0.671 to 0.756 at the crossings (commit 2887567); the margin is thin and set by temperature
+   * - L2
+     - Masters of 12 µm fingers against slaves of 8 µm fingers copy a ratio that the narrow-width effect moves, unlike the schematic's single devices.
+     - a systematic mirror-ratio error in every core
+     - Masters drawn as six 8 µm fingers and slaves as two, so the drawn ratio is the finger count
+     - LVS of gm_core (sizes agree after parallel fingers merge); tune bench on the extracted core
+     - Covered (commit 2887567)
+   * - L3
+     - A finger of the input pair wired to the other side's drain leaves every schematic row untouched.
+     - a drawn core that does not match what was signed off
+     - Every filter bench simulates the extracted core, and gm_core's own configuration runs DRC and LVS
+     - planted fault input_finger_wrong_drain: LVS of gm_core must fail
+     - Covered: the fault fails LVS (``signoff run signoff/gm_core.toml``, commit 2887567)
+   * - L4
+     - Once the filter simulates the layout, a fault planted in a schematic cell no longer reaches the simulated netlist.
+     - a planted circuit fault passes unseen
+     - The CMFB fault's entry rebuilds the layout from the patched schematic (design notes F29)
+     - planted fault cmfb_inputs_exchanged: power_up must fail
+     - Covered: caught (``signoff run signoff/sabrel.toml``, commit 2887567)

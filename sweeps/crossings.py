@@ -170,8 +170,9 @@ def run_one(config, corner, bench, folder, environment):
 
 def source_state(table):
     def git(*arguments):
+        # only trailing space: a status line starts with a space where the index is clean
         done = subprocess.run(["git", *arguments], cwd=ROOT, capture_output=True, text=True)
-        return done.stdout.strip() if done.returncode == 0 else None
+        return done.stdout.rstrip() if done.returncode == 0 else None
 
     commit = git("rev-parse", "--short", "HEAD")
     changes = git("status", "--porcelain")

@@ -2,7 +2,7 @@
 
 Sabrel is a second-order gm-C channel-select low-pass filter for the baseband of a narrowband receiver on SKY130. It has a 2 MHz and a 10 MHz range, and a 6-bit tune code sets the cutoff within each range across the spread of the chip's resistors and capacitors. Four identical tunable transconductors form a fully differential Tow-Thomas biquad with a Q of 0.707. Each transconductor is a resistively degenerated PMOS pair feeding two unbalanced NMOS current mirrors, whose gain is set by a tune current through a resistor in the mirror's gate loop (structure "b" of Bonteanu, "On the Use of Controlled Gain Current Mirrors in the Implementation of Tuneable Transconductors", Bulletin of the Polytechnic Institute of Iași, 2017, sections 2 and 3). Every block is transistors and the kit's resistors and capacitors, with no ideal element inside the IP.
 
-This is the second cut of the transconductor. Every row of the specification that a transistor bench judges is met on the schematic at the three sign-off corners, noise and offset included. What is still open stands in `signoff/pending`: the Verilog-A model and its rows, the drawn and extracted core, the datasheet, and one common-mode figure at a crossing of the specification's ranges. The project needs the `signoff` sign-off tool, and only a sign-off run whose last line is `SIGNOFF PASS` is signed off; while items are pending, the run ends `SIGNOFF OPEN`.
+This is the second cut of the transconductor, drawn. One transconductor with its common-mode feedback (gm_core) is laid out by a short script, clean in DRC, matched in LVS, and every bench of the filter simulates it as extracted from its layout, the other blocks as schematics. Every row of the specification that a transistor bench judges is met at the three sign-off corners, noise and offset included. What is still open stands in `signoff/pending`: the Verilog-A model and its rows, the datasheet, and one common-mode figure at a crossing of the specification's ranges. The project needs the `signoff` sign-off tool, and only a sign-off run whose last line is `SIGNOFF PASS` is signed off; while items are pending, the filter's run ends `SIGNOFF OPEN`.
 
 ## Block diagram
 
@@ -11,35 +11,41 @@ This is the second cut of the transconductor. Every row of the specification tha
                          ^    |     ^                    |
                          |    +---> G3 (damping, inverted)|
                          +--------- G2 (inverted) <------+
-          node A: cap_bank x1            node B: cap_bank x2, trim (2.07 pF, +1.29 pF high range), output load
+          node A: cap_bank x1            node B: cap_bank x2, trim (2.07 pF, +1.45 pF high range), output load
   iref --> bias --> tail, cascode and CMFB gates, vcm
   iref --> tune_dac --> vtp, vtn --> tune sources and sinks in every transconductor
 ```
 
 ## Results
 
-All figures come from the schematic netlists (no layout is drawn yet, and no model is built), simulated in ngspice with the kit's models at the three sign-off corners: tt (1.80 V, 27 C), slow (ss, 1.71 V, −40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). Each was made by `signoff sim signoff/sabrel.toml BENCH --corner C` on commit 69a2b10, one run a bench and corner, the same benches that `signoff run signoff/sabrel.toml` runs in CI. The offset row is 30 fixed-seed mismatch samples at tt, as the sign-off runs it; the slow corner's figure and the 300-sample figure (−21.3 / +21.1 mV at tt) are runs outside CI on the same commit (doc/runs.md). A figure marked with an asterisk is not met or not built and is listed in `signoff/pending`.
+Each figure was made by `signoff run signoff/sabrel.toml` on commit 2887567, which simulates gm_core extracted from its layout (Magic, capacitance only) and the bias, tune DAC, banks and trim as schematics, in ngspice with the kit's models at the three sign-off corners: tt (1.80 V, 27 C), slow (ss, 1.71 V, −40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). signoff's own table marks these rows "schematic", because part of each netlist is. The offset row is 30 fixed-seed mismatch samples at tt, as the sign-off runs it. tune_ratio of the drawn core alone comes from `signoff run signoff/gm_core.toml` on the same commit, which signoff marks "layout". None of the figures is from the model, which is not built. A figure marked with an asterisk is not met or not built and is listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Rejection of 5 f_c against f_c/10, both ranges (function, function_typical) | ≥ 25 dB | 28.60 | 28.29 | 28.62 |
-| Low range −3 dB error from 2.0 MHz (cutoff_low) | ≤ 3 % | 0.42 (code 18) | 0.22 (code 16) | 0.30 (code 17) |
-| High range −3 dB error from 10 MHz (cutoff_high) | ≤ 3 % | 0.07 (code 35) | 0.85 (code 30) | 0.31 (code 36) |
-| HD3 at 300 mVpp, 200 kHz, low range (hd3, hd3_stretch) | ≤ −40 dBc, stretch ≤ −46 | −49.0 | −49.3 | −49.7 |
-| Output noise, 1 kHz to 2 MHz, low range (noise) | ≤ 250 µVrms | 146.9 | 141.1 | 147.4 |
-| Output offset, mean ± 3σ, 30 samples at tt (offset) | within ±30 mV | −21.3 / +18.7 | −24.8 / +21.6 (30 samples, outside CI) | — (run at tt) |
-| CMFB phase margin, least of both nodes, both ranges, codes 0, 32, 63 (cmfb_pm) | ≥ 55° | 63.6 | 65.8 | 60.9 |
-| Gm at code 63 over code 0 (tune_ratio) | ≥ 2.5 | 3.24 | 4.04 | 2.69 |
-| Supply power, high range, code 63 (power) | ≤ 4 mW | 3.23 | — (set at tt only) | — (set at tt only) |
-| Output common-mode error after supply ramp (power_up) | ≤ 50 mV | 4.7 | 8.0 | 1.6 |
-| Static common-mode error, largest over every low-range code and codes 0 and 63 of the high range (printed by the startup bench beside power_up; no row) | | 7.2 | 10.8 | 2.6 |
+| Rejection of 5 f_c against f_c/10, both ranges (function, function_typical) | ≥ 25 dB | 28.90 | 28.30 | 29.09 |
+| Low range −3 dB error from 2.0 MHz (cutoff_low) | ≤ 3 % | 0.86 (code 16) | 0.86 (code 15) | 1.02 (code 14) |
+| High range −3 dB error from 10 MHz (cutoff_high) | ≤ 3 % | 0.38 (code 32) | 0.73 (code 28) | 0.83 (code 32) |
+| HD3 at 300 mVpp, 200 kHz, low range (hd3, hd3_stretch) | ≤ −40 dBc, stretch ≤ −46 | −48.9 | −49.3 | −50.2 |
+| Output noise, 1 kHz to 2 MHz, low range (noise) | ≤ 250 µVrms | 148.5 | 143.8 | 147.9 |
+| Output offset, mean ± 3σ, 30 samples at tt (offset) | within ±30 mV | −16.8 / +18.1 | — (run at tt) | — (run at tt) |
+| CMFB phase margin, least of both nodes, both ranges, codes 0, 32, 63 (cmfb_pm) | ≥ 55° | 64.5 | 66.3 | 62.4 |
+| Gm at code 63 over code 0 (tune_ratio), filter's bench and the drawn core's own | ≥ 2.5 | 3.10 | 3.80 | 2.61 |
+| Supply power, high range, code 63 (power) | ≤ 4 mW | 3.30 | — (set at tt only) | — (set at tt only) |
+| Output common-mode error after supply ramp (power_up) | ≤ 50 mV | 4.9 | 8.0 | 1.4 |
+| Static common-mode error, largest over every low-range code and codes 0 and 63 of the high range (printed by the startup bench beside power_up; no row) | | 7.4 | 10.9 | 2.3 |
 | f_c rises with every code, both ranges (tune_rises) | 1 | 1 | 1 | 1 |
-| Passband peaking, low / high range (peaking_low, peaking_high) | ≤ 0.5 dB | 0.00001 / 0 | 0 / 0 | 0.0013 / 0 |
-| Fitted pole Q, low / high range (q_low, q_high) | 0.66 to 0.76 | 0.711 / 0.714 | 0.703 / 0.684 | 0.717 / 0.745 |
+| Passband peaking, low / high range (peaking_low, peaking_high) | ≤ 0.5 dB | 0.002 / 0 | 0 / 0 | 0.007 / 0 |
+| Fitted pole Q, low / high range (q_low, q_high) | 0.66 to 0.76 | 0.719 / 0.712 | 0.709 / 0.670 | 0.726 / 0.757 |
 | Model against transistors (model_agreement) | ≤ 4 % | not built * | not built * | not built * |
 | Dynamic range, stretch (dynamic_range) | ≥ 60 dB | not built * | not built * | not built * |
 
-None of these figures is extracted and none is from the model. The rows cmfb_pm and tune_ratio are judged by the specification on the extracted core, so their figures here are schematic figures only. The tune codes are the ones the cutoff search found. Noise and offset broken down by part, the attempts that led here and what bound each are in doc/design_notes.md; the runs outside CI (300 offset samples, the offset at slow, the crossings of the specification's ranges, headroom) are in doc/runs.md and doc/crossings.md.
+The tune codes are the ones the cutoff search found. q_high spans 0.087 of its 0.10 window over the corners and the crossings, mostly with temperature; the design notes give how the drawn core moved it and how the capacitors were recentred. Noise and offset broken down by part, which ran on the schematic, and the attempts that led here are in doc/design_notes.md; the runs outside CI (the crossings of the specification's ranges, headroom, and the 300-sample and slow-corner offset runs of the schematic) are in doc/runs.md and doc/crossings.md.
+
+## Layout
+
+![gm_core as drawn](doc/gm_core_layout.png)
+
+gm_core covers 18,707 µm² (signoff's area figure; the routed area with its port margin is 144.6 × 139.3 µm) and carries 1,069 fF of extracted wiring capacitance (`signoff run signoff/gm_core.toml`, commit 2887567, SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched). The input pair is in common centroid, a b b a over b a a b, each of its eight units in its own n-well tied to its source; the mirrors' masters and slaves share one 8 µm finger. The picture is drawn by `make plots` from the GDS that `make layout` writes.
 
 ## Pins
 
@@ -55,23 +61,24 @@ None of these figures is extracted and none is from the model. The rows cmfb_pm 
 
 ## Use
 
-The project needs a machine with ngspice 45, the SKY130 kit under `PDK_ROOT` (sky130A), Python 3 with venv, make, and the `signoff` sign-off tool on the path. Two commands do all the set-up on a fresh machine:
+The project needs a machine with ngspice 45, Magic, the SKY130 kit under `PDK_ROOT` (sky130A), Python 3 with venv, make, and the `signoff` sign-off tool on the path; the set-up installs the Python packages, KLayout's module among them, into build/venv. Two commands do all the set-up on a fresh machine:
 
 ```
-make          # sets up, then runs the filter at typical: the tune-code search and the two-tone rejection
-make test     # sets up, then runs pytest and `signoff run` on every configuration in signoff/
+make          # sets up, draws gm_core, then runs the filter at typical: the tune-code search and the two-tone rejection
+make test     # sets up, runs pytest, draws gm_core, then runs `signoff run` on every configuration in signoff/
 ```
 
-`.ci/run` installs what it needs and calls `make test`, then prints `signoff/pending`. Other targets, run outside CI: `make headroom` prints every device's V_DS less its V_DSsat at the slow corner; `make offset300` runs the offset bench over 300 mismatch samples and `make offset_slow` over 30 at the slow corner; `make offset_shares` prints each matched device's share of the output offset; `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md; `make devices` compares the candidate mirror devices and writes doc/mirror_devices.md; `make gmid` sweeps the gm/ID tables and `make plots` draws them.
+`.ci/run` installs what it needs and calls `make test`, then prints `signoff/pending`. `make layout` draws gm_core into build/gds/gm_core.gds. Other targets, run outside CI: `make headroom` prints every device's V_DS less its V_DSsat at the slow corner; `make offset300` runs the offset bench over 300 mismatch samples and `make offset_slow` over 30 at the slow corner; `make offset_shares` prints each matched device's share of the output offset; `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md; `make devices` compares the candidate mirror devices and writes doc/mirror_devices.md; `make gmid` sweeps the gm/ID tables and `make plots` draws them and the layout picture.
 
 ## Layout of the tree
 
 | Path | Content |
 |---|---|
+| layout/ | the script that draws gm_core (gm_core.py: floorplan, fingers and ports) and its drawing library (drawing.py: device generation, placement, terminal landing and routing) |
 | cells/ | one subcircuit a file: gm, cmfb, gm_core, tune_dac, bias, cap_bank, trim and the top level sabrel; tune_dac.sp and bias.sp are written by the scripts beside them |
 | benches/ | the testbenches, plain ngspice decks and Python command benches |
 | sabrel/ | the measurement code (coherent FFT, cutoff, Q fit, noise integration, offset) and the bench plumbing |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations (sabrel, the whole filter; gm_core, the drawn core alone), the locked limits and the pending list |
 | sweeps/, doc/gmid/ | the gm/ID sweep, the mirror-device comparison and the crossings runner, with the tables they write |
-| doc/ | design notes, the review table, the runs outside CI, the crossings and the device comparison |
+| doc/ | design notes, the review table, the runs outside CI, the crossings, the device comparison and the layout picture |
 | tests/ | pytest cases, their inputs in tests/cases/, planted faults in tests/faults/ |

@@ -1,6 +1,6 @@
 # Design notes
 
-These notes keep the operating point of each cut, the attempts at the noise and offset rows with what bound each, the noise and offset shares set against the plan's budgets, where the plan was wrong, and each design failure met on the way with its cause and fix. Every figure is from the schematic (no layout is drawn and no model is built) and names the run that made it. "Scratch copy" means a copy of the project with one change, run with the project's own benches (`signoff sim signoff/sabrel.toml BENCH --corner C --out ...`); "scratch core deck" means a deck outside the project of one transconductor with ideal tune currents, used in the first two attempts only. Unless a row says otherwise, the second cut's figures come from single-bench runs of `signoff sim signoff/sabrel.toml BENCH --corner C` on commit 69a2b10, one run folder a bench and corner, schematic netlists.
+These notes keep the operating point of each cut, the attempts at the noise and offset rows with what bound each, the noise and offset shares set against the plan's budgets, the drawn core and what its extraction changed, where the plan was wrong, and each design failure met on the way with its cause and fix. Every figure names the run that made it. Up to commit 69a2b10 every run is on schematic netlists; from commit 96926a0 the filter's benches simulate gm_core extracted from its layout and the other blocks as schematics, and a figure from those runs says so. No figure comes from the model, which is not built. "Scratch copy" means a copy of the project with one change, run with the project's own benches (`signoff sim signoff/sabrel.toml BENCH --corner C --out ...`); "scratch core deck" means a deck outside the project of one transconductor with ideal tune currents, used in the first two attempts only. Unless a row says otherwise, the second cut's figures in the next two sections come from single-bench runs of `signoff sim signoff/sabrel.toml BENCH --corner C` on commit 69a2b10, one run folder a bench and corner, schematic netlists.
 
 ## Operating point of the second cut
 
@@ -19,14 +19,50 @@ These notes keep the operating point of each cut, the attempts at the noise and 
 | CMFB injection | one small device split by matched resistors | push-pull into xp and xn | one sink (nfet_01v8 2/0.5) and one source (pfet_01v8_lvt 4/0.5), each split into xp and xn by two res_high_po_0p69 of 19.8 kΩ | |
 | Gm at code 0, 20, 63, one core (half the differential output current per differential volt, as the tune bench reads it) | | 45.2 µS at code 0 | 58.0, 103.8, 188.0 µS | core bench, tt, circuit of 69a2b10; the tune bench gives the same 58.0 and 188.0 |
 | Excess phase a core at 10 MHz, code 0, 20, 63 | constant over code and corner | 3.6° at code 0 | 24.1°, 22.5°, 22.0° | core bench, tt |
-| Banks | | fixed 0.69 pF, switched 3.11 pF | fixed 0.51 pF, switched 4.36 pF | |
-| Node-B trim | | 0.61 pF | its own cell, trim: 2.07 pF in both ranges and 1.29 pF switched in for the high range (F19, F21) | |
+| Banks | | fixed 0.69 pF, switched 3.11 pF | fixed 0.51 pF, switched 4.36 pF; fixed 0.30 pF with the drawn core (F28) | |
+| Node-B trim | | 0.61 pF | its own cell, trim: 2.07 pF in both ranges and 1.29 pF switched in for the high range (F19, F21); 1.45 pF with the drawn core (F28) | |
 | Node-A common-mode capacitors | | none | 0.46 pF from each side of node A to vss | |
 | Supply power, high range, code 63 | bounds I_B | 3.88 mW | 3.23 mW | power bench, tt |
 
 ## Choice of the mirror device
 
 `make devices` (sweeps/mirror_devices.py, results in doc/mirror_devices.md) swept one device at the same current and g_m/I_D. Per unit of gate capacitance nfet_01v8_lvt has 2.6 to 3.4 times less gate-referred flicker noise at 1 kHz than nfet_01v8 of the same length, and nfet_01v8 has 1.3 to 1.6 times less V_th mismatch (the kit's coefficients are 3.356 and 5.456 mV·µm). At a 50 MHz pole proxy and 10 µA, nfet_01v8 2.3 µm long gives 19 µVrms of gate-referred flicker and 0.63 mV of σV_th; nfet_01v8_lvt 2.1 µm long gives 3.7 µVrms and 1.0 mV. Flicker was 83% of the first cut's noise power, and the first two attempts below were still bound by nfet_01v8 flicker, so the mirrors are nfet_01v8_lvt, and the mismatch they cost is bought back with area up to the high range's Q spread.
+
+## The drawn core
+
+gm_core, one transconductor with its common-mode feedback, is drawn by `make layout`: layout/gm_core.py holds the floorplan, the finger counts and the port places, and layout/drawing.py does the work. Magic's device generators draw each device as one cell a unit, with its own guard ring. The script places the units in rows and columns, lands every terminal on metal 2 through a via stack, and routes the 41 nets on a 0.8 µm grid of 0.4 µm wires over metal 2 (horizontal), metal 3 (vertical) and metal 4 (horizontal). Nets are read from cells/gm.sp, cells/cmfb.sp and cells/gm_core.sp, so the layout follows the schematic. The GDS (build/gds/gm_core.gds) is not committed; doc/gm_core_layout.png is drawn from it by `make plots`.
+
+| Region | Units |
+|---|---|
+| bottom row | the slaves and slave cascodes of both mirrors, side 2 mirrored about the centre |
+| second row | the tune sources, sinks, master cascodes and masters; the masters are six fingers of 8 µm and the slaves two, so the drawn ratio is exactly the finger count |
+| middle | the input pair in common centroid: four units of 4 × 12.5/1 a device, a b b a over b a a b, each unit in its own n-well and guard ring tied to its source; R_T and R_S of each side beside it |
+| fourth row | the cross mirrors (six fingers of 12.5/0.8) and their cascodes |
+| top row | the tails |
+| right column | the CMFB's mirrors, its split resistors, error pair, tail and source |
+| top strip | the two 2 MΩ sense resistors as 60-segment serpentines (33.42 µm, extracted as 2008.7 µm against 2010), the three sense capacitors between them |
+
+The ports are labelled metal-3 pads: supplies, biases and inputs on the left edge, outputs, sense inputs and vcm on the right. `signoff run signoff/gm_core.toml` on commit 2887567 ends SIGNOFF PASS: zero errors in the kit's KLayout deck and in Magic's full rules, LVS matched, 18,707 µm² (signoff's area figure; the routed area with its port margin is 144.6 × 139.3 µm), 1,069 fF of extracted wiring capacitance, and tune_ratio 3.10 tt, 3.80 slow and 2.61 fast on the extracted core with the schematic bias, tune DAC and bank as the bench's fixture. The planted fault that wires one input-pair finger to the other drain fails LVS there. Antenna and density rules are not run by that configuration.
+
+Extracted capacitance on the nets that set the high range's Q, one core, sum of the extracted capacitors on each net (`signoff extract signoff/gm_core.toml`, commit 2887567), in fF:
+
+| outp / outn | sensep / sensen | inp / inn | a1 / a2 (masters) | g1 / g2 (slave gates) | xp / xn (cross-mirror inputs) | s1 / s2 (pair sources, with the pair's n-wells) |
+|---|---|---|---|---|---|---|
+| 40.3 / 34.6 | 19.7 / 14.0 | 51.0 / 54.1 | 67.4 / 70.8 | 25.0 / 30.0 | 54.8 / 55.9 | 110.4 / 109.6 |
+
+### The drawn core and the high range's Q
+
+Every filter bench now simulates the extracted core, so its wiring counts twice: node A carries the outputs and sense inputs of three cores and the inputs of two, and the internal nodes add to each core's excess phase. The first extraction (cutoff bench in `signoff run signoff/sabrel.toml` on the work tree before commit 96926a0, passives in a separate block) raised q_high from the schematic's 0.684 to 0.745 to 0.747 slow, 0.789 tt and 0.833 fast (F27). Removing the extracted capacitors of one group of nets at a time (scratch copy given the extracted netlist by the netlist key, cutoff bench, fast) showed where it came from: all wiring removed 0.731; outputs −0.030, sense inputs −0.016, inputs −0.026, internal nodes −0.051, of which the master nodes a −0.019, the slave gates g −0.020, the cross-mirror inputs −0.002 and the pair sources and master cascodes −0.008. The floorplan was then compacted, with R_T and R_S beside the pair and the tune sources beside the masters (q_high 0.774 tt, 0.814 fast), and Q recentred by the capacitors (F28):
+
+| Bank fixed part | High-range trim | q_high fast | q_high slow, hot crossing | f_c at code 63, slow, hot | Kept |
+|---|---|---|---|---|---|
+| 0.51 pF (15.8 µm) | 1.29 pF (25.2 µm) | 0.814 | 0.815 | 10.71 MHz | no: Q high |
+| 0.51 pF | 1.64 pF (28.5 µm) | 0.771 | 0.752 | 9.51 MHz | no: f_c below 10 MHz at code 63 |
+| 0.30 pF (12 µm) | 1.29 pF | 0.777 | 0.769 | 12.46 MHz | no: Q high |
+| 0.30 pF | 1.64 pF | 0.732 | 0.723 | 10.78 MHz | no: 0.646 at slow |
+| 0.30 pF | 1.45 pF (26.75 µm) | 0.755 | 0.741 | 11.67 MHz | yes |
+
+The trials ran in scratch copies on the compacted floorplan (cutoff bench at fast and at the slow, hot crossing), the first four on its first version with the tune sources in the top row, the last on commit 96926a0. With the kept values and the final layout (commit 2887567) q_high is 0.670 slow, 0.712 tt and 0.757 fast, and 0.671 to 0.756 at the crossings. The spread, 0.087 over a window of 0.10, is set by the temperature (about 0.67 at −40 C, 0.71 at 27 C, 0.75 at 85 C, as g_m/I_D falls when hot), with a smaller part from the code in use; the drawn core's wiring widened it from the schematic's 0.084 at the crossings. A master-slave Q loop, the later work, is what removes it.
 
 ## Attempts at the noise and offset rows
 
@@ -97,6 +133,7 @@ The 30-sample row at tt measured σ = 6.67 mV against the breakdown's 7.03 mV; t
 - Offset, tails. The plan budgeted 1.0 mV a core for the tails; they give 0.32 (48/4 at 30 µA).
 - Cross mirror bound. D2 bounds the cross mirror by its pole. The bound met was node A's CMFB margin at fast (80 µm² gave 55.1°) and, with the length raised, the slave-b cascodes' headroom at slow (60/1 left 21.9 mV at code 63); a wider, shorter device of the same area (75/0.8) keeps both.
 - Excess phase. Rule 1 expected a 50 to 80 MHz mirror pole, a lag constant over corner, and Q within 0.68 to 0.77 after the trim. The core bench measures 22° to 24° of excess phase a core at 10 MHz (tt), and the high range's Q moves mostly with temperature: 0.684 at slow (−40 C) and 0.745 at fast (85 C), and at the crossings up to 0.763 hot with a fixed trim (F21). A fixed trim that takes it also lowered the low range's Q to 0.667 (F19); the trim is now split by range.
+- Extraction. The plan sized the trim against the cores' excess phase on the schematic and expected the drawn core to change little (its a_i(63) budget of about 2.6 at fast on the extracted core holds: tune_ratio 2.61). The drawn core's wiring moved q_high up by 0.07 to 0.09 and widened its spread over corners and crossings from 0.084 to 0.087; the banks' fixed part and the trim were re-sized on the extracted core (F27, F28; `signoff run signoff/sabrel.toml` on 2887567).
 - D5, unsegmented sinks. The review found long unsegmented sinks leaving saturation at fast, code 63. The 8/4 sink at I_T(63) = 37 µA keeps 123.9 mV above V_DSsat at fast, code 63, and 337.5 mV at slow (headroom bench at fast and slow, commit 69a2b10). The device that did leave saturation was the DAC's PMOS copy that feeds the sink diode, at the 1.71 V, hot crossings (F22).
 
 ## Departures from the plan
@@ -105,16 +142,15 @@ The 30-sample row at tt measured σ = 6.67 mV against the breakdown's 7.03 mV; t
 - R_T is 5.1 kΩ with I_T(63) = 37 µA, not the first cut's 10 kΩ and 25 µA: with r = 1/3 the master carries 30 µA, and the lower R_T cuts its noise, the largest part.
 - The CMFB injects through one sink and one source, each split into xp and xn by a matched pair of 19.8 kΩ res_high_po_0p69 (rule 5). Node A carries 0.46 pF from each side to vss, and the CMFB's internal node a 100 fF capacitor, for the common-mode margin (F13).
 - The cross-mirror devices are pfet_01v8 with pfet_01v8_lvt cascodes, as in the first cut (F8). Source degeneration of the cross mirror (rule 4) was not tried: the least headroom at slow, code 63 is 57.3 mV, in the slaves that feed the diode node, and a drop of I·R there would take it.
-- The plan's C_C across the degeneration is not used. Q is set by the capacitor ratio with a trim across node B that takes 2 P_A − P_B and the share that offsets the cores' excess phase (F9): 2.07 pF in both ranges and 1.29 pF more switched in for the high range through the banks' transmission gates (cell trim), so that each range's Q is centred on its own (F19, F21).
+- The plan's C_C across the degeneration is not used. Q is set by the capacitor ratio with a trim across node B that takes 2 P_A − P_B and the share that offsets the cores' excess phase (F9): 2.07 pF in both ranges and, with the drawn core, 1.45 pF more switched in for the high range through the banks' transmission gates (cell trim), so that each range's Q is centred on its own (F19, F21, F28).
 
 ## Runs outside CI
 
-The runs that CI does not make are recorded in doc/runs.md with their commands and commits, superseded runs included; the crossings' table is doc/crossings.md. On commit 69a2b10:
+The runs that CI does not make are recorded in doc/runs.md with their commands and commits, superseded runs included; the crossings' table is doc/crossings.md.
 
-- `make offset300`: −21.30 / +21.13 mV (mean −0.08, σ 7.07 mV) over 300 samples at tt, met; σ is 0.6% above the breakdown's 7.03 mV, and the CI row's 30 samples (σ 6.67) are its first 30.
-- `make offset_slow` (slow corner, its own codes 15 to 18): −24.77 / +21.55 mV, σ 7.72 mV, met. On bb027de it was −29.99 / +27.28 mV, met by 0.01 mV.
-- `make crossings`: all 50 row figures pass at the five crossings; q_high is 0.672 to 0.756, cmfb_pm at least 60.3°, tune_ratio at least 2.67, and every device at least 40.0 mV out of triode at code 63. The static common-mode error is 15.7 mV at the slow, hot crossing (F23).
-- `make headroom`: at slow every device is at least 132.8 mV out of triode at the code in use and 57.3 mV at code 63.
+- `make crossings` on commit 2887567, gm_core extracted: all 50 row figures pass at the five crossings; q_high is 0.671 to 0.756, cmfb_pm at least 61.9°, tune_ratio at least 2.58 (fast, 1.71 V, 85 C), power_up at most 12.8 mV. The straight slaves are 34.6 mV from triode at code 63 at the fast, 1.71 V crossing (F31), and the static common-mode error is 15.9 mV at the slow, hot crossing (F23).
+- `make headroom` on commit 2887567, gm_core extracted: at slow every device is at least 133.4 mV out of triode at the code in use (15) and 50.5 mV at code 63.
+- On commit 69a2b10, schematic, not yet repeated on the drawn core: `make offset300` gave −21.30 / +21.13 mV (mean −0.08, σ 7.07 mV) over 300 samples at tt, and `make offset_slow` (slow corner, its own codes 15 to 18) −24.77 / +21.55 mV, σ 7.72 mV, both met. On the drawn core the offset figure is CI's, 30 samples at tt: −16.8 / +18.1 mV (commit 2887567).
 
 ## Operating point of the first cut (history)
 
@@ -168,8 +204,16 @@ The runs that CI does not make are recorded in doc/runs.md with their commands a
 | F20 | Mirrors of twice the area (55.2/2.83 and 18.4/2.83) spread q_high over 0.091 from slow to fast | The mirror capacitance adds excess phase that moves with the corner | Mirrors of 1.5 times the area (48/2.45 and 16/2.45): spread 0.069 |
 | F21 | At the slow, hot crossing (ss, 1.71 V, 85 C, passives high) q_high was 0.763 against 0.76 (`make crossings`, commit bb027de) | The high range's Q rises with temperature (0.686 at slow, −40 C; 0.754 at fast, 85 C): the lag at the 1/g_m nodes grows as g_m/I_D falls when hot, and no fixed trim also keeps q_low above 0.66 | A new cell, trim: 2.07 pF across node B in both ranges, and 1.29 pF more through transmission gates in the high range alone. Four sizes were tried in scratch copies (cutoff bench at tt, slow, fast and the two crossings with the widest Q); 32 × 32 and 25.2 × 25.2 µm give q_low 0.703 to 0.717 and q_high 0.684 to 0.741 at the three corners (commit 5d97aa8) |
 | F22 | At the two 1.71 V, 85 C crossings the DAC's PMOS copy of the vtp diode (xmc, pfet_01v8_lvt 12/8), which feeds the vtn diode, was 23 mV (slow, hot) and 35 mV (fast, 1.71 V) into triode at code 63; no row missed (`make crossings`, commit 5d97aa8) | At 37 µA its V_DSsat is 0.79 to 0.83 V, and the nfet_01v8 vtn diode takes about 0.95 V of the 1.71 V | The vtn diode and the tune sinks it copies to made nfet_01v8_lvt 8/4: at least 40 mV at code 63 at all five crossings and the three corners; the sinks' flicker fell from 28.5 to 7.9 µVrms (commit 69a2b10; headroom and noise benches) |
-| F23 | The static common-mode error is 15.7 mV at the slow, hot crossing (code 0, high range), against the 15 mV this project aims for at every code; power_up there is 12.7 mV against 50 | An operating-point probe shows the CMFB's error pair 17% out of balance: its ratio-2 mirrors (sink 2/0.5 from a 1/0.5 diode, source 4/0.5 from 2/0.5) copy 2.34 and 1.88 times, the narrow-width effect of F6 plus λ at L = 0.5 µm | Open. Sink and source made of unit-width copies brought the slow, hot figure at code 0 to −9.4 mV, but the largest error then moved to code 63, where the loop gain is lowest (41 dB), at 17.3 to 23.3 mV at the three corners and four of the crossings (startup bench, scratch copy), so it was not kept. More loop gain at code 63 without costing node A's margin is the fix; listed in signoff/pending |
+| F23 | The static common-mode error is 15.7 mV at the slow, hot crossing (code 0, high range), against the 15 mV this project aims for at every code; power_up there is 12.7 mV against 50 (schematic, 69a2b10; 15.9 and 12.8 mV with the drawn core, 2887567) | An operating-point probe shows the CMFB's error pair 17% out of balance: its ratio-2 mirrors (sink 2/0.5 from a 1/0.5 diode, source 4/0.5 from 2/0.5) copy 2.34 and 1.88 times, the narrow-width effect of F6 plus λ at L = 0.5 µm | Open. Sink and source made of unit-width copies brought the slow, hot figure at code 0 to −9.4 mV, but the largest error then moved to code 63, where the loop gain is lowest (41 dB), at 17.3 to 23.3 mV at the three corners and four of the crossings (startup bench, scratch copy), so it was not kept. More loop gain at code 63 without costing node A's margin is the fix; listed in signoff/pending |
+| F24 | The first drawing failed DRC in 16 rule groups: off-grid vertices, mcon spacing on the resistor heads, metal-3 least area, MIM plate spacing to other metal 3, spacing to metal wider than 3 µm (`signoff run signoff/gm_core.toml --only drc,lvs`, work tree before 96926a0) | Units placed at arbitrary offsets and landings off the 5 nm grid; the 0p69 and 1p41 resistor heads already carry mcon and metal 1, where the script added more; a lone via stack leaves 0.16 µm² of metal 3; the router kept only 0.3 µm from the MIM plates | Offsets on a 10 nm grid and landings on 5 nm; heads landed on their own metal 1; 0.5 µm squares of metal 3 and 4 at via stacks and ports; metal 3 kept 1.4 µm clear of the MIM plates and 0.4 µm from plates wider than 3 µm. Clean in both decks, LVS matched |
+| F25 | The router could not reach the bottom-plate strips of the sense capacitors | With metal 3 kept off the plates, metal 4 between the capacitors was the only way in, and nets routed earlier closed it | The capacitors 4 µm apart, and a net that fails is routed first on the next try (at most eight tries; one is needed now) |
+| F26 | The 60-segment sense resistors gave 462 poly.9 and 60 P+poly.1a errors, and LVS found 1982.9 µm against 2010 | The segment length, 33.4237 µm, was off the 5 nm grid | Segment length snapped to 10 nm, 33.42 µm: clean, 2008.7 µm extracted |
+| F27 | On the first extracted core q_high was 0.747 slow, 0.789 tt and 0.833 fast against 0.76 (`signoff run signoff/sabrel.toml`, work tree before 96926a0) | The wiring of the node-loading nets (node A takes three cores' outputs and sense inputs and two cores' inputs) and of the mirrors' internal nodes; node A is small in the high range | Compact floorplan, then the capacitors recentred (F28); see "The drawn core and the high range's Q" |
+| F28 | Recentring by the trim alone (1.64 pF) brought q_high to 0.771 at fast but f_c at code 63 to 9.51 MHz at the slow, hot crossing, below the 10 MHz that the search must reach | More capacitance at node B lowers f_c as it lowers Q | The banks' fixed part cut from 0.51 to 0.30 pF, which lowers node A's share and raises f_c, with the trim's high-range part at 1.45 pF: q_high 0.670 to 0.757 at the corners, f_c at code 63 11.7 MHz at the slow, hot crossing |
+| F29 | In the first run with the drawn core the planted CMFB fault went uncaught: power_up passed | The patch edits cells/cmfb.sp, but the filter now simulates the layout, which the fault's copy did not rebuild | The fault entry rebuilds the layout from the patched schematic (its build key); caught |
+| F30 | In the gm_core configuration tune_ratio failed as "met on the schematic" | The bias, tune DAC and bank were listed as its cells with no layout | gm_core is its only cell; the tune deck includes the other three as schematics, its fixture, where a configuration does not supply them |
+| F31 | At the fast, 1.71 V crossing the straight slaves are 34.6 mV from triode at code 63, against 40.0 mV on the schematic; no row misses (headroom bench at that crossing, commit 2887567) | The drawn slaves are two fingers of 8 µm and copy a little more current than the schematic's single 16 µm device; slave cascodes of two fingers instead of four gave 34.6 mV as well | Not mended: the plan's 40 mV is set at the slow corner, where the least margin at code 63 is 50.5 mV (`make headroom`), and the code in use there keeps 58.8 mV; kept as a margin to watch |
 
 ## Open items
 
-Every row that a transistor bench judges is met on the schematic at the three corners and at the five crossings, noise and offset included. Open, and listed in signoff/pending: the static common-mode error at the slow, hot crossing (F23; 15.7 mV against the 15 mV aimed for, with no row missed); the Verilog-A model with model_agreement, dynamic_range and the R_T fault; the drawn and extracted core with its extracted cmfb_pm and tune_ratio and the layout fault; the datasheet. Margins to watch once the core is extracted: q_high 0.756 at the slow, hot crossing against 0.76; cmfb_pm 60.3° at the typical-low crossing and 60.9° at fast against 55; the straight slaves 40.0 mV from triode at code 63 at the fast, 1.71 V crossing; HD3 −49.0 dBc against the −46 dBc stretch goal. The tune devices are not segmented (rule 3); the noise row does not need it.
+Every row that a transistor bench judges is met at the three corners and at the five crossings with gm_core drawn and extracted, noise and offset included. Open, and listed in signoff/pending: the static common-mode error at the slow, hot crossing (F23; 15.9 mV against the 15 mV aimed for, with no row missed); the Verilog-A model with model_agreement, dynamic_range and the R_T fault; the datasheet. Margins to watch: q_high 0.670 at slow and 0.757 at fast against 0.66 to 0.76, the spread of 0.087 being nearly the window; tune_ratio 2.58 at the fast, 1.71 V crossing against 2.5; the straight slaves 34.6 mV from triode at code 63 at the same crossing (F31); HD3 −48.9 dBc against the −46 dBc stretch goal. The offset runs of 300 samples and at the slow corner have not been repeated on the drawn core. The tune devices are not segmented (rule 3); the noise row does not need it.

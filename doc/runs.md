@@ -1,6 +1,6 @@
 # Runs outside CI
 
-The long runs that CI does not make, each with its command, the commit it ran on and its result, failures and superseded runs too. All are schematic runs (no layout is drawn); none comes from the model (not built). The circuit signed off by CI is that of commit 69a2b10; later commits change documents and comments only, not the circuit. The design notes give the reasons for each change between the runs.
+The long runs that CI does not make, each with its command, the commit it ran on and its result, failures and superseded runs too. None comes from the model (not built). From commit 96926a0 every filter bench simulates gm_core extracted from its layout, with the other blocks as schematics; the runs on earlier commits are schematic runs. The offset runs below have not been repeated on the drawn core: CI's offset row (30 samples at tt, −16.8 / +18.1 mV on 2887567) is its only offset figure so far.
 
 ## Offset over 300 samples at tt
 
@@ -25,13 +25,15 @@ The tune sinks' change to nfet_01v8_lvt moved the mismatch draws of the whole ci
 
 ## Crossings of the specification's ranges
 
-`make crossings JOBS=3` (`python3 sweeps/crossings.py -j 3`): each block's shortest bench (cutoff, tune, cmfb, startup, headroom) at the five crossings in sweeps/crossings.toml, schematic netlists without mismatch. The table of the last run is doc/crossings.md, which the script writes.
+`make crossings JOBS=2` (`python3 sweeps/crossings.py -j 2`): each block's shortest bench (cutoff, tune, cmfb, startup, headroom) at the five crossings in sweeps/crossings.toml, without mismatch. The table of the last run is doc/crossings.md, which the script writes.
 
-| Commit | Rows | Other findings | Status |
-|---|---|---|---|
-| 69a2b10 | 50 pass, 0 miss | every device at least 40.0 mV out of triode at code 63 (least at fast, 1.71 V, 85 C) and 65.5 mV at the code in use; the static common-mode error is 15.7 mV at the slow, hot crossing (code 0), against the 15 mV aimed for (F23, in signoff/pending) | kept: doc/crossings.md |
-| 5d97aa8 | 50 pass, 0 miss | the DAC's sink copy 23.4 mV (slow, hot) and 34.9 mV (fast, 1.71 V) into triode at code 63 (F22) | superseded |
-| bb027de | 49 pass, 1 miss: q_high 0.7631 at slow, hot against 0.76 (F21) | the same DAC triode at code 63 (F22) | superseded |
+| Commit | Netlists | Rows | Other findings | Status |
+|---|---|---|---|---|
+| 2887567 | gm_core extracted | 50 pass, 0 miss; q_high 0.671 to 0.756 | the straight slaves 34.6 mV from triode at code 63 at the fast, 1.71 V crossing (F31); tune_ratio 2.58 there; static common-mode error 15.9 mV at the slow, hot crossing (F23) | kept: doc/crossings.md |
+| 96926a0 | gm_core extracted | 50 pass, 0 miss; q_high 0.672 to 0.757 | the straight slaves 34.8 mV from triode at code 63 at the fast, 1.71 V crossing; static common-mode error 15.9 mV at the slow, hot crossing | superseded by the masters' 8 µm fingers |
+| 69a2b10 | schematic | 50 pass, 0 miss | every device at least 40.0 mV out of triode at code 63 (least at fast, 1.71 V, 85 C) and 65.5 mV at the code in use; the static common-mode error is 15.7 mV at the slow, hot crossing (code 0), against the 15 mV aimed for (F23, in signoff/pending) | superseded by the drawn core |
+| 5d97aa8 | schematic | 50 pass, 0 miss | the DAC's sink copy 23.4 mV (slow, hot) and 34.9 mV (fast, 1.71 V) into triode at code 63 (F22) | superseded |
+| bb027de | schematic | 49 pass, 1 miss: q_high 0.7631 at slow, hot against 0.76 (F21) | the same DAC triode at code 63 (F22) | superseded |
 
 ## Headroom
 
@@ -39,13 +41,14 @@ The headroom bench (`make headroom` runs it at slow; `signoff sim signoff/sabrel
 
 | Commit | Corner | Least margin at the code in use | Least margin at code 63 | Devices under 40 mV |
 |---|---|---|---|---|
+| 2887567 | slow, gm_core extracted | 133.4 mV (code 15) | 50.5 mV | 0 |
 | 69a2b10 | slow | 132.8 mV (code 16) | 57.3 mV (the slaves into the cross mirror) | 0 |
 | 69a2b10 | tt | 104.8 mV (code 18) | 51.6 mV (the straight slaves) | 0 |
 | 69a2b10 | fast | 66.8 mV (code 17) | 41.3 mV (the straight slaves) | 0 |
 
 ## Offset breakdown and noise breakdown
 
-`make offset_shares` (offset_shares bench, tt) and the noise bench at the three corners, commit 69a2b10: their tables are set against the plan's budgets in the design notes ("Noise by part" and "Offset by part").
+`make offset_shares` (offset_shares bench, tt) and the noise bench at the three corners, commit 69a2b10, schematic netlists: their tables are set against the plan's budgets in the design notes ("Noise by part" and "Offset by part"). On the drawn core the noise bench groups every extracted device of a core under one name (gm_core.x), since the extraction renames them, and the offset_shares bench has not been run there; the breakdowns by part stay schematic runs.
 
 ## Mirror-device comparison
 
