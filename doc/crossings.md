@@ -2,7 +2,7 @@
 
 # Crossings of the specification's ranges
 
-Ran on the commit 69a2b10, 2026-12-25 02:41 UTC, schematic netlists without mismatch, cutoff, tune, cmfb, startup, headroom at each crossing.
+Ran on the commit b3289cc, 2026-12-25 06:04 UTC, gm_core extracted from its layout and the other blocks schematic, without mismatch, cutoff, tune, cmfb, startup, headroom at each crossing.
 
 | Crossing | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -19,15 +19,15 @@ Each row of the specification and of the project whose figure these benches prin
 | Row | Figure | Limit | slow_hot | fast_low_supply | fast_cold | typical_high | typical_low |
 |---|---|---|---|---|---|---|---|
 | tune_rises | cutoff.rises | at least 1 | pass: 1 | pass: 1 | pass: 1 | pass: 1 | pass: 1 |
-| peaking_low | cutoff.low_peaking_db | at most 0.5 dB | pass: 1.289e-05 | pass: 0.000886 | pass: 0 | pass: 1.729e-05 | pass: 2.254e-05 |
+| peaking_low | cutoff.low_peaking_db | at most 0.5 dB | pass: 0.001414 | pass: 0.006277 | pass: 0.00137 | pass: 0.001376 | pass: 0.002694 |
 | peaking_high | cutoff.high_peaking_db | at most 0.5 dB | pass: 0 | pass: 0 | pass: 0 | pass: 0 | pass: 0 |
-| q_low | cutoff.low_q | 0.66 to 0.76 | pass: 0.7117 | pass: 0.716 | pass: 0.708 | pass: 0.7122 | pass: 0.7113 |
-| q_high | cutoff.high_q | 0.66 to 0.76 | pass: 0.7555 | pass: 0.7522 | pass: 0.6719 | pass: 0.7193 | pass: 0.714 |
-| cutoff_low | cutoff.low_error_pct | at most 3 % | pass: 0.5371 | pass: 0.6749 | pass: 0.8611 | pass: 0.06691 | pass: 0.5469 |
-| cutoff_high | cutoff.high_error_pct | at most 3 % | pass: 0.5223 | pass: 0.9073 | pass: 0.1192 | pass: 0.5739 | pass: 0.781 |
-| cmfb_pm | cmfb.pm_deg | at least 55 deg | pass: 66.05 | pass: 61.81 | pass: 60.97 | pass: 66.39 | pass: 60.28 |
-| tune_ratio | tune.gm_ratio | at least 2.5 | pass: 3.061 | pass: 2.667 | pass: 3.456 | pass: 3.522 | pass: 2.933 |
-| power_up | startup.cm_error_mv | at most 50 mV | pass: 12.7 | pass: 2.137 | pass: 3.99 | pass: 4.618 | pass: 4.828 |
+| q_low | cutoff.low_q | 0.66 to 0.76 | pass: 0.7181 | pass: 0.7253 | pass: 0.7172 | pass: 0.7183 | pass: 0.72 |
+| q_high | cutoff.high_q | 0.66 to 0.76 | pass: 0.7446 | pass: 0.7561 | pass: 0.6713 | pass: 0.7078 | pass: 0.716 |
+| cutoff_low | cutoff.low_error_pct | at most 3 % | pass: 0.2833 | pass: 0.3573 | pass: 1.33 | pass: 0.8782 | pass: 1.036 |
+| cutoff_high | cutoff.high_error_pct | at most 3 % | pass: 0.1987 | pass: 0.04293 | pass: 1.239 | pass: 1.041 | pass: 0.04168 |
+| cmfb_pm | cmfb.pm_deg | at least 55 deg | pass: 66.41 | pass: 63.2 | pass: 62.53 | pass: 66.75 | pass: 61.86 |
+| tune_ratio | tune.gm_ratio | at least 2.5 | pass: 2.919 | pass: 2.584 | pass: 3.321 | pass: 3.367 | pass: 2.817 |
+| power_up | startup.cm_error_mv | at most 50 mV | pass: 12.8 | pass: 1.944 | pass: 3.835 | pass: 4.754 | pass: 4.95 |
 
 ## Other figures
 
@@ -35,118 +35,118 @@ Printed by the same runs, with no row of their own.
 
 | cutoff | slow_hot | fast_low_supply | fast_cold | typical_high | typical_low |
 |---|---|---|---|---|---|
-| high_code | 52 | 37 | 21 | 40 | 30 |
-| high_fc_code0_mhz | 2.355 | 3.494 | 4.186 | 2.492 | 3.764 |
-| high_fc_code63_mhz | 11.29 | 14.35 | 24.81 | 14.75 | 18.04 |
-| high_fc_mhz | 10.05 | 10.09 | 9.988 | 9.943 | 10.08 |
-| high_largest_step_pct | 4.774 | 3.829 | 5.135 | 5.077 | 4.305 |
+| high_code | 48 | 32 | 18 | 37 | 26 |
+| high_fc_code0_mhz | 2.55 | 3.836 | 4.597 | 2.687 | 4.144 |
+| high_fc_code63_mhz | 11.74 | 15.31 | 25.8 | 15.46 | 18.95 |
+| high_fc_mhz | 10.02 | 10 | 9.876 | 9.896 | 10 |
+| high_largest_step_pct | 4.711 | 4.162 | 5.048 | 5.396 | 4.28 |
 | high_rises | 1 | 1 | 1 | 1 | 1 |
-| high_signed_error_pct | 0.5223 | 0.9073 | -0.1192 | -0.5739 | 0.781 |
-| high_step_pct | 1.445 | 2.028 | 3.518 | 2.356 | 2.592 |
-| low_code | 30 | 17 | 7 | 23 | 13 |
-| low_fc_code0_mhz | 0.876 | 1.254 | 1.511 | 0.9307 | 1.352 |
-| low_fc_code63_mhz | 2.956 | 3.704 | 6.145 | 3.712 | 4.515 |
-| low_fc_mhz | 2.011 | 1.986 | 1.983 | 2.001 | 2.011 |
-| low_largest_step_pct | 4.094 | 3.257 | 4.507 | 4.644 | 3.743 |
+| high_signed_error_pct | 0.1988 | 0.04293 | -1.239 | -1.041 | 0.04168 |
+| high_step_pct | 1.584 | 2.2 | 3.672 | 2.459 | 2.72 |
+| low_code | 28 | 15 | 6 | 21 | 11 |
+| low_fc_code0_mhz | 0.9265 | 1.328 | 1.608 | 0.9863 | 1.441 |
+| low_fc_code63_mhz | 2.977 | 3.814 | 6.276 | 3.748 | 4.606 |
+| low_fc_mhz | 2.006 | 2.007 | 2.027 | 1.982 | 2.021 |
+| low_largest_step_pct | 4.204 | 3.415 | 4.189 | 4.549 | 3.541 |
 | low_rises | 1 | 1 | 1 | 1 | 1 |
-| low_signed_error_pct | 0.5371 | -0.6749 | -0.8611 | 0.06691 | 0.5469 |
-| low_step_pct | 1.83 | 2.243 | 3.543 | 2.403 | 2.629 |
+| low_signed_error_pct | 0.2833 | 0.3574 | 1.33 | -0.8782 | 1.036 |
+| low_step_pct | 1.843 | 2.287 | 3.559 | 2.442 | 2.672 |
 
 | tune | slow_hot | fast_low_supply | fast_cold | typical_high | typical_low |
 |---|---|---|---|---|---|
-| gm0_us | 52.12 | 57.25 | 68.19 | 54.79 | 62.11 |
-| gm63_us | 159.6 | 152.7 | 235.7 | 193 | 182.2 |
+| gm0_us | 53.14 | 58.55 | 69.71 | 55.83 | 63.61 |
+| gm63_us | 155.1 | 151.3 | 231.5 | 188 | 179.2 |
 
 | cmfb | slow_hot | fast_low_supply | fast_cold | typical_high | typical_low |
 |---|---|---|---|---|---|
-| cm_error_max_mv | 15.72 | 3.722 | 5.68 | 7.453 | 6.979 |
-| fu_a_high_c0_mhz | 12.71 | 14.71 | 20.34 | 14.05 | 17.36 |
-| fu_a_high_c32_mhz | 13 | 15 | 20.94 | 14.37 | 17.82 |
-| fu_a_high_c63_mhz | 12.96 | 14.92 | 20.84 | 14.32 | 17.77 |
-| fu_a_low_c0_mhz | 12.26 | 13.86 | 19.45 | 13.54 | 16.6 |
-| fu_a_low_c32_mhz | 12.54 | 14.12 | 19.99 | 13.84 | 17.02 |
-| fu_a_low_c63_mhz | 12.5 | 14.05 | 19.91 | 13.8 | 16.98 |
-| fu_b_high_c0_mhz | 9.902 | 9.733 | 13.87 | 10.97 | 11.78 |
-| fu_b_high_c32_mhz | 10.12 | 9.884 | 14.16 | 11.2 | 12.01 |
-| fu_b_high_c63_mhz | 10.13 | 9.894 | 14.19 | 11.22 | 12.05 |
-| fu_b_low_c0_mhz | 9.15 | 8.718 | 12.72 | 10.11 | 10.81 |
-| fu_b_low_c32_mhz | 9.34 | 8.844 | 12.97 | 10.32 | 11.01 |
-| fu_b_low_c63_mhz | 9.359 | 8.856 | 13.01 | 10.34 | 11.05 |
-| fu_min_mhz | 9.15 | 8.718 | 12.72 | 10.11 | 10.81 |
-| gain_a_high_c0_db | 65.74 | 64.77 | 66.94 | 66.73 | 66.72 |
-| gain_a_high_c32_db | 55.28 | 54.97 | 56.52 | 55.89 | 56.98 |
-| gain_a_high_c63_db | 41.59 | 41.94 | 43.46 | 41.94 | 44.39 |
-| gain_a_low_c0_db | 65.74 | 64.76 | 66.94 | 66.73 | 66.72 |
-| gain_a_low_c32_db | 55.28 | 54.97 | 56.52 | 55.89 | 56.98 |
-| gain_a_low_c63_db | 41.59 | 41.94 | 43.46 | 41.94 | 44.39 |
-| gain_b_high_c0_db | 65.51 | 64.62 | 66.81 | 66.55 | 66.54 |
-| gain_b_high_c32_db | 55.24 | 54.94 | 56.49 | 55.86 | 56.94 |
-| gain_b_high_c63_db | 41.58 | 41.94 | 43.45 | 41.93 | 44.38 |
-| gain_b_low_c0_db | 65.5 | 64.61 | 66.81 | 66.54 | 66.53 |
-| gain_b_low_c32_db | 55.24 | 54.94 | 56.49 | 55.86 | 56.94 |
-| gain_b_low_c63_db | 41.58 | 41.94 | 43.45 | 41.93 | 44.38 |
-| gain_min_db | 41.58 | 41.94 | 43.45 | 41.93 | 44.38 |
-| pm_a_high_c0 | 66.05 | 61.81 | 60.97 | 66.39 | 60.28 |
-| pm_a_high_c32 | 76.17 | 71.77 | 72.99 | 77.02 | 71.47 |
-| pm_a_high_c63 | 79.36 | 75.54 | 76.4 | 80.04 | 75.18 |
-| pm_a_low_c0 | 66.84 | 63.28 | 62.17 | 67.19 | 61.5 |
-| pm_a_low_c32 | 76.62 | 72.7 | 73.7 | 77.46 | 72.22 |
-| pm_a_low_c63 | 79.72 | 76.27 | 76.97 | 80.38 | 75.78 |
-| pm_b_high_c0 | 71.01 | 70.38 | 69.53 | 71.26 | 69.02 |
-| pm_b_high_c32 | 78.91 | 77.08 | 77.95 | 79.62 | 76.76 |
-| pm_b_high_c63 | 81.61 | 79.86 | 80.61 | 82.21 | 79.53 |
-| pm_b_low_c0 | 72.27 | 71.87 | 70.95 | 72.57 | 70.4 |
-| pm_b_low_c32 | 79.6 | 77.9 | 78.7 | 80.29 | 77.54 |
-| pm_b_low_c63 | 82.16 | 80.46 | 81.19 | 82.74 | 80.12 |
+| cm_error_max_mv | 15.86 | 3.47 | 5.518 | 7.619 | 7.133 |
+| fu_a_high_c0_mhz | 10.78 | 11.91 | 16.48 | 11.89 | 14.11 |
+| fu_a_high_c32_mhz | 11.02 | 12.12 | 16.87 | 12.14 | 14.43 |
+| fu_a_high_c63_mhz | 10.97 | 12.04 | 16.79 | 12.09 | 14.38 |
+| fu_a_low_c0_mhz | 10.45 | 11.33 | 15.87 | 11.51 | 13.59 |
+| fu_a_low_c32_mhz | 10.67 | 11.52 | 16.24 | 11.76 | 13.89 |
+| fu_a_low_c63_mhz | 10.63 | 11.46 | 16.17 | 11.72 | 13.84 |
+| fu_b_high_c0_mhz | 8.588 | 8.31 | 11.8 | 9.501 | 10.04 |
+| fu_b_high_c32_mhz | 8.766 | 8.434 | 12.03 | 9.694 | 10.23 |
+| fu_b_high_c63_mhz | 8.776 | 8.44 | 12.05 | 9.706 | 10.26 |
+| fu_b_low_c0_mhz | 8.009 | 7.549 | 10.95 | 8.842 | 9.319 |
+| fu_b_low_c32_mhz | 8.171 | 7.655 | 11.15 | 9.018 | 9.487 |
+| fu_b_low_c63_mhz | 8.183 | 7.663 | 11.18 | 9.034 | 9.513 |
+| fu_min_mhz | 8.009 | 7.549 | 10.95 | 8.842 | 9.319 |
+| gain_a_high_c0_db | 65.69 | 64.69 | 66.88 | 66.68 | 66.63 |
+| gain_a_high_c32_db | 54.84 | 54.52 | 56.2 | 55.57 | 56.52 |
+| gain_a_high_c63_db | 40.66 | 41.21 | 42.89 | 41.2 | 43.5 |
+| gain_a_low_c0_db | 65.68 | 64.68 | 66.88 | 66.67 | 66.63 |
+| gain_a_low_c32_db | 54.84 | 54.52 | 56.2 | 55.57 | 56.52 |
+| gain_a_low_c63_db | 40.66 | 41.21 | 42.89 | 41.2 | 43.5 |
+| gain_b_high_c0_db | 65.45 | 64.53 | 66.75 | 66.49 | 66.44 |
+| gain_b_high_c32_db | 54.8 | 54.49 | 56.18 | 55.54 | 56.48 |
+| gain_b_high_c63_db | 40.65 | 41.21 | 42.88 | 41.2 | 43.5 |
+| gain_b_low_c0_db | 65.44 | 64.52 | 66.74 | 66.48 | 66.44 |
+| gain_b_low_c32_db | 54.8 | 54.49 | 56.17 | 55.53 | 56.48 |
+| gain_b_low_c63_db | 40.65 | 41.21 | 42.88 | 41.2 | 43.5 |
+| gain_min_db | 40.65 | 41.21 | 42.88 | 41.2 | 43.5 |
+| pm_a_high_c0 | 66.41 | 63.2 | 62.53 | 66.75 | 61.86 |
+| pm_a_high_c32 | 75.69 | 71.98 | 72.93 | 76.4 | 71.67 |
+| pm_a_high_c63 | 78.73 | 75.39 | 75.95 | 79.25 | 74.96 |
+| pm_a_low_c0 | 67.06 | 64.28 | 63.44 | 67.4 | 62.76 |
+| pm_a_low_c32 | 76.08 | 72.67 | 73.48 | 76.78 | 72.24 |
+| pm_a_low_c63 | 79.05 | 75.94 | 76.4 | 79.56 | 75.43 |
+| pm_b_high_c0 | 70.74 | 70.12 | 69.45 | 70.98 | 68.94 |
+| pm_b_high_c32 | 78.18 | 76.38 | 77.11 | 78.77 | 76.08 |
+| pm_b_high_c63 | 80.84 | 79.05 | 79.61 | 81.29 | 78.69 |
+| pm_b_low_c0 | 71.85 | 71.37 | 70.64 | 72.13 | 70.1 |
+| pm_b_low_c32 | 78.82 | 77.09 | 77.79 | 79.41 | 76.76 |
+| pm_b_low_c63 | 81.35 | 79.59 | 80.15 | 81.8 | 79.22 |
 
 | startup | slow_hot | fast_low_supply | fast_cold | typical_high | typical_low |
 |---|---|---|---|---|---|
 | cm_static_code | 0 | 63 | 63 | 0 | 0 |
-| cm_static_high_max_mv | 15.72 | 3.721 | 5.68 | 7.453 | 6.979 |
-| cm_static_low_max_mv | 15.71 | 3.722 | 5.68 | 7.453 | 6.979 |
-| cm_static_max_mv | 15.72 | 3.722 | 5.68 | 7.453 | 6.979 |
+| cm_static_high_max_mv | 15.86 | 3.47 | 5.518 | 7.619 | 7.133 |
+| cm_static_low_max_mv | 15.86 | 3.47 | 5.518 | 7.619 | 7.133 |
+| cm_static_max_mv | 15.86 | 3.47 | 5.518 | 7.619 | 7.133 |
 | cm_static_range | 1 | 0 | 1 | 0 | 0 |
-| error_a | 0.0127 | -0.002136 | -0.00399 | 0.004618 | 0.004828 |
-| error_b | 0.0127 | -0.002136 | -0.00399 | 0.004618 | 0.004828 |
-| node_a_cm_mv | 12.7 | -2.136 | -3.99 | 4.618 | 4.828 |
-| node_b_cm_mv | 12.7 | -2.136 | -3.99 | 4.618 | 4.828 |
+| error_a | 0.0128 | -0.001943 | -0.003835 | 0.004754 | 0.00495 |
+| error_b | 0.0128 | -0.001944 | -0.003835 | 0.004754 | 0.004951 |
+| node_a_cm_mv | 12.8 | -1.943 | -3.835 | 4.754 | 4.95 |
+| node_b_cm_mv | 12.8 | -1.944 | -3.835 | 4.754 | 4.95 |
 
 | headroom | slow_hot | fast_low_supply | fast_cold | typical_high | typical_low |
 |---|---|---|---|---|---|
-| headroom_code | 30 | 17 | 7 | 23 | 13 |
-| min_margin_code63_mv | 54.31 | 40.01 | 49.6 | 55.66 | 47.23 |
-| min_margin_mv | 119.2 | 65.48 | 93.14 | 132.9 | 74.8 |
-| under_40mv_code63_count | 0 | 0 | 0 | 0 | 0 |
+| headroom_code | 28 | 15 | 6 | 21 | 11 |
+| min_margin_code63_mv | 46.47 | 34.65 | 45.41 | 49.58 | 40.9 |
+| min_margin_mv | 110.1 | 58.8 | 87.94 | 125.6 | 68.16 |
+| under_40mv_code63_count | 0 | 32 | 0 | 0 | 0 |
 | under_40mv_count | 0 | 0 | 0 | 0 | 0 |
 
 ## Runs
 
 | Crossing | Bench | Result | Time (s) |
 |---|---|---|---|
-| slow_hot | cutoff | ran (23 figures) | 45 |
-| slow_hot | tune | ran (3 figures) | 2 |
-| slow_hot | cmfb | ran (40 figures) | 15 |
-| slow_hot | startup | ran (10 figures) | 22 |
-| slow_hot | headroom | ran (5 figures) | 26 |
-| fast_low_supply | cutoff | ran (23 figures) | 43 |
-| fast_low_supply | tune | ran (3 figures) | 2 |
-| fast_low_supply | cmfb | ran (40 figures) | 15 |
-| fast_low_supply | startup | ran (10 figures) | 21 |
-| fast_low_supply | headroom | ran (5 figures) | 26 |
-| fast_cold | cutoff | ran (23 figures) | 42 |
-| fast_cold | tune | ran (3 figures) | 2 |
-| fast_cold | cmfb | ran (40 figures) | 15 |
-| fast_cold | startup | ran (10 figures) | 23 |
-| fast_cold | headroom | ran (5 figures) | 24 |
-| typical_high | cutoff | ran (23 figures) | 40 |
-| typical_high | tune | ran (3 figures) | 1 |
-| typical_high | cmfb | ran (40 figures) | 15 |
-| typical_high | startup | ran (10 figures) | 21 |
-| typical_high | headroom | ran (5 figures) | 22 |
-| typical_low | cutoff | ran (23 figures) | 38 |
-| typical_low | tune | ran (3 figures) | 1 |
-| typical_low | cmfb | ran (40 figures) | 13 |
-| typical_low | startup | ran (10 figures) | 20 |
-| typical_low | headroom | ran (5 figures) | 23 |
+| slow_hot | cutoff | ran (23 figures) | 98 |
+| slow_hot | tune | ran (3 figures) | 3 |
+| slow_hot | cmfb | ran (40 figures) | 34 |
+| slow_hot | startup | ran (10 figures) | 52 |
+| slow_hot | headroom | ran (5 figures) | 53 |
+| fast_low_supply | cutoff | ran (23 figures) | 100 |
+| fast_low_supply | tune | ran (3 figures) | 3 |
+| fast_low_supply | cmfb | ran (40 figures) | 34 |
+| fast_low_supply | startup | ran (10 figures) | 69 |
+| fast_low_supply | headroom | ran (5 figures) | 60 |
+| fast_cold | cutoff | ran (23 figures) | 123 |
+| fast_cold | tune | ran (3 figures) | 4 |
+| fast_cold | cmfb | ran (40 figures) | 43 |
+| fast_cold | startup | ran (10 figures) | 65 |
+| fast_cold | headroom | ran (5 figures) | 69 |
+| typical_high | cutoff | ran (23 figures) | 109 |
+| typical_high | tune | ran (3 figures) | 4 |
+| typical_high | cmfb | ran (40 figures) | 33 |
+| typical_high | startup | ran (10 figures) | 55 |
+| typical_high | headroom | ran (5 figures) | 58 |
+| typical_low | cutoff | ran (23 figures) | 113 |
+| typical_low | tune | ran (3 figures) | 4 |
+| typical_low | cmfb | ran (40 figures) | 37 |
+| typical_low | startup | ran (10 figures) | 62 |
+| typical_low | headroom | ran (5 figures) | 63 |
 
 Rows: 50 pass, 0 miss, 0 not measured; runs: 25 ran, 0 failed.

@@ -148,7 +148,7 @@ The 30-sample row at tt measured σ = 6.67 mV against the breakdown's 7.03 mV; t
 
 The runs that CI does not make are recorded in doc/runs.md with their commands and commits, superseded runs included; the crossings' table is doc/crossings.md.
 
-- `make crossings` on commit 2887567, gm_core extracted: all 50 row figures pass at the five crossings; q_high is 0.671 to 0.756, cmfb_pm at least 61.9°, tune_ratio at least 2.58 (fast, 1.71 V, 85 C), power_up at most 12.8 mV. The straight slaves are 34.6 mV from triode at code 63 at the fast, 1.71 V crossing (F31), and the static common-mode error is 15.9 mV at the slow, hot crossing (F23).
+- `make crossings` on commit b3289cc (the circuit and layout of 2887567), gm_core extracted: all 50 row figures pass at the five crossings; q_high is 0.671 to 0.756, cmfb_pm at least 61.9°, tune_ratio at least 2.58 (fast, 1.71 V, 85 C), power_up at most 12.8 mV. The straight slaves are 34.6 mV from triode at code 63 at the fast, 1.71 V crossing (F31), and the static common-mode error is 15.9 mV at the slow, hot crossing (F23).
 - `make headroom` on commit 2887567, gm_core extracted: at slow every device is at least 133.4 mV out of triode at the code in use (15) and 50.5 mV at code 63.
 - On commit 69a2b10, schematic, not yet repeated on the drawn core: `make offset300` gave −21.30 / +21.13 mV (mean −0.08, σ 7.07 mV) over 300 samples at tt, and `make offset_slow` (slow corner, its own codes 15 to 18) −24.77 / +21.55 mV, σ 7.72 mV, both met. On the drawn core the offset figure is CI's, 30 samples at tt: −16.8 / +18.1 mV (commit 2887567).
 
@@ -212,7 +212,7 @@ The runs that CI does not make are recorded in doc/runs.md with their commands a
 | F28 | Recentring by the trim alone (1.64 pF) brought q_high to 0.771 at fast but f_c at code 63 to 9.51 MHz at the slow, hot crossing, below the 10 MHz that the search must reach | More capacitance at node B lowers f_c as it lowers Q | The banks' fixed part cut from 0.51 to 0.30 pF, which lowers node A's share and raises f_c, with the trim's high-range part at 1.45 pF: q_high 0.670 to 0.757 at the corners, f_c at code 63 11.7 MHz at the slow, hot crossing |
 | F29 | In the first run with the drawn core the planted CMFB fault went uncaught: power_up passed | The patch edits cells/cmfb.sp, but the filter now simulates the layout, which the fault's copy did not rebuild | The fault entry rebuilds the layout from the patched schematic (its build key); caught |
 | F30 | In the gm_core configuration tune_ratio failed as "met on the schematic" | The bias, tune DAC and bank were listed as its cells with no layout | gm_core is its only cell; the tune deck includes the other three as schematics, its fixture, where a configuration does not supply them |
-| F31 | At the fast, 1.71 V crossing the straight slaves are 34.6 mV from triode at code 63, against 40.0 mV on the schematic; no row misses (headroom bench at that crossing, commit 2887567) | The drawn slaves are two fingers of 8 µm and copy a little more current than the schematic's single 16 µm device; slave cascodes of two fingers instead of four gave 34.6 mV as well | Not mended: the plan's 40 mV is set at the slow corner, where the least margin at code 63 is 50.5 mV (`make headroom`), and the code in use there keeps 58.8 mV; kept as a margin to watch |
+| F31 | At the fast, 1.71 V crossing the straight slaves are 34.6 mV from triode at code 63, against 40.0 mV on the schematic; no row misses (headroom bench in `make crossings`, commit b3289cc, the layout of 2887567) | The drawn slaves are two fingers of 8 µm and copy a little more current than the schematic's single 16 µm device; slave cascodes of two fingers instead of four gave 34.6 mV as well | Not mended: the plan's 40 mV is set at the slow corner, where the least margin at code 63 is 50.5 mV (`make headroom`), and the code in use there keeps 58.8 mV; kept as a margin to watch |
 
 ## Open items
 
