@@ -15,13 +15,13 @@ xg4 ap an voutp voutn sbp sbn vcm vbp vcn vcns vcp vtp vtn vdd vss gm_core
 xca ap an range vdd vss cap_bank
 xcb1 voutp voutn range vdd vss cap_bank
 xcb2 voutp voutn range vdd vss cap_bank
-xtq voutp voutn range vdd vss trim $ node-b trim: 2.07 pf in both ranges, 1.29 pf more switched in for the high range
+xtq voutp voutn range vdd vss trim $ node-b trim: 2.07 pf in both ranges, 1.45 pf more switched in for the high range
 
 * common-mode load on node a, where three cmfb loops add up
 xcma ap vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.45 pf lowers the crossing for phase margin
 xcmn an vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-* estimated wire loads
+* estimated wire loads of the top level, between the blocks; the cores' own wiring comes with their extraction
 cwap ap vss 30f
 cwan an vss 30f
 cwbp voutp vss 20f

@@ -101,7 +101,8 @@ def units(device, plan):
     raise ValueError(f"no layout for {model}")
 
 
-# length that the extraction adds for each bend of a generated serpentine
+# length that the extraction adds for each bend of a generated serpentine, from one extraction of
+# 30 segments of 68.215 um (2048.7 um against 2046.45 drawn); LVS checks the total on every build
 BEND_LENGTH = {"res_high_po_0p35": 0.0776}
 
 

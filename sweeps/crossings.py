@@ -168,6 +168,11 @@ def run_one(config, corner, bench, folder, environment):
             "seconds": seconds, "exit": done.returncode, "log": folder / "signoff.log"}
 
 
+def changed_files(status, table):
+    """Paths of 'git status --porcelain' lines other than the table's own."""
+    return [line[3:] for line in status.splitlines() if line.strip() and line[3:] != table]
+
+
 def source_state(table):
     def git(*arguments):
         # only trailing space: a status line starts with a space where the index is clean
@@ -178,7 +183,7 @@ def source_state(table):
     changes = git("status", "--porcelain")
     if commit is None or changes is None:
         return "work tree (no git commit found)"
-    changed = [line for line in changes.splitlines() if line[3:] != table]
+    changed = changed_files(changes, table)
     return f"work tree (commit {commit} with {len(changed)} changed files)" if changed else f"commit {commit}"
 
 

@@ -100,3 +100,10 @@ def test_netlist_text_names_the_drawn_cells():
     assert crossings.drawn_cells(crossings.CONFIG) == ["gm_core"]
     assert crossings.netlist_text([]) == "schematic netlists"
     assert crossings.netlist_text(["gm_core"]).startswith("gm_core extracted")
+
+
+def test_changed_files_leaves_out_the_table():
+    status = " M doc/crossings.md\n M cells/gm.sp\n?? notes.txt"
+    assert crossings.changed_files(status, "doc/crossings.md") == ["cells/gm.sp", "notes.txt"]
+    assert crossings.changed_files(" M doc/crossings.md", "doc/crossings.md") == []
+    assert crossings.changed_files("", "doc/crossings.md") == []
