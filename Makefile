@@ -5,11 +5,12 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical setup test pytest signoff layout headroom offset300 gmid devices plots clean
+.PHONY: typical setup test pytest signoff layout model headroom offset300 gmid devices plots clean
 
-typical: setup layout
+typical: setup layout model
 	signoff sim $(CONFIG) cutoff --corner tt --out build/signoff/typical.cutoff
 	signoff sim $(CONFIG) main --corner tt --out build/signoff/typical.main
+	signoff sim $(CONFIG) model --corner tt --out build/signoff/typical.model
 
 setup: $(VENV)/ready
 
@@ -28,7 +29,14 @@ layout: setup
 	mkdir -p build/gds
 	$(PYTHON) layout/gm_core.py build/gds/gm_core.gds
 
-signoff: layout
+# the Verilog-A transconductor, compiled for ngspice
+model: build/osdi/sabrel_gm.osdi
+
+build/osdi/sabrel_gm.osdi: model/gm.va
+	mkdir -p build/osdi
+	openvaf $< -o $@
+
+signoff: layout model
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		signoff run $$config || status=1; done; exit $$status
 
@@ -57,6 +65,17 @@ plots: setup
 	$(PYTHON) sweeps/gmid.py plot
 	mkdir -p build/gds
 	$(PYTHON) layout/gm_core.py build/gds/gm_core.gds --png doc/gm_core_layout.png
+
+# the long two-tone record, on the model
+.PHONY: twotone
+twotone: setup layout model
+	signoff sim $(CONFIG) twotone --corner tt --out build/signoff/twotone
+
+# the datasheet's curves, from the model bench at three corners (make twotone first for its spectrum)
+.PHONY: datasheet
+datasheet: setup layout model
+	$(PYTHON) -m pip install --no-cache-dir --quiet matplotlib
+	$(PYTHON) sweeps/datasheet.py -j $(JOBS)
 
 .PHONY: crossings
 crossings: setup layout

@@ -17,38 +17,11 @@ PER_DECADE = 20
 GROUPS = 8
 
 
-def fixture(setting, code):
-    """One gm_core from the tune DAC and bias, its outputs held at vcm through ammeters."""
-    vdd = setting.vdd
-    lines = [f"vdd vdd 0 {vdd}",
-             "iref vdd iref 10u",
-             "xbias iref vbp vcn vcns vcp vcm vdd 0 bias",
-             "xdac code5 code4 code3 code2 code1 code0 iref vtp vtn vdd 0 tune_dac"]
-    for bit, value in enumerate(bench.code_bits(code)):
-        lines.append(f"vcode{bit} code{bit} 0 {value * vdd}")
-
-    # differential drive about the core's own vcm
-    lines += ["ecm cmdrv 0 vcm 0 1",
-              "vd vd 0 dc 0 ac 1",
-              "ep inp cmdrv vd 0 0.5",
-              "en inn cmdrv vd 0 -0.5"]
-
-    # outputs through ammeters; their difference read as a voltage
-    lines += ["ecmo cmo 0 vcm 0 1",
-              "voutp outp cmo 0",
-              "voutn outn cmo 0",
-              "xdut inp inn outp outn outp outn vcm vbp vcn vcns vcp vtp vtn vdd 0 gm_core",
-              "hp op 0 ccvs voutp 1",
-              "hn od op ccvs voutn -1",
-              "rod od 0 1g noisy=0"]
-    return "\n".join(lines)
-
-
 def deck(setting, code, body_control):
     return "\n".join([f"one transconductor, code {code}",
                       f".include {setting.header}",
                       f".include {setting.netlist}",
-                      fixture(setting, code),
+                      bench.core_fixture(setting, code),
                       ".options sparse",
                       ".control",
                       "set num_threads=1",

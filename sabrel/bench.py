@@ -32,6 +32,7 @@ class Setting:
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.corner = os.environ.get("SIGNOFF_CORNER", "")
+        self.temp = float(os.environ["SIGNOFF_TEMP"]) if os.environ.get("SIGNOFF_TEMP") else None
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise MeasureError(f"missing {path}")
@@ -73,6 +74,33 @@ def fixture(setting, range_name, code, source="ac"):
     lines.append(f"clp voutp 0 {LOAD_FARADS}")
     lines.append(f"cln voutn 0 {LOAD_FARADS}")
     lines.append("xdut vinp vinn voutp voutn vcm range code5 code4 code3 code2 code1 code0 iref vdd 0 sabrel")
+    return "\n".join(lines)
+
+
+def core_fixture(setting, code):
+    """One gm_core from the tune DAC and bias, its outputs held at vcm through ammeters."""
+    vdd = setting.vdd
+    lines = [f"vdd vdd 0 {vdd}",
+             "iref vdd iref 10u",
+             "xbias iref vbp vcn vcns vcp vcm vdd 0 bias",
+             "xdac code5 code4 code3 code2 code1 code0 iref vtp vtn vdd 0 tune_dac"]
+    for bit, value in enumerate(code_bits(code)):
+        lines.append(f"vcode{bit} code{bit} 0 {value * vdd}")
+
+    # differential drive about the core's own vcm
+    lines += ["ecm cmdrv 0 vcm 0 1",
+              "vd vd 0 dc 0 ac 1",
+              "ep inp cmdrv vd 0 0.5",
+              "en inn cmdrv vd 0 -0.5"]
+
+    # outputs through ammeters; their difference read as a voltage
+    lines += ["ecmo cmo 0 vcm 0 1",
+              "voutp outp cmo 0",
+              "voutn outn cmo 0",
+              "xdut inp inn outp outn outp outn vcm vbp vcn vcns vcp vtp vtn vdd 0 gm_core",
+              "hp op 0 ccvs voutp 1",
+              "hn od op ccvs voutn -1",
+              "rod od 0 1g noisy=0"]
     return "\n".join(lines)
 
 
