@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading it against the specification and working concrete cases through it. The findings below are the project's record of each fault, its fix, and the test or run that covers it. R1 to R8 come from the first review of the plan; S1 to S3 from a second review; D1 to D5 from the review of the noise and offset rules after the first cut was measured; L1 to L4 from working the drawn core's extraction through the rows. Status says whether the covering run exists now or waits for the model work. From commit 96926a0 the filter's benches simulate gm_core extracted from its layout.
+The plan was reviewed before design by reading it against the specification and working concrete cases through it. The findings below are the project's record of each fault, its fix, and the test or run that covers it. R1 to R8 come from the first review of the plan; S1 to S3 from a second review; D1 to D5 from the review of the noise and offset rules after the first cut was measured; L1 to L4 from working the drawn core's extraction through the rows; M1 to M3 from working the model's fit and the R_T fault through the model bench. Status says whether the covering run exists now. From commit 96926a0 the filter's benches simulate gm_core extracted from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -40,9 +40,9 @@ The plan was reviewed before design by reading it against the specification and 
    * - R5
      - Sense resistors of 500 kΩ load the nodes, lower Q and move f_c 4 to 9% from a lossless model.
      - model_agreement fails, function loses margin
-     - Sense resistors of 2 MΩ (res_high_po_0p35, l = 2010 µm) with parallel capacitors; the model will take each node's conductance
-     - cutoff bench's fitted Q and peaking rows; model bench
-     - Q and peaking covered; model waits for the model
+     - Sense resistors of 2 MΩ (res_high_po_0p35, l = 2010 µm) with parallel capacitors; the model takes each core's output conductance and admittances at the corner and code in use
+     - cutoff bench's fitted Q and peaking rows; model bench at three corners (model_agreement)
+     - Covered: Q and peaking (commit 2887567); the model within 0.96% of the transistors at the three corners (model bench, commit 3ce68da)
    * - R6
      - A 1:4 cross mirror's pole falls to about 60 MHz at code 0 at fast and lifts f_3dB 4.7% in the high range.
      - cutoff_high fails at a crossing
@@ -133,3 +133,21 @@ The plan was reviewed before design by reading it against the specification and 
      - The CMFB fault's entry rebuilds the layout from the patched schematic (design notes F29)
      - planted fault cmfb_inputs_exchanged: power_up must fail
      - Covered: caught (``signoff run signoff/sabrel.toml``, commit 2887567)
+   * - M1
+     - The paper's equation (8) makes a_i linear in I_T. The extracted core's tune curve bends both ways, and a line misses it by up to 4.4%, against the 4% that model_agreement allows.
+     - model_agreement fails at codes far from the fit
+     - The model takes g_m from the EKV shape with a first-order fall of the slave's gain (design notes, the model); the relation fits within 0.52%
+     - model bench and model_gm bench at three corners (the relation's misfit is printed)
+     - Covered (commit 3ce68da)
+   * - M2
+     - A model fitted to the R_T drop of one mirror cannot follow a core whose mirrors differ; under the R_T fault the fit left its range and the bench gave no figure.
+     - the planted R_T fault crashes the bench instead of failing a row
+     - The drop is the mean of the two mirrors' (design notes F33)
+     - planted faults rt_half_tune, rt_half_model and rt_half_model_gm
+     - Covered: under the fault tune_ratio and model_tune_ratio fail at fast (2.29) and model_agreement at tt (68%), in scratch copies with the patch of the work tree before commit 3ce68da
+   * - M3
+     - One core with its outputs held at vcm hides a DC imbalance of the two mirrors that drives the filter's outputs to the rails.
+     - a circuit fault passes the core benches
+     - The model bench compares the whole filter with the model, which has no offset, at the code the filter's own search finds
+     - planted fault rt_half_model: model_agreement must fail
+     - Covered: 205 mV of output offset at code 16 and the rails at code 53 under the fault (operating point, scratch copy, tt); model_agreement 68%

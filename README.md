@@ -2,7 +2,7 @@
 
 Sabrel is a second-order gm-C channel-select low-pass filter for the baseband of a narrowband receiver on SKY130. It has a 2 MHz and a 10 MHz range, and a 6-bit tune code sets the cutoff within each range across the spread of the chip's resistors and capacitors. Four identical tunable transconductors form a fully differential Tow-Thomas biquad with a Q of 0.707. Each transconductor is a resistively degenerated PMOS pair feeding two unbalanced NMOS current mirrors, whose gain is set by a tune current through a resistor in the mirror's gate loop (structure "b" of Bonteanu, "On the Use of Controlled Gain Current Mirrors in the Implementation of Tuneable Transconductors", Bulletin of the Polytechnic Institute of Iași, 2017, sections 2 and 3). Every block is transistors and the kit's resistors and capacitors, with no ideal element inside the IP.
 
-This is the second cut of the transconductor, drawn. One transconductor with its common-mode feedback (gm_core) is laid out by a short script, clean in DRC, matched in LVS, and every bench of the filter simulates it as extracted from its layout, the other blocks as schematics. Every row of the specification that a transistor bench judges is met at the three sign-off corners, noise and offset included. What is still open stands in `signoff/pending`: the Verilog-A model and its rows, the datasheet, and one common-mode figure at a crossing of the specification's ranges. The project needs the `signoff` sign-off tool, and only a sign-off run whose last line is `SIGNOFF PASS` is signed off; while items are pending, the filter's run ends `SIGNOFF OPEN`.
+This is the second cut of the transconductor, drawn, with its Verilog-A model. One transconductor with its common-mode feedback (gm_core) is laid out by a short script, clean in DRC, matched in LVS, and every bench of the filter simulates it as extracted from its layout, the other blocks as schematics. Every row of the specification that a transistor bench judges is met at the three sign-off corners, noise and offset included, and the model, fitted to the extracted core at each corner and code, agrees with the transistors' cutoff within 0.96%. The datasheet is [doc/datasheet.md](doc/datasheet.md). What is still open stands in `signoff/pending`: the dynamic range stretch goal (57.1 dB against 60, bound by the power row) and one common-mode figure at a crossing of the specification's ranges. The project needs the `signoff` sign-off tool, and only a sign-off run whose last line is `SIGNOFF PASS` is signed off; while items are pending, the filter's run ends `SIGNOFF OPEN`.
 
 ## Block diagram
 
@@ -18,7 +18,7 @@ This is the second cut of the transconductor, drawn. One transconductor with its
 
 ## Results
 
-Each figure was made by `signoff run signoff/sabrel.toml` on commit 2887567, which simulates gm_core extracted from its layout (Magic, capacitance only) and the bias, tune DAC, banks and trim as schematics, in ngspice with the kit's models at the three sign-off corners: tt (1.80 V, 27 C), slow (ss, 1.71 V, −40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). signoff's own table marks these rows "schematic", because part of each netlist is. The offset row is 30 fixed-seed mismatch samples at tt, as the sign-off runs it. tune_ratio of the drawn core alone comes from `signoff run signoff/gm_core.toml` on the same commit, which signoff marks "layout". None of the figures is from the model, which is not built. A figure marked with an asterisk is not met or not built and is listed in `signoff/pending`.
+Each figure was made by `signoff run signoff/sabrel.toml` on commit 2887567, which simulates gm_core extracted from its layout (Magic, capacitance only) and the bias, tune DAC, banks and trim as schematics, in ngspice with the kit's models at the three sign-off corners: tt (1.80 V, 27 C), slow (ss, 1.71 V, −40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). signoff's own table marks these rows "schematic", because part of each netlist is. The offset row is 30 fixed-seed mismatch samples at tt, as the sign-off runs it. tune_ratio of the drawn core alone comes from `signoff run signoff/gm_core.toml` on the same commit, which signoff marks "layout". The model rows come from the model bench (`signoff sim signoff/sabrel.toml model` at each corner, run by `make datasheet`) on commit 3ce68da, whose circuit and layout are those of 2887567: the transistor side is the filter with the extracted core, the model side the same filter with the Verilog-A model in place of the four cores. model_tune_ratio comes from the model_gm bench (`signoff sim signoff/sabrel.toml model_gm` at each corner), same commit. A figure marked with an asterisk is not met and is listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -36,8 +36,9 @@ Each figure was made by `signoff run signoff/sabrel.toml` on commit 2887567, whi
 | f_c rises with every code, both ranges (tune_rises) | 1 | 1 | 1 | 1 |
 | Passband peaking, low / high range (peaking_low, peaking_high) | ≤ 0.5 dB | 0.002 / 0 | 0 / 0 | 0.007 / 0 |
 | Fitted pole Q, low / high range (q_low, q_high) | 0.66 to 0.76 | 0.719 / 0.712 | 0.709 / 0.670 | 0.726 / 0.757 |
-| Model against transistors (model_agreement) | ≤ 4 % | not built * | not built * | not built * |
-| Dynamic range, stretch (dynamic_range) | ≥ 60 dB | not built * | not built * | not built * |
+| Model against transistors, −3 dB frequency at the found code, low / high range (model_agreement; model) | ≤ 4 % | +0.06 / +0.91 | +0.12 / +0.90 | −0.28 / +0.96 |
+| Dynamic range, 300 mVpp full scale over the noise, low range (dynamic_range, stretch; model with the core's transistor noise) | ≥ 60 dB | 57.1 * | 57.4 * | 57.2 * |
+| The model's Gm at code 63 over code 0, from the relation fitted to the extracted core (model_tune_ratio; model) | ≥ 2.5 | 3.10 | 3.80 | 2.61 |
 
 The tune codes are the ones the cutoff search found. q_high spans 0.087 of its 0.10 window over the corners and the crossings, mostly with temperature; the design notes give how the drawn core moved it and how the capacitors were recentred. Noise and offset broken down by part, which ran on the schematic, and the attempts that led here are in doc/design_notes.md; the runs outside CI (the crossings of the specification's ranges, headroom, and the 300-sample and slow-corner offset runs of the schematic) are in doc/runs.md and doc/crossings.md.
 
@@ -46,6 +47,10 @@ The tune codes are the ones the cutoff search found. q_high spans 0.087 of its 0
 ![gm_core as drawn](doc/gm_core_layout.png)
 
 gm_core covers 18,707 µm² (signoff's area figure; the routed area with its port margin is 144.6 × 139.3 µm) and carries 1,069 fF of extracted wiring capacitance (`signoff run signoff/gm_core.toml`, commit 2887567, SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched). The input pair is in common centroid, a b b a over b a a b, each of its eight units in its own n-well tied to its source; the mirrors' masters and slaves share one 8 µm finger. The picture is drawn by `make plots` from the GDS that `make layout` writes.
+
+## Model
+
+model/gm.va is one transconductor in Verilog-A: Gm(I_T) from the unbalanced-mirror relation with the EKV transconductance shape, the cubic term a3/a1, the parasitic zero and two poles, the input and output admittances and the input-referred noise. The model bench fits every parameter to simulations of the extracted gm_core at the corner and at the code each range's search finds, then runs the filter with the model in place of the four cores. The long two-tone record runs on the model only (`make twotone`: IM3 −45.6 dBc for two 143 mVpp tones at 0.9 and 1.1 MHz, tt, commit 3ce68da). The equations, the fitted parameters and the model's limits are in the datasheet.
 
 ## Pins
 
@@ -61,24 +66,25 @@ gm_core covers 18,707 µm² (signoff's area figure; the routed area with its por
 
 ## Use
 
-The project needs a machine with ngspice 45, Magic, the SKY130 kit under `PDK_ROOT` (sky130A), Python 3 with venv, make, and the `signoff` sign-off tool on the path; the set-up installs the Python packages, KLayout's module among them, into build/venv. Two commands do all the set-up on a fresh machine:
+The project needs a machine with ngspice 45, OpenVAF, Magic, the SKY130 kit under `PDK_ROOT` (sky130A), Python 3 with venv, make, and the `signoff` sign-off tool on the path; the set-up installs the Python packages, KLayout's module among them, into build/venv. Two commands do all the set-up on a fresh machine:
 
 ```
-make          # sets up, draws gm_core, then runs the filter at typical: the tune-code search and the two-tone rejection
+make          # sets up, draws gm_core, compiles the model, then runs the filter at typical: the tune-code search, the two-tone rejection and the model's agreement
 make test     # sets up, runs pytest, draws gm_core, then runs `signoff run` on every configuration in signoff/
 ```
 
-`.ci/run` installs what it needs and calls `make test`, then prints `signoff/pending`. `make layout` draws gm_core into build/gds/gm_core.gds. Other targets, run outside CI: `make headroom` prints every device's V_DS less its V_DSsat at the slow corner; `make offset300` runs the offset bench over 300 mismatch samples and `make offset_slow` over 30 at the slow corner; `make offset_shares` prints each matched device's share of the output offset; `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md; `make devices` compares the candidate mirror devices and writes doc/mirror_devices.md; `make gmid` sweeps the gm/ID tables and `make plots` draws them and the layout picture.
+`.ci/run` installs what it needs and calls `make test`, then prints `signoff/pending`. `make layout` draws gm_core into build/gds/gm_core.gds, and `make model` compiles the Verilog-A model into build/osdi/sabrel_gm.osdi. Other targets, run outside CI: `make headroom` prints every device's V_DS less its V_DSsat at the slow corner; `make offset300` runs the offset bench over 300 mismatch samples and `make offset_slow` over 30 at the slow corner; `make offset_shares` prints each matched device's share of the output offset; `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md; `make devices` compares the candidate mirror devices and writes doc/mirror_devices.md; `make gmid` sweeps the gm/ID tables and `make plots` draws them and the layout picture; `make twotone` runs the long two-tone record on the model, and `make datasheet` runs the model bench at the three corners and draws the datasheet's curves.
 
 ## Layout of the tree
 
 | Path | Content |
 |---|---|
 | layout/ | the script that draws gm_core (gm_core.py: floorplan, fingers and ports) and its drawing library (drawing.py: device generation, placement, terminal landing and routing) |
+| model/ | the Verilog-A transconductor (gm.va) |
 | cells/ | one subcircuit a file: gm, cmfb, gm_core, tune_dac, bias, cap_bank, trim and the top level sabrel; tune_dac.sp and bias.sp are written by the scripts beside them |
 | benches/ | the testbenches, plain ngspice decks and Python command benches |
-| sabrel/ | the measurement code (coherent FFT, cutoff, Q fit, noise integration, offset) and the bench plumbing |
+| sabrel/ | the measurement code (coherent FFT, cutoff, Q fit, noise integration, offset), the model's fits and the bench plumbing |
 | signoff/ | the sign-off configurations (sabrel, the whole filter; gm_core, the drawn core alone), the locked limits and the pending list |
-| sweeps/, doc/gmid/ | the gm/ID sweep, the mirror-device comparison and the crossings runner, with the tables they write |
-| doc/ | design notes, the review table, the runs outside CI, the crossings, the device comparison and the layout picture |
+| sweeps/, doc/gmid/ | the gm/ID sweep, the mirror-device comparison, the crossings runner and the datasheet's plots, with the tables and pictures they write |
+| doc/ | the datasheet with its curves, design notes, the review table, the runs outside CI, the crossings, the device comparison and the layout picture |
 | tests/ | pytest cases, their inputs in tests/cases/, planted faults in tests/faults/ |

@@ -1,6 +1,6 @@
 # Design notes
 
-These notes keep the operating point of each cut, the attempts at the noise and offset rows with what bound each, the noise and offset shares set against the plan's budgets, the drawn core and what its extraction changed, where the plan was wrong, and each design failure met on the way with its cause and fix. Every figure names the run that made it. Up to commit 69a2b10 every run is on schematic netlists; from commit 96926a0 the filter's benches simulate gm_core extracted from its layout and the other blocks as schematics, and a figure from those runs says so. No figure comes from the model, which is not built. "Scratch copy" means a copy of the project with one change, run with the project's own benches (`signoff sim signoff/sabrel.toml BENCH --corner C --out ...`); "scratch core deck" means a deck outside the project of one transconductor with ideal tune currents, used in the first two attempts only. Unless a row says otherwise, the second cut's figures in the next two sections come from single-bench runs of `signoff sim signoff/sabrel.toml BENCH --corner C` on commit 69a2b10, one run folder a bench and corner, schematic netlists.
+These notes keep the operating point of each cut, the attempts at the noise and offset rows with what bound each, the noise and offset shares set against the plan's budgets, the drawn core and what its extraction changed, where the plan was wrong, and each design failure met on the way with its cause and fix. Every figure names the run that made it. Up to commit 69a2b10 every run is on schematic netlists; from commit 96926a0 the filter's benches simulate gm_core extracted from its layout and the other blocks as schematics, and a figure from those runs says so. From commit 3ce68da the Verilog-A model exists, and a figure from it is marked as the model's. "Scratch copy" means a copy of the project with one change, run with the project's own benches (`signoff sim signoff/sabrel.toml BENCH --corner C --out ...`); "scratch core deck" means a deck outside the project of one transconductor with ideal tune currents, used in the first two attempts only. Unless a row says otherwise, the second cut's figures in the next two sections come from single-bench runs of `signoff sim signoff/sabrel.toml BENCH --corner C` on commit 69a2b10, one run folder a bench and corner, schematic netlists.
 
 ## Operating point of the second cut
 
@@ -63,6 +63,41 @@ Every filter bench now simulates the extracted core, so its wiring counts twice:
 | 0.30 pF | 1.45 pF (26.75 µm) | 0.755 | 0.741 | 11.67 MHz | yes |
 
 The trials ran in scratch copies on the compacted floorplan (cutoff bench at fast and at the slow, hot crossing), the first four on its first version with the tune sources in the top row, the last on commit 96926a0. With the kept values and the final layout (commit 2887567) q_high is 0.670 slow, 0.712 tt and 0.757 fast, and 0.671 to 0.756 at the crossings. The spread, 0.087 over a window of 0.10, is set by the temperature (about 0.67 at −40 C, 0.71 at 27 C, 0.75 at 85 C, as g_m/I_D falls when hot), with a smaller part from the code in use; the drawn core's wiring widened it from the schematic's 0.084 at the crossings. A master-slave Q loop, the later work, is what removes it.
+
+## The model
+
+model/gm.va is one transconductor in Verilog-A (OpenVAF, loaded into ngspice with `pre_osdi`). Gm follows the unbalanced-mirror relation of the reference paper (Bonteanu, "On the Use of Controlled Gain Current Mirrors in the Implementation of Tuneable Transconductors", sections 2 and 3): the slave's gate sits V_T = R_T·I_T above the master's, and a_i is the ratio of the two devices' g_m. The paper takes g_m from the square law, which gives its equation (8), a_i = 1 + R_T·sqrt(K/I_B)·I_T, linear in I_T. The mirrors here sit in moderate inversion, so the model takes g_m from the EKV shape F(x) = ln(1 + e^x)/(1 + e^−x), which is that same line in strong inversion, and divides by (1 + θ·V_T) for the slave's fall of gain at high current:
+
+    Gm(V_T) = gm0 · F(x_m + V_T/(2 n U_T)) / F(x_m) / (1 + θ·V_T),   V_T = vt_step · code
+
+A cubic, v_id + (a3/a1)·v_id³, comes before the parasitic response (1 + c1·s)/(1 + b1·s + b2·s²), the paper's equation (15) with its zero and two poles, fitted rather than computed from C_G and C_C. The differential input and output admittances, an input-referred noise of s_white + k_flicker/f, and a common-mode hold at vcm (the CMFB's effect) complete it.
+
+The model bench fits every parameter at the corner it runs at. The relation comes from Gm at 1 kHz and the mean R_T drop of the two mirrors at 22 codes of one extracted gm_core; the response, the cubic (DC transfer over ±150 mV, the full scale), the admittances (at the range's cutoff) and the noise (1 kHz to 2 MHz, input-referred) come from the same core at the code each range's search finds. The filter is then simulated with the model in place of the four cores, the kit's banks, trim, bias and DAC staying as they are, and its −3 dB frequency is set against the transistors' at that code. Model bench on commit 3ce68da (`make datasheet`, which runs `signoff sim signoff/sabrel.toml model` at each corner):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Codes found, low / high | 16 / 32 | 15 / 28 | 14 / 32 |
+| f_c, extracted core, low / high (MHz) | 1.9828 / 10.038 | 2.0173 / 10.073 | 1.9796 / 10.083 |
+| f_c, model, low / high (MHz) | 1.9839 / 10.129 | 2.0197 / 10.164 | 1.9740 / 10.180 |
+| Model against transistors, low / high (model_agreement, at most 4%) | +0.06 / +0.91 % | +0.12 / +0.90 % | −0.28 / +0.96 % |
+| Largest misfit of the relation over 22 codes | 0.42 % | 0.52 % | 0.45 % |
+| Relation against the core's Gm at the high range's code | +0.29 % | +0.35 % | +0.31 % |
+| Largest misfit of the parasitic response to 30 MHz, low / high code | 0.13 / 0.10 % | 0.08 / 0.06 % | 0.18 / 0.14 % |
+| Model noise, 1 kHz to 2 MHz, low range (µVrms; noise bench on the transistors in brackets, 2887567) | 147.2 (148.5) | 142.8 (143.8) | 146.4 (147.9) |
+| Model HD3 at 300 mVpp, 200 kHz (dBc; hd3 bench on the transistors in brackets) | −50.1 (−48.9) | −50.9 (−49.3) | −51.8 (−50.2) |
+| Dynamic range, 300 mVpp over the model's noise (dynamic_range, stretch, at least 60 dB) | 57.1 dB | 57.4 dB | 57.2 dB |
+
+The high range's model sits 0.9% high at every corner, of which the relation's misfit at that code is about 0.3%; the rest was not traced. The model's HD3 is 1.2 to 1.6 dB lower than the transistors', since the cubic is fitted to one core's DC transfer and leaves out the higher terms and the dynamic part of the distortion. The noise fit's largest point misfit is 10 to 14%, because the core's spectrum is not exactly white plus 1/f, but the integrated noise lands within 1.5 µVrms of the transistors'.
+
+The long two-tone record runs on the model only (`make twotone`, commit 3ce68da, tt, low range, code 16): two tones of 143 mVpp at 0.9 and 1.1 MHz, 40 periods of the 100 kHz grid, give IM3 of −45.6 dBc, the product at 1.3 MHz being the larger.
+
+### Dynamic range
+
+The stretch row is 57.1 dB at tt and is not met. It is the 300 mVpp full scale of the port table (106 mVrms) over the model's noise, so 60 dB needs the noise at 106 µVrms, half its power. The noise by part (noise bench, "Noise by part, against the plan") has no part that dominates: R_T is 25% of the power at tt, the masters 18%, and the rest is spread over the slaves, tune devices and cross mirrors. Halving the power of every part at the same cutoff means doubling the capacitors and every Gm with them, and so the current: about 6.6 mW against the power row's 4 mW. The row stays printed as unmet, listed in signoff/pending. A larger full scale is the other lever, and HD3 has 8.9 dB of margin to its −40 dBc limit at 300 mVpp, but the full scale is the port table's.
+
+### The planted R_T fault
+
+tests/faults/rt_half.patch draws the R_T of mirror 1 at half its length. It is caught by three entries, each rebuilding the drawn core from the patched schematic. The core's Gm(63)/Gm(0) falls from 3.10 to 2.67 at tt (the fitted relation, model bench) and from 2.61 to 2.29 at fast (tune deck), so tune_ratio and the model's own model_tune_ratio fail at fast (tune deck and model_gm bench in a scratch copy of the work tree before commit 3ce68da with the patch applied and the layout rebuilt, fast). CI's sign-off run plants the three entries on the commit itself. model_agreement fails at tt by far more: the filter's search needs code 53 for 2 MHz and reaches only 7.72 MHz at code 63 in the high range, while the model at those codes gives 3.13 and 12.99 MHz (58% and 68%; model bench in the scratch copy, tt). With the two mirrors' gains unequal, the two sides' slave currents no longer balance at DC. One core with its outputs held at vcm does not show it, but in the filter the integrators' DC gain turns it into an output offset: an operating point of the faulted filter (scratch copy, tt, low range) gives 205 mV between the outputs at code 16 and 1.71 V, the outputs at the rails, at code 53, against 0 mV unfaulted. The model has no offset, so it does not follow.
 
 ## Attempts at the noise and offset rows
 
@@ -134,6 +169,8 @@ The 30-sample row at tt measured σ = 6.67 mV against the breakdown's 7.03 mV; t
 - Cross mirror bound. D2 bounds the cross mirror by its pole. The bound met was node A's CMFB margin at fast (80 µm² gave 55.1°) and, with the length raised, the slave-b cascodes' headroom at slow (60/1 left 21.9 mV at code 63); a wider, shorter device of the same area (75/0.8) keeps both.
 - Excess phase. Rule 1 expected a 50 to 80 MHz mirror pole, a lag constant over corner, and Q within 0.68 to 0.77 after the trim. The core bench measures 22° to 24° of excess phase a core at 10 MHz (tt), and the high range's Q moves mostly with temperature: 0.684 at slow (−40 C) and 0.745 at fast (85 C), and at the crossings up to 0.763 hot with a fixed trim (F21). A fixed trim that takes it also lowered the low range's Q to 0.667 (F19); the trim is now split by range.
 - Extraction. The plan sized the trim against the cores' excess phase on the schematic and expected the drawn core to change little (its a_i(63) budget of about 2.6 at fast on the extracted core holds: tune_ratio 2.61). The drawn core's wiring moved q_high up by 0.07 to 0.09 and widened its spread over corners and crossings from 0.084 to 0.087; the banks' fixed part and the trim were re-sized on the extracted core (F27, F28; `signoff run signoff/sabrel.toml` on 2887567).
+- Gm(I_T). The plan's relation is the paper's equation (8), linear in I_T. The extracted core's tune curve bends both ways: it rises more slowly than the line at the lowest codes (moderate inversion) and falls below it at the top. A line through the origin of a_i − 1 against V_T misses the tune curve's 64 codes by up to 4.4%, and a quadratic by 3.1% (scratch fit of the tt tune curve of the extracted core, commit 0a738a4), against the 4% of model_agreement; the EKV shape with a first-order fall fits within 0.52% at the three corners (model bench, 3ce68da).
+- The model's distance from the transistors. R5 expected a lossless model 4 to 9% from the transistors. With each node's conductance and admittances taken from the core at the same code, the model lies within 0.96% (model bench, three corners, 3ce68da).
 - D5, unsegmented sinks. The review found long unsegmented sinks leaving saturation at fast, code 63. The 8/4 sink at I_T(63) = 37 µA keeps 123.9 mV above V_DSsat at fast, code 63, and 337.5 mV at slow (headroom bench at fast and slow, commit 69a2b10). The device that did leave saturation was the DAC's PMOS copy that feeds the sink diode, at the 1.71 V, hot crossings (F22).
 
 ## Departures from the plan
@@ -213,7 +250,9 @@ The runs that CI does not make are recorded in doc/runs.md with their commands a
 | F29 | In the first run with the drawn core the planted CMFB fault went uncaught: power_up passed | The patch edits cells/cmfb.sp, but the filter now simulates the layout, which the fault's copy did not rebuild | The fault entry rebuilds the layout from the patched schematic (its build key); caught |
 | F30 | In the gm_core configuration tune_ratio failed as "met on the schematic" | The bias, tune DAC and bank were listed as its cells with no layout | gm_core is its only cell; the tune deck includes the other three as schematics, its fixture, where a configuration does not supply them |
 | F31 | At the fast, 1.71 V crossing the straight slaves are 34.6 mV from triode at code 63, against 40.0 mV on the schematic; no row misses (headroom bench in `make crossings`, commit b3289cc, the layout of 2887567) | The drawn slaves are two fingers of 8 µm and copy a little more current than the schematic's single 16 µm device; slave cascodes of two fingers instead of four gave 34.6 mV as well | Not mended: the plan's 40 mV is set at the slow corner, where the least margin at code 63 is 50.5 mV (`make headroom`), and the code in use there keeps 58.8 mV; kept as a margin to watch |
+| F32 | The model bench's fit of the relation stopped at the edge of its search at fast (n = 1), and the bench failed (`signoff sim signoff/sabrel.toml model --corner fast`, work tree before 3ce68da) | The four parameters are fitted together, and at 85 C the curve wants a slope factor of 0.91 with a larger fall term | The search for n widened to 0.5 to 3, with n stated as a fitted slope rather than the device's |
+| F33 | With the R_T fault planted, the model bench failed instead of giving a figure: its fit also stopped at an edge | The relation read the R_T drop of mirror 1 alone, which the fault halves while Gm is the mean of both mirrors | The R_T drop is the mean of the two mirrors' drops; under the fault the fit holds (0.21%) and the bench prints model_agreement, which fails |
 
 ## Open items
 
-Every row that a transistor bench judges is met at the three corners and at the five crossings with gm_core drawn and extracted, noise and offset included. Open, and listed in signoff/pending: the static common-mode error at the slow, hot crossing (F23; 15.9 mV against the 15 mV aimed for, with no row missed); the Verilog-A model with model_agreement, dynamic_range and the R_T fault; the datasheet. Margins to watch: q_high 0.670 at slow and 0.757 at fast against 0.66 to 0.76, the spread of 0.087 being nearly the window; tune_ratio 2.58 at the fast, 1.71 V crossing against 2.5; the straight slaves 34.6 mV from triode at code 63 at the same crossing (F31); HD3 −48.9 dBc against the −46 dBc stretch goal. The offset runs of 300 samples and at the slow corner have not been repeated on the drawn core. The tune devices are not segmented (rule 3); the noise row does not need it.
+Every row that a transistor bench judges is met at the three corners and at the five crossings with gm_core drawn and extracted, noise and offset included. The Verilog-A model meets model_agreement within 0.96% at the three corners, and the planted R_T fault is caught by tune_ratio, model_agreement and model_tune_ratio. Open, and listed in signoff/pending: the static common-mode error at the slow, hot crossing (F23; 15.9 mV against the 15 mV aimed for, with no row missed), and the dynamic range stretch row, 57.1 dB at tt against 60, bound by the power row ("The model"). Margins to watch: q_high 0.670 at slow and 0.757 at fast against 0.66 to 0.76, the spread of 0.087 being nearly the window; tune_ratio 2.58 at the fast, 1.71 V crossing against 2.5; the straight slaves 34.6 mV from triode at code 63 at the same crossing (F31); HD3 −48.9 dBc against the −46 dBc stretch goal. The offset runs of 300 samples and at the slow corner have not been repeated on the drawn core. The tune devices are not segmented (rule 3); the noise row does not need it.

@@ -1,6 +1,6 @@
 # Runs outside CI
 
-The long runs that CI does not make, each with its command, the commit it ran on and its result, failures and superseded runs too. None comes from the model (not built). From commit 96926a0 every filter bench simulates gm_core extracted from its layout, with the other blocks as schematics; the runs on earlier commits are schematic runs. The offset runs below have not been repeated on the drawn core: CI's offset row (30 samples at tt, −16.8 / +18.1 mV on 2887567) is its only offset figure so far.
+The long runs that CI does not make, each with its command, the commit it ran on and its result, failures and superseded runs too. From commit 3ce68da the model bench and the two-tone record run the Verilog-A model, and say so. From commit 96926a0 every filter bench simulates gm_core extracted from its layout, with the other blocks as schematics; the runs on earlier commits are schematic runs. The offset runs below have not been repeated on the drawn core: CI's offset row (30 samples at tt, −16.8 / +18.1 mV on 2887567) is its only offset figure so far.
 
 ## Offset over 300 samples at tt
 
@@ -53,3 +53,23 @@ The headroom bench (`make headroom` runs it at slow; `signoff sim signoff/sabrel
 ## Mirror-device comparison
 
 `make devices` (sweeps/mirror_devices.py) ran on commit a2d83dd; it depends on the kit alone, not on the circuit. Its tables and conclusion are in doc/mirror_devices.md.
+
+## Model bench and datasheet curves
+
+`make datasheet JOBS=2` (sweeps/datasheet.py) runs `signoff sim signoff/sabrel.toml model --corner C` at tt, slow and fast into build/datasheet/ and draws doc/response.png and doc/tune.png from its run folders, and doc/twotone.png from the record of `make twotone`. The transistor side of each comparison is the filter with gm_core extracted; the model side is the same filter with the four cores replaced by the Verilog-A model, parameters fitted at that corner and code.
+
+| Commit | Corner | Codes, low / high | Model against transistors, low / high | Model noise | Model HD3 | Dynamic range | Status |
+|---|---|---|---|---|---|---|---|
+| 3ce68da | tt | 16 / 32 | +0.06 / +0.91 % | 147.2 µVrms | −50.1 dBc | 57.1 dB | model_agreement met, dynamic_range (stretch) missed |
+| 3ce68da | slow | 15 / 28 | +0.12 / +0.90 % | 142.8 µVrms | −50.9 dBc | 57.4 dB | as tt |
+| 3ce68da | fast | 14 / 32 | −0.28 / +0.96 % | 146.4 µVrms | −51.8 dBc | 57.2 dB | as tt |
+
+The model_gm bench (`signoff sim signoff/sabrel.toml model_gm --corner C`, commit 3ce68da) prints the same fit: model_tune_ratio 3.104 tt, 3.802 slow and 2.609 fast, with the relation's largest misfit 0.42, 0.52 and 0.45%.
+
+## Two tones on the model
+
+`make twotone` (`signoff sim signoff/sabrel.toml twotone --corner tt`), commit 3ce68da: low range, code 16, two tones of 143 mVpp at 0.9 and 1.1 MHz, a coherent record of 40 periods of the 100 kHz grid (32768 samples). IM3 −45.6 dBc (the product at 1.3 MHz), the spectrum's median bin −140.8 dBc. Spectrum: doc/twotone.png.
+
+## The R_T fault by hand
+
+Before its three entries went into the configuration, the patch tests/faults/rt_half.patch was applied to a scratch copy of the work tree before commit 3ce68da and the layout rebuilt from it. model bench at tt: model_agreement 68.1% (codes 53 and 63; the high range reaches only 7.72 MHz), model_gm bench at fast: gm_ratio 2.29, tune deck at fast: 2.29. An operating point of the faulted filter at tt, low range: 205 mV between the outputs at code 16 and 1.71 V at code 53, against 0 mV unfaulted. A first run at tt, with the relation reading one mirror's R_T drop, failed in its fit instead of giving a figure (design notes F33).

@@ -1,0 +1,89 @@
+# Sabrel datasheet
+
+Sabrel is a fully differential second-order gm-C low-pass filter for the channel selection of a narrowband receiver's baseband, on SKY130. A range pin selects a 2 MHz or a 10 MHz cutoff, and a static 6-bit tune code sets the cutoff within the range across the spread of the chip's resistors and capacitors. Four identical tunable transconductors form a Tow-Thomas biquad with a Q of 0.707; each is a degenerated PMOS pair into two unbalanced NMOS current mirrors whose gain is set by the tune current I_T through a resistor R_T in the mirror's gate loop. A Verilog-A model of the transconductor, with its parameters fitted to the drawn core at each corner, comes with the IP for system simulation and long records.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vinp, vinn | input | differential input, common mode at vcm ± 25 mV, 300 mVpp differential full scale |
+| voutp, voutn | output | low-pass output, common mode at vcm, for 0.2 pF per side |
+| vcm | output | common-mode reference for the driving stage, 0.65 V at 1.8 V, high impedance |
+| range | input | static; low selects 2 MHz, high selects 10 MHz |
+| code5 to code0 | input | static binary tune code; 0 is the lowest Gm |
+| iref | input | 10 µA reference current, sunk into the bias block |
+| vdd, vss | supply | 1.71 V to 1.89 V |
+
+## Conditions
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 27 C | typical |
+| slow | ss | 1.71 V | −40 C | high |
+| fast | ff | 1.89 V | 85 C | low |
+
+Every figure below is simulated in ngspice with the kit's models. The benches drive the inputs through 1 kΩ a side from a source centred on the filter's own vcm, load each output with 0.2 pF, and set range and code through 1 kΩ. The netlist column says what was simulated: "extracted core" is gm_core extracted from its layout (Magic, capacitance only) with the bias, tune DAC, banks and trim as schematics; "model" is the filter with its four transconductors replaced by the Verilog-A model and every other block as in the extracted-core netlist.
+
+## Results
+
+The transistor figures come from `signoff run signoff/sabrel.toml` on commit 2887567, whose circuit and layout are those of this release; the model figures from the model bench (`signoff sim signoff/sabrel.toml model`, run by `make datasheet`) on commit 3ce68da. The tune code is the one each bench's own search finds.
+
+| Quantity | Netlist | tt | slow | fast | Limit |
+|---|---|---|---|---|---|
+| Low-range cutoff error from 2.0 MHz (code) | extracted core | 0.86 % (16) | 0.86 % (15) | 1.02 % (14) | ≤ 3 % |
+| High-range cutoff error from 10 MHz (code) | extracted core | 0.38 % (32) | 0.73 % (28) | 0.83 % (32) | ≤ 3 % |
+| Pole Q, low / high range | extracted core | 0.719 / 0.712 | 0.709 / 0.670 | 0.726 / 0.757 | 0.66 to 0.76 |
+| Rejection of 5 f_c against f_c/10, both ranges | extracted core | 28.90 dB | 28.30 dB | 29.09 dB | ≥ 25 dB |
+| HD3, 300 mVpp at 200 kHz, low range | extracted core | −48.9 dBc | −49.3 dBc | −50.2 dBc | ≤ −40 dBc |
+| Output noise, 1 kHz to 2 MHz, low range | extracted core | 148.5 µVrms | 143.8 µVrms | 147.9 µVrms | ≤ 250 µVrms |
+| Output offset, mean ± 3σ, 30 samples | extracted core | −16.8 / +18.1 mV | | | within ±30 mV |
+| CMFB phase margin, least of nodes, ranges and codes | extracted core | 64.5° | 66.3° | 62.4° | ≥ 55° |
+| Gm at code 63 over code 0 | extracted core | 3.10 | 3.80 | 2.61 | ≥ 2.5 |
+| Supply power, high range, code 63 | extracted core | 3.30 mW | | | ≤ 4 mW |
+| Output common-mode error after a supply ramp | extracted core | 4.9 mV | 8.0 mV | 1.4 mV | ≤ 50 mV |
+| −3 dB frequency, model against transistors, low / high range | model | +0.06 / +0.91 % | +0.12 / +0.90 % | −0.28 / +0.96 % | within 4 % |
+| Output noise, 1 kHz to 2 MHz, low range | model | 147.2 µVrms | 142.8 µVrms | 146.4 µVrms | |
+| HD3, 300 mVpp at 200 kHz, low range | model | −50.1 dBc | −50.9 dBc | −51.8 dBc | |
+| Dynamic range, 300 mVpp full scale over the noise, low range | model | 57.1 dB | 57.4 dB | 57.2 dB | stretch ≥ 60 dB, not met |
+| IM3, two tones of 143 mVpp at 0.9 and 1.1 MHz, low range | model | −45.6 dBc | | | |
+
+The offset and power rows are set at tt alone, as the specification sets them. The dynamic range stretch goal is not met; the design notes give the bound.
+
+## Curves
+
+![frequency response](response.png)
+
+The response of both ranges at the found code, extracted core (solid) and model (dashed) at the three corners; the two lie within 1% of each other in cutoff, so the dashed curves sit under the solid ones.
+
+![tune curve](tune.png)
+
+Gm of one transconductor against the tune code, half the differential output current per differential volt at 1 kHz with the outputs held at vcm: the extracted core (points) and the unbalanced-mirror relation fitted to it (lines). The relation fits within 0.52% at every code and corner.
+
+![two-tone spectrum](twotone.png)
+
+The output spectrum of the model with two tones at 0.9 and 1.1 MHz, each half the full scale, low range at tt, code 16: a coherent record of 40 periods of the 100 kHz grid (`make twotone`).
+
+## Model
+
+model/gm.va is one transconductor in Verilog-A, compiled for ngspice by OpenVAF (`make model` writes build/osdi/sabrel_gm.osdi, loaded with `pre_osdi`). Its ports are inp, inn, outp, outn, vcm and vss, and it drives i_outp = Gm·v_id into outp and the opposite into outn. Gm follows the unbalanced-mirror relation: the slave's gate sits V_T = R_T·I_T = vt_step·code above the master's, and
+
+    Gm = gm0 · F(x_m + V_T / (2 n U_T)) / F(x_m) / (1 + theta·V_T),   F(x) = ln(1 + e^x) / (1 + e^−x),
+
+the EKV transconductance shape, which in strong inversion gives the reference paper's a_i = 1 + R_T·sqrt(K/I_B)·I_T (Bonteanu, "On the Use of Controlled Gain Current Mirrors in the Implementation of Tuneable Transconductors", section 2, equation 8). The input drives a cubic, v_id + (a3/a1)·v_id³, then the parasitic response (1 + c1·s)/(1 + b1·s + b2·s²). The model adds the differential input and output admittances, an input-referred noise of s_white + k_flicker/f, and holds the output common mode at vcm through g_cm, as the CMFB does.
+
+The model bench fits every parameter to simulations of one extracted gm_core at the corner: the relation to Gm and the mean R_T drop of the two mirrors at 22 codes, and the rest at the code each range's search finds (the short-circuit Gm from 1 kHz to 30 MHz, the DC transfer over ±150 mV, the admittances at the range's cutoff, and the input-referred noise from 1 kHz to 2 MHz). It then simulates the filter with the model in place of the four cores, at the same code. Parameters at the low range's code, model bench on commit 3ce68da:
+
+| Parameter | tt (code 16) | slow (code 15) | fast (code 14) |
+|---|---|---|---|
+| gm0, Gm at code 0 | 59.43 µS | 63.04 µS | 59.12 µS |
+| x_m, n, theta | 0.424, 1.228, 4.77 /V | 0.635, 1.436, 2.74 /V | 0.244, 0.913, 9.59 /V |
+| vt_step, R_T drop a code | 2.979 mV | 3.219 mV | 2.676 mV |
+| Gm at code 63 over code 0 | 3.104 | 3.802 | 2.609 |
+| Largest misfit of the relation, 22 codes | 0.42 % | 0.52 % | 0.45 % |
+| a3/a1 | −1.141 /V² | −1.069 /V² | −0.938 /V² |
+| Poles, zero of the parasitic response | 84.6 and 43.6 MHz, −150.9 MHz | 104.0 and 41.8 MHz, −181.9 MHz | 70.7 and 46.7 MHz, −134.8 MHz |
+| Output conductance, capacitance (differential) | 0.278 µS, 109 fF | 0.267 µS, 121 fF | 0.298 µS, 98 fF |
+| Input capacitance (differential) | 156 fF | 128 fF | 183 fF |
+| White input noise, flicker corner | 53.2 nV/√Hz, 17.4 kHz | 51.3 nV/√Hz, 19.8 kHz | 53.1 nV/√Hz, 14.5 kHz |
+
+A negative zero is in the right half-plane. n falls below 1 at fast, where theta takes more of the tune curve's bend: the four are fitted together, so n is the slope that fits, not the device's own slope factor. The model holds only what it was fitted to: the code and corner of its parameters, a differential input within the full scale, and the output common mode at vcm. It has no offset and no mismatch, so a circuit fault that unbalances the two mirrors (the planted R_T fault, which drives the filter's outputs to the rails at the codes its search then finds) puts the transistors 58 to 68% from the model at tt.
