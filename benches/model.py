@@ -37,6 +37,10 @@ def tune_drops(setting):
     return [f"{node('a1')}-{node('g1')}", f"{node('a2')}-{node('g2')}"]
 
 
+def control_block(control):
+    return "\n".join([".options sparse", ".control", "set num_threads=1", control, ".endc", ".end", ""])
+
+
 def core_deck(setting, title, code, control):
     # the output ammeters get an ac value too, for the output admittance
     fixture = bench.core_fixture(setting, code)
@@ -45,16 +49,8 @@ def core_deck(setting, title, code, control):
         if hold not in fixture.splitlines():
             raise MeasureError(f"core fixture has no line '{hold}'")
         fixture = fixture.replace(hold, f"vout{side} out{side} cmo dc 0 ac 0")
-    return "\n".join([title,
-                      f".include {setting.header}",
-                      f".include {setting.netlist}",
-                      fixture,
-                      ".options sparse",
-                      ".control",
-                      "set num_threads=1",
-                      control,
-                      ".endc",
-                      ".end", ""])
+    return "\n".join([title, f".include {setting.header}", f".include {setting.netlist}", fixture,
+                      control_block(control)])
 
 
 def tune_curve(setting):
@@ -178,12 +174,7 @@ def model_deck(setting, title, range_name, code, params, control, source="ac"):
                       model.MODEL_CELL.format(card="sabrel_gm_card"),
                       model.model_card("sabrel_gm_card", params),
                       bench.fixture(setting, range_name, code, source=source),
-                      ".options sparse",
-                      ".control",
-                      "set num_threads=1",
-                      control,
-                      ".endc",
-                      ".end", ""])
+                      control_block(control)])
 
 
 def model_cutoff(setting, range_name, code, params):
@@ -217,24 +208,27 @@ def model_noise(setting, code, params):
     return noise.integrate_vrms(curve["frequency"].real, np.sqrt(curve["onoise_spectrum"].real), F_LO, F_HI)
 
 
-def model_tone(setting, code, params):
-    settle = SETTLE_PERIODS / F_TONE
-    capture = PERIODS / F_TONE
-    step = capture / SAMPLES
-    source = (f"sin(0 {PEAK:.6g} {F_TONE:g})", f"sin(0 {-PEAK:.6g} {F_TONE:g})")
-    data = "model_tone.txt"
+def model_record(setting, name, title, code, params, source, settle, capture, samples, max_step):
+    """A settled transient of the model filter, low range: the differential output on its exact grid."""
+    step = capture / samples
+    data = f"{name}.txt"
     (setting.folder / data).unlink(missing_ok=True)
     control = "\n".join(["set wr_vecnames", "set wr_singlescale",
                          "save v(voutp) v(voutn)",
-                         f"tran {step!r} {settle + capture!r} {settle!r} {MAX_STEP!r}",
+                         f"tran {step!r} {settle + capture!r} {settle!r} {max_step!r}",
                          "linearize v(voutp) v(voutn)",
                          "let vout = v(voutp) - v(voutn)",
                          f"wrdata {data} vout"])
-    bench.run(setting, "model_tone",
-              model_deck(setting, "model filter, full-scale tone", "low", code, params, control, source=source))
+    bench.run(setting, name, model_deck(setting, title, "low", code, params, control, source=source))
     record = wrdata.read(setting.folder / data, ["time", "vout"])
-    t = bench.uniform_record(record, settle, step, SAMPLES)
-    v = record["vout"][:SAMPLES].real
+    t = bench.uniform_record(record, settle, step, samples)
+    return t, record["vout"][:samples].real
+
+
+def model_tone(setting, code, params):
+    source = (f"sin(0 {PEAK:.6g} {F_TONE:g})", f"sin(0 {-PEAK:.6g} {F_TONE:g})")
+    t, v = model_record(setting, "model_tone", "model filter, full-scale tone", code, params, source,
+                        SETTLE_PERIODS / F_TONE, PERIODS / F_TONE, SAMPLES, MAX_STEP)
     return spectrum.tone_amplitude(t, v, F_TONE), spectrum.hd3_dbc(t, v, F_TONE, PERIODS)
 
 

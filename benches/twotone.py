@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import model as model_bench
-from sabrel import bench, wrdata
+from sabrel import bench
 from sabrel.errors import MeasureError
 
 # two in-band tones on a 100 kHz grid, each half the full scale, so their sum peaks at 300 mVpp
@@ -28,24 +28,10 @@ def measure(setting):
     core = model_bench.core_at_code(setting, code, bench.TARGET_HZ["low"])
     params = model_bench.card(mirror, code, core)
 
-    capture = PERIODS / F_GRID
-    step = capture / SAMPLES
-    sides = []
-    for sign in (1, -1):
-        sides.append([f"sin(0 {sign * PEAK:.6g} {tone:g})" for tone in TONES])
-    data = "twotone.txt"
-    (setting.folder / data).unlink(missing_ok=True)
-    control = "\n".join(["set wr_vecnames", "set wr_singlescale",
-                         "save v(voutp) v(voutn)",
-                         f"tran {step!r} {SETTLE + capture!r} {SETTLE!r} {MAX_STEP!r}",
-                         "linearize v(voutp) v(voutn)",
-                         "let vout = v(voutp) - v(voutn)",
-                         f"wrdata {data} vout"])
-    bench.run(setting, "twotone", model_bench.model_deck(setting, "model filter, two tones, low range", "low",
-                                                          code, params, control, source=tuple(sides)))
-    record = wrdata.read(setting.folder / data, ["time", "vout"])
-    t = bench.uniform_record(record, SETTLE, step, SAMPLES)
-    v = record["vout"][:SAMPLES].real
+    sides = tuple([f"sin(0 {sign * PEAK:.6g} {tone:g})" for tone in TONES] for sign in (1, -1))
+    t, v = model_bench.model_record(setting, "twotone", "model filter, two tones, low range", code, params,
+                                    sides, SETTLE, PERIODS / F_GRID, SAMPLES, MAX_STEP)
+    step = PERIODS / F_GRID / SAMPLES
 
     # coherent record: every tone and product sits on a bin, no window
     spectrum = np.abs(np.fft.rfft(v - np.mean(v))) * 2 / SAMPLES
