@@ -66,6 +66,8 @@ The headroom bench (`make headroom` runs it at slow; `signoff sim signoff/sabrel
 
 The model_gm bench (`signoff sim signoff/sabrel.toml model_gm --corner C`, commit 3ce68da) prints the same fit: model_tune_ratio 3.104 tt, 3.802 slow and 2.609 fast, with the relation's largest misfit 0.42, 0.52 and 0.45%.
 
+Commit a10f542, which moves the model bench's and two-tone bench's transient into one function, repeats the tt figures exactly (`signoff sim signoff/sabrel.toml model --corner tt` and `twotone --corner tt`).
+
 ## Two tones on the model
 
 `make twotone` (`signoff sim signoff/sabrel.toml twotone --corner tt`), commit 3ce68da: low range, code 16, two tones of 143 mVpp at 0.9 and 1.1 MHz, a coherent record of 40 periods of the 100 kHz grid (32768 samples). IM3 −45.6 dBc (the product at 1.3 MHz), the spectrum's median bin −140.8 dBc. Spectrum: doc/twotone.png.
