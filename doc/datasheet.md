@@ -57,7 +57,7 @@ The response of both ranges at the found code, extracted core (solid) and model 
 
 ![tune curve](tune.png)
 
-Gm of one transconductor against the tune code, half the differential output current per differential volt at 1 kHz with the outputs held at vcm: the extracted core (points) and the unbalanced-mirror relation fitted to it (lines). The relation fits within 0.52% at every code and corner.
+Gm of one transconductor against the tune code, half the differential output current per differential volt at 1 kHz with the outputs held at vcm: the extracted core (points) and the unbalanced-mirror relation fitted to it (lines). The relation misses the core by at most 0.52% at the 22 codes it is fitted to, at every corner.
 
 ![two-tone spectrum](twotone.png)
 

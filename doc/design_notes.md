@@ -84,7 +84,7 @@ The model bench fits every parameter at the corner it runs at. The relation come
 | Relation against the core's Gm at the high range's code | +0.29 % | +0.35 % | +0.31 % |
 | Largest misfit of the parasitic response to 30 MHz, low / high code | 0.13 / 0.10 % | 0.08 / 0.06 % | 0.18 / 0.14 % |
 | Model noise, 1 kHz to 2 MHz, low range (µVrms; noise bench on the transistors in brackets, 2887567) | 147.2 (148.5) | 142.8 (143.8) | 146.4 (147.9) |
-| Model HD3 at 300 mVpp, 200 kHz (dBc; hd3 bench on the transistors in brackets) | −50.1 (−48.9) | −50.9 (−49.3) | −51.8 (−50.2) |
+| Model HD3 at 300 mVpp, 200 kHz (dBc; hd3 bench on the transistors in brackets, 2887567) | −50.1 (−48.9) | −50.9 (−49.3) | −51.8 (−50.2) |
 | Dynamic range, 300 mVpp over the model's noise (dynamic_range, stretch, at least 60 dB) | 57.1 dB | 57.4 dB | 57.2 dB |
 
 The high range's model sits 0.9% high at every corner, of which the relation's misfit at that code is about 0.3%; the rest was not traced. The model's HD3 is 1.2 to 1.6 dB lower than the transistors', since the cubic is fitted to one core's DC transfer and leaves out the higher terms and the dynamic part of the distortion. The noise fit's largest point misfit is 10 to 14%, because the core's spectrum is not exactly white plus 1/f, but the integrated noise lands within 1.5 µVrms of the transistors'.
