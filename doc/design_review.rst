@@ -144,7 +144,7 @@ The plan was reviewed before design by reading it against the specification and 
      - the planted R_T fault crashes the bench instead of failing a row
      - The drop is the mean of the two mirrors' (design notes F33)
      - planted faults rt_half_tune, rt_half_model and rt_half_model_gm
-     - Covered: under the fault tune_ratio and model_tune_ratio fail at fast (2.29) and model_agreement at tt (68%), in scratch copies with the patch of the work tree before commit 3ce68da
+     - Covered: under the fault tune_ratio and model_tune_ratio fail at fast (2.29) and model_agreement at tt (68%), in scratch copies with the patch of the work tree before commit 3ce68da; all three caught by ``.ci/run`` on commit b5d54b1
    * - M3
      - One core with its outputs held at vcm hides a DC imbalance of the two mirrors that drives the filter's outputs to the rails.
      - a circuit fault passes the core benches

@@ -2,7 +2,7 @@
 
 Sabrel is a second-order gm-C channel-select low-pass filter for the baseband of a narrowband receiver on SKY130. It has a 2 MHz and a 10 MHz range, and a 6-bit tune code sets the cutoff within each range across the spread of the chip's resistors and capacitors. Four identical tunable transconductors form a fully differential Tow-Thomas biquad with a Q of 0.707. Each transconductor is a resistively degenerated PMOS pair feeding two unbalanced NMOS current mirrors, whose gain is set by a tune current through a resistor in the mirror's gate loop (structure "b" of Bonteanu, "On the Use of Controlled Gain Current Mirrors in the Implementation of Tuneable Transconductors", Bulletin of the Polytechnic Institute of Iași, 2017, sections 2 and 3). Every block is transistors and the kit's resistors and capacitors, with no ideal element inside the IP.
 
-This is the second cut of the transconductor, drawn, with its Verilog-A model. One transconductor with its common-mode feedback (gm_core) is laid out by a short script, clean in DRC, matched in LVS, and every bench of the filter simulates it as extracted from its layout, the other blocks as schematics. Every row of the specification that a transistor bench judges is met at the three sign-off corners, noise and offset included, and the model, fitted to the extracted core at each corner and code, agrees with the transistors' cutoff within 0.96%. The datasheet is [doc/datasheet.md](doc/datasheet.md). What is still open stands in `signoff/pending`: the dynamic range stretch goal (57.1 dB against 60, bound by the power row) and one common-mode figure at a crossing of the specification's ranges. The project needs the `signoff` sign-off tool, and only a sign-off run whose last line is `SIGNOFF PASS` is signed off; while items are pending, the filter's run ends `SIGNOFF OPEN`.
+This is the second cut of the transconductor, drawn, with its Verilog-A model. One transconductor with its common-mode feedback (gm_core) is laid out by a short script, clean in DRC, matched in LVS, and every bench of the filter simulates it as extracted from its layout, the other blocks as schematics. Every row of the specification that a transistor bench judges is met at the three sign-off corners, noise and offset included, and the model, fitted to the extracted core at each corner and code, agrees with the transistors' cutoff within 0.96%. The datasheet is [doc/datasheet.md](doc/datasheet.md). What is still open stands in `signoff/pending`: the dynamic range stretch goal (57.1 dB against 60, bound by the power row) and one common-mode figure at a crossing of the specification's ranges. The project needs the `signoff` sign-off tool, and only a sign-off run whose last line is `SIGNOFF PASS` is signed off. Both configurations now end `SIGNOFF PASS`: the two items left in `signoff/pending` are the project's own, a stretch row that gates nothing and a common-mode aim that no row holds, so they are printed and listed but do not gate the run.
 
 ## Block diagram
 
@@ -18,7 +18,7 @@ This is the second cut of the transconductor, drawn, with its Verilog-A model. O
 
 ## Results
 
-Each figure was made by `signoff run signoff/sabrel.toml` on commit 2887567, which simulates gm_core extracted from its layout (Magic, capacitance only) and the bias, tune DAC, banks and trim as schematics, in ngspice with the kit's models at the three sign-off corners: tt (1.80 V, 27 C), slow (ss, 1.71 V, −40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). signoff's own table marks these rows "schematic", because part of each netlist is. The offset row is 30 fixed-seed mismatch samples at tt, as the sign-off runs it. tune_ratio of the drawn core alone comes from `signoff run signoff/gm_core.toml` on the same commit, which signoff marks "layout". The model rows come from the model bench (`signoff sim signoff/sabrel.toml model` at each corner, run by `make datasheet`) on commit 3ce68da, whose circuit and layout are those of 2887567: the transistor side is the filter with the extracted core, the model side the same filter with the Verilog-A model in place of the four cores. model_tune_ratio comes from the model_gm bench (`signoff sim signoff/sabrel.toml model_gm` at each corner), same commit. A figure marked with an asterisk is not met and is listed in `signoff/pending`.
+Each figure was made by `signoff run signoff/sabrel.toml` on commit 2887567, which simulates gm_core extracted from its layout (Magic, capacitance only) and the bias, tune DAC, banks and trim as schematics, in ngspice with the kit's models at the three sign-off corners: tt (1.80 V, 27 C), slow (ss, 1.71 V, −40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). signoff's own table marks these rows "schematic", because part of each netlist is. The offset row is 30 fixed-seed mismatch samples at tt, as the sign-off runs it. tune_ratio of the drawn core alone comes from `signoff run signoff/gm_core.toml` on the same commit, which signoff marks "layout". The model rows come from the model bench (`signoff sim signoff/sabrel.toml model` at each corner, run by `make datasheet`) on commit 3ce68da, whose circuit and layout are those of 2887567: the transistor side is the filter with the extracted core, the model side the same filter with the Verilog-A model in place of the four cores. model_tune_ratio comes from the model_gm bench (`signoff sim signoff/sabrel.toml model_gm` at each corner), same commit. A figure marked with an asterisk is not met and is listed in `signoff/pending`. `.ci/run` in a fresh clone of commit b5d54b1 with an empty HOME repeated every figure of the table, both configurations ending SIGNOFF PASS, with all four planted faults in the filter's configuration caught (the R_T fault by tune_ratio and model_tune_ratio at fast, 2.29, and by model_agreement, 14.6 to 68.1% over the corners).
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|

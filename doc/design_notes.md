@@ -97,7 +97,7 @@ The stretch row is 57.1 dB at tt and is not met. It is the 300 mVpp full scale o
 
 ### The planted R_T fault
 
-tests/faults/rt_half.patch draws the R_T of mirror 1 at half its length. It is caught by three entries, each rebuilding the drawn core from the patched schematic. The core's Gm(63)/Gm(0) falls from 3.10 to 2.67 at tt (the fitted relation, model bench) and from 2.61 to 2.29 at fast (tune deck), so tune_ratio and the model's own model_tune_ratio fail at fast (tune deck and model_gm bench in a scratch copy of the work tree before commit 3ce68da with the patch applied and the layout rebuilt, fast). CI's sign-off run plants the three entries on the commit itself. model_agreement fails at tt by far more: the filter's search needs code 53 for 2 MHz and reaches only 7.72 MHz at code 63 in the high range, while the model at those codes gives 3.13 and 12.99 MHz (58% and 68%; model bench in the scratch copy, tt). With the two mirrors' gains unequal, the two sides' slave currents no longer balance at DC. One core with its outputs held at vcm does not show it, but in the filter the integrators' DC gain turns it into an output offset: an operating point of the faulted filter (scratch copy, tt, low range) gives 205 mV between the outputs at code 16 and 1.71 V, the outputs at the rails, at code 53, against 0 mV unfaulted. The model has no offset, so it does not follow.
+tests/faults/rt_half.patch draws the R_T of mirror 1 at half its length. It is caught by three entries, each rebuilding the drawn core from the patched schematic. The core's Gm(63)/Gm(0) falls from 3.10 to 2.67 at tt (the fitted relation, model bench) and from 2.61 to 2.29 at fast (tune deck), so tune_ratio and the model's own model_tune_ratio fail at fast (tune deck and model_gm bench in a scratch copy of the work tree before commit 3ce68da with the patch applied and the layout rebuilt, fast). `.ci/run` on commit b5d54b1 planted the three entries and caught each: tune_ratio and model_tune_ratio 2.29 at fast, model_agreement 14.6 to 68.1% over the three corners. model_agreement fails at tt by far more: the filter's search needs code 53 for 2 MHz and reaches only 7.72 MHz at code 63 in the high range, while the model at those codes gives 3.13 and 12.99 MHz (58% and 68%; model bench in the scratch copy, tt). With the two mirrors' gains unequal, the two sides' slave currents no longer balance at DC. One core with its outputs held at vcm does not show it, but in the filter the integrators' DC gain turns it into an output offset: an operating point of the faulted filter (scratch copy, tt, low range) gives 205 mV between the outputs at code 16 and 1.71 V, the outputs at the rails, at code 53, against 0 mV unfaulted. The model has no offset, so it does not follow.
 
 ## Attempts at the noise and offset rows
 
