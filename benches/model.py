@@ -153,11 +153,16 @@ def core_at_code(setting, code, f_target):
 
 
 def card(mirror, code, core):
+    # the model's admittances are passive; a negative reading is refused rather than clipped
+    for name in ("g_in", "c_in", "g_out", "c_out"):
+        if core[name] < 0:
+            raise MeasureError(f"core at code {code}: {name} = {core[name]:.4g} is negative, "
+                               "which the model cannot take")
     fit = core["response"]
     return {"gm0": mirror["gm0"], "x_m": mirror["x_m"], "n": mirror["n"], "theta": mirror["theta"],
             "vt_step": mirror["vt_step"], "code": code, "a3_a1": core["cubic"]["a3_a1"],
             "c1": fit["c1"], "b1": fit["b1"], "b2": fit["b2"],
-            "g_in": max(core["g_in"], 0.0), "c_in": core["c_in"],
+            "g_in": core["g_in"], "c_in": core["c_in"],
             "g_out": core["g_out"], "c_out": core["c_out"],
             "s_white": core["noise"]["s_white"], "k_flicker": core["noise"]["k_flicker"]}
 
@@ -265,6 +270,7 @@ def measure(setting):
             f"{range_name}_g_out_us": core["g_out"] * 1e6,
             f"{range_name}_c_out_ff": core["c_out"] * 1e15,
             f"{range_name}_c_in_ff": core["c_in"] * 1e15,
+            f"{range_name}_g_in_us": core["g_in"] * 1e6,
             f"{range_name}_noise_white_nv": math.sqrt(core["noise"]["s_white"]) * 1e9,
             f"{range_name}_noise_corner_khz": core["noise"]["k_flicker"] / core["noise"]["s_white"] / 1e3,
             f"{range_name}_noise_residual_pct": core["noise"]["residual"] * 100})

@@ -78,7 +78,8 @@ def fit_mirror(v_t, gm, u_t):
         raise MeasureError(f"fit_mirror: fitted gm0 {gm0:.4g} is not positive")
     if theta < 0:
         raise MeasureError(f"fit_mirror: fitted theta {theta:.4g} is negative")
-    if x_m in (-4.0, 6.0) or n in (0.5, 3.0):
+    # the refining grids are not clipped in x_m, so the edge is judged by the interval
+    if not -4.0 < x_m < 6.0 or not 0.5 < n < 3.0:
         raise MeasureError(f"fit_mirror: best fit at the edge of the search (x_m {x_m:.3g}, n {n:.3g})")
     return {"gm0": float(gm0), "x_m": float(x_m), "n": float(n), "theta": float(theta),
             "residual": error}

@@ -105,3 +105,11 @@ def test_model_top_refuses_a_wrong_count():
 def test_model_card_lists_every_parameter():
     card = model.model_card("m", {"gm0": 6e-05, "code": 15})
     assert card == ".model m sabrel_gm gm0=6e-05 code=15"
+
+
+def test_fit_mirror_refuses_a_fit_at_the_edge():
+    # a curve falling as steeply as this one asks for a slope factor far below the search's 0.5
+    v_t = np.linspace(0, 0.19, 22)
+    gm = model.mirror_gm(v_t, 60e-6, 0.4, 0.2, 0.0, U_T)
+    with pytest.raises(MeasureError, match="edge"):
+        model.fit_mirror(v_t, gm, U_T)
