@@ -5,7 +5,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: typical setup test pytest signoff layout model headroom offset300 gmid devices plots clean
+.PHONY: typical setup test pytest signoff layout model rtl headroom offset300 gmid devices plots clean
 
 typical: setup layout model
 	signoff sim $(CONFIG) cutoff --corner tt --out build/signoff/typical.cutoff
@@ -36,7 +36,14 @@ build/osdi/sabrel_gm.osdi: model/gm.va
 	mkdir -p build/osdi
 	openvaf $< -o $@
 
-signoff: layout model
+# the loop logic, compiled for ngspice's d_cosim
+rtl: build/rtl/tune_logic.vvp
+
+build/rtl/tune_logic.vvp: rtl/tune_logic.sv rtl/tune_logic_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+signoff: layout model rtl
 	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		signoff run $$config || status=1; done; exit $$status
 
@@ -46,10 +53,13 @@ headroom: setup layout
 offset300: setup layout
 	signoff sim $(CONFIG) offset --corner tt --samples 300 -j $(JOBS) --out build/signoff/offset300
 
-.PHONY: offset_shares offset_slow
+.PHONY: offset_shares offset_slow loop_targets
 
 offset_shares: setup layout
 	signoff sim $(CONFIG) offset_shares --corner tt --out build/signoff/offset_shares
+
+loop_targets: setup layout
+	signoff sim $(CONFIG) loop_targets --corner tt --out build/signoff/loop_targets
 
 offset_slow: setup layout
 	signoff sim $(CONFIG) offset --corner slow --samples 30 -j $(JOBS) --out build/signoff/offset_slow

@@ -15,6 +15,7 @@ sabrel common-mode feedback loop phase margin, Middlebrook double injection at n
 * A case whose |T| never crosses 1, or whose phase at 1 kHz is not near 0, voids the run: pm_deg
 * is then not printed at all, so the row cannot read a margin from the cases that remained.
 .include cells/sabrel.sp
+.include cells/tune_master.sp
 
 vdd vdd 0 {vdd}
 iref vdd iref 10u
@@ -45,7 +46,11 @@ vnb sbn voutn dc 0 ac 0
 ipb 0 sbp dc 0 ac 0
 inb 0 sbn dc 0 ac 0
 
-xdut vinp vinn voutp voutn ap an sap san sbp sbn vcm range code5 code4 code3 code2 code1 code0 iref vdd 0 sabrel_open
+* manual mode: the logic passes the code pins and holds the master off
+vmaster master_en 0 0
+vbeta beta_sel 0 0
+cosc osc 0 5f
+xdut vinp vinn voutp voutn ap an sap san sbp sbn vcm range code5 code4 code3 code2 code1 code0 master_en beta_sel osc iref vdd 0 sabrel_open
 
 .control
 set num_threads=1

@@ -170,7 +170,9 @@ def card(mirror, code, core):
 def model_deck(setting, title, range_name, code, params, control, source="ac"):
     if not OSDI.is_file():
         raise MeasureError(f"missing {OSDI}: make model compiles it")
-    top = model.model_top((bench.ROOT / "cells" / "sabrel.sp").read_text())
+    # the filter's four cores become the model; the master, off in manual mode, stays transistors
+    top = "\n".join([model.model_top((bench.ROOT / "cells" / "sabrel.sp").read_text()),
+                     (bench.ROOT / "cells" / "tune_master.sp").read_text()])
     return "\n".join([title,
                       ".control", f"pre_osdi {OSDI}", ".endc",
                       f".include {setting.header}",

@@ -27,7 +27,7 @@ def core_devices(setting, listed):
     """The devices inside each gm_core instance, with the part of the core and the name's group."""
     fixture = bench.fixture(setting, offset.RANGE, 0)
     cells = devices.subcircuits("\n".join([setting.netlist.read_text(),
-                                           (bench.ROOT / "cells" / "sabrel.sp").read_text(),
+                                           bench.top_text(),
                                            f".subckt fixture\n{fixture}\n.ends"]))
     found = []
     for device in listed:

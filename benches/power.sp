@@ -1,5 +1,6 @@
 supply power, high range, code 63
 .include cells/sabrel.sp
+.include cells/tune_master.sp
 vdd vdd 0 {vdd}
 iref vdd iref 10u
 
@@ -22,7 +23,11 @@ rsp sp vinp 1k
 rsn sn vinn 1k
 clp voutp 0 0.2p
 cln voutn 0 0.2p
-xdut vinp vinn voutp voutn vcm range code5 code4 code3 code2 code1 code0 iref vdd 0 sabrel
+* manual mode: the logic passes the code pins and holds the master off
+vmaster master_en 0 0
+vbeta beta_sel 0 0
+cosc osc 0 5f
+xdut vinp vinn voutp voutn vcm range code5 code4 code3 code2 code1 code0 master_en beta_sel osc iref vdd 0 sabrel_analog
 
 .control
 set num_threads=1

@@ -1,5 +1,6 @@
 output common mode after a supply ramp from zero
 .include cells/sabrel.sp
+.include cells/tune_master.sp
 * dc values for the operating points after the ramp
 vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 iref vdd iref dc 10u pwl(0 0 10u 10u)
@@ -29,7 +30,11 @@ rsp cmdrv vinp 1k
 rsn cmdrv vinn 1k
 clp voutp 0 0.2p
 cln voutn 0 0.2p
-xdut vinp vinn voutp voutn vcm range code5 code4 code3 code2 code1 code0 iref vdd 0 sabrel
+* manual mode: the logic passes the code pins and holds the master off
+vmaster master_en 0 0
+vbeta beta_sel 0 0
+cosc osc 0 5f
+xdut vinp vinn voutp voutn vcm range code5 code4 code3 code2 code1 code0 master_en beta_sel osc iref vdd 0 sabrel_analog
 
 .control
 set num_threads=1

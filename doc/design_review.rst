@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading it against the specification and working concrete cases through it. The findings below are the project's record of each fault, its fix, and the test or run that covers it. R1 to R8 come from the first review of the plan; S1 to S3 from a second review; D1 to D5 from the review of the noise and offset rules after the first cut was measured; L1 to L4 from working the drawn core's extraction through the rows; M1 to M3 from working the model's fit and the R_T fault through the model bench. Status says whether the covering run exists now. From commit 96926a0 the filter's benches simulate gm_core extracted from its layout.
+The plan was reviewed before design by reading it against the specification and working concrete cases through it. The findings below are the project's record of each fault, its fix, and the test or run that covers it. R1 to R8 come from the first review of the plan; S1 to S3 from a second review; D1 to D5 from the review of the noise and offset rules after the first cut was measured; L1 to L4 from working the drawn core's extraction through the rows; M1 to M3 from working the model's fit and the R_T fault through the model bench; E1 to E5 from working the tuning loop's plan through the drawn filter's measured drift and the error budget at the codes in use. Status says whether the covering run exists now. From commit 96926a0 the filter's benches simulate gm_core extracted from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -151,3 +151,33 @@ The plan was reviewed before design by reading it against the specification and 
      - The model bench compares the whole filter with the model, which has no offset, at the code the filter's own search finds
      - planted fault rt_half_model: model_agreement must fail
      - Covered: 205 mV of output offset at code 16 and the rails at code 53 under the fault (operating point, scratch copy, tt); model_agreement 68%
+   * - E1
+     - The budget took code steps of 1.5 to 2.0%, but at the codes in use they are 2.4% (tt), 3.0% (slow) and 3.6% (the ff, 1.89 V, −40 C crossing). Half a step is ±1.2 to ±1.8%, two counts in 500 are 0.4%, and the worst case reaches 3.3 to 3.4% before the systematic term.
+     - loop_cutoff_low fails at slow and at a crossing
+     - V_R 50 mV; K = 160 and 224 periods for about 1000 counts (0.19% resolution); the search ends by walking to the nearer code about the target; every term printed by the loop bench at the code in use
+     - loop bench at three corners; the loop at the crossings
+     - Covered at the three corners: loop_cutoff_low 0.86, 2.30 and 1.26%, quantization −0.73, −0.35 and +0.97% (design notes, "The tuning loop"). The crossings are not run yet (signoff/pending, loop_crossings)
+   * - E2
+     - A fixed hold band of one tt step is narrower than half a step where steps are larger, so the code would toggle between two codes that straddle the target.
+     - loop_locks fails, the filter's cutoff dithers
+     - Tracking visits a neighbour only after the count has moved towards it by more than HYST = 3 counts, and moves only if that neighbour is nearer by more than HYST; the hold band is ±3% of the target, above the largest half step
+     - the logic's Icarus bench (target at the midpoint of two codes: no code move and no lock fall over the tracking measurements); loop bench's locks figure
+     - Covered: the Icarus bench passes under pytest, and loop_locks is met at the three corners
+   * - E3
+     - The mismatch row needs about 90 loop transients, a quantized error's 3σ overstates its spread, and no run put the filter, the master and the logic in one transient.
+     - CI time; the whole circuit not shown doing its job with its logic
+     - Long records from static sweeps with the logic's decision rule applied, outside CI; main_auto runs the whole filter, master and logic in one transient
+     - ``make loop_mismatch``, ``make loop_temps``; main_auto with function_auto at every corner
+     - Not built yet (signoff/pending: main_auto, loop_temps, loop_mismatch). The decision rule exists as sabrel/loop_rule.py, checked against the logic by pytest
+   * - E4
+     - The high range's drift comes mostly from the code dependence of f_c/(Gm/C_M), not from the fixed-code f0 shift, so a Gm/C master misses the high range at cold corners.
+     - loop_cutoff_high fails
+     - A breakdown into f0/(Gm/C_M) and f_c/f0 at the loop's code under each condition, then a lag that tracks
+     - loop bench in the high range at the corners and crossings
+     - Open: loop_cutoff_high is 5.72% at slow, where the master term is −5.28% (loop bench); met at tt (0.38%) and fast (0.80%). Pending with its bound; the high range's excess-phase work takes it on
+   * - E5
+     - An excess-phase aim of 8° by mirror area does not fit the offset row: halving the mirrors' length doubles their share of the output σ.
+     - offset fails, or the aim fails
+     - Aim at a lag that tracks (a compensation following the mirrors' g_m/C, a mostly MIM node A in the high range, or a Q loop on the master), not a small one
+     - offset bench and q_high at the corners and crossings, with the loop bench's high range
+     - Not started: it belongs to the high range's excess-phase work, after this loop

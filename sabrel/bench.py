@@ -18,6 +18,19 @@ SOURCE_OHMS = 1000
 LOAD_FARADS = 0.2e-12
 RUN_LIMIT_S = 1500
 
+# Manual mode as the loop logic sets it: the code pins pass to the tune DAC and the master is off. The
+# logic runs in ngspice only within a transient (d_cosim gives no operating point), so the benches that
+# need an operating point, an AC sweep or .noise drive the analog part's code lines as the logic would.
+MANUAL_MODE = ["vmaster master_en 0 0",
+               "vbeta beta_sel 0 0",
+               "cosc osc 0 5f"]
+TOP_CELLS = ("sabrel.sp", "tune_master.sp")
+
+
+def top_text():
+    """The project's cells above the listed ones, as the benches paste them into a deck."""
+    return "\n".join((ROOT / "cells" / name).read_text() for name in TOP_CELLS)
+
 
 class Setting:
     """Corner, supply and run folder as signoff hands them to a command."""
@@ -73,7 +86,9 @@ def fixture(setting, range_name, code, source="ac"):
     lines.append(f"rsn sn vinn {SOURCE_OHMS} noisy=0")
     lines.append(f"clp voutp 0 {LOAD_FARADS}")
     lines.append(f"cln voutn 0 {LOAD_FARADS}")
-    lines.append("xdut vinp vinn voutp voutn vcm range code5 code4 code3 code2 code1 code0 iref vdd 0 sabrel")
+    lines += MANUAL_MODE
+    lines.append("xdut vinp vinn voutp voutn vcm range code5 code4 code3 code2 code1 code0 master_en beta_sel osc "
+                 "iref vdd 0 sabrel_analog")
     return "\n".join(lines)
 
 
@@ -105,7 +120,7 @@ def core_fixture(setting, code):
 
 
 def deck(setting, title, body, control):
-    top = (ROOT / "cells" / "sabrel.sp").read_text()
+    top = top_text()
     return "\n".join([title,
                       f".include {setting.header}",
                       f".include {setting.netlist}",

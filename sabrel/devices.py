@@ -57,7 +57,7 @@ def read_listing(lines):
 
 
 def list_devices(setting, range_name, code):
-    """Every MOSFET of the filter as ngspice flattens it, with its nets and polarity."""
+    """Every MOSFET of the filter as ngspice flattens it, with its nets and polarity, less the master's."""
     listing = setting.folder / "devices.lst"
     listing.unlink(missing_ok=True)
     body = bench.fixture(setting, range_name, code, source=DC)
@@ -68,7 +68,8 @@ def list_devices(setting, range_name, code):
         devices = read_listing(lines)
     # megabytes of model cards
     listing.unlink()
-    return devices
+    # the loop's master is off in manual mode; its own benches hold it
+    return [device for device in devices if ".xmaster." not in device.name]
 
 
 def subcircuits(text):

@@ -94,7 +94,8 @@ def test_model_top_replaces_the_four_cores():
     instances = [line.split() for line in top.splitlines() if line.startswith("xg")]
     assert len(instances) == 4
     assert all(fields[-1] == "gm_model" for fields in instances)
-    assert "gm_core" not in top.split(".ends")[0].split("xca")[0].split("xg1")[1]
+    filter_cell = top.split(".subckt sabrel_open")[1].split(".ends")[0]
+    assert "gm_core" not in filter_cell.split("xca")[0].split("xg1")[1]
 
 
 def test_model_top_refuses_a_wrong_count():

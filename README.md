@@ -2,7 +2,7 @@
 
 Sabrel is a second-order gm-C channel-select low-pass filter for the baseband of a narrowband receiver on SKY130. It has a 2 MHz and a 10 MHz range, and a 6-bit tune code sets the cutoff within each range across the spread of the chip's resistors and capacitors. Four identical tunable transconductors form a fully differential Tow-Thomas biquad with a Q of 0.707. Each transconductor is a resistively degenerated PMOS pair feeding two unbalanced NMOS current mirrors, whose gain is set by a tune current through a resistor in the mirror's gate loop (structure "b" of Bonteanu, "On the Use of Controlled Gain Current Mirrors in the Implementation of Tuneable Transconductors", Bulletin of the Polytechnic Institute of Iași, 2017, sections 2 and 3). Every block is transistors and the kit's resistors and capacitors, with no ideal element inside the IP.
 
-This is the second cut of the transconductor, drawn, with its Verilog-A model. One transconductor with its common-mode feedback (gm_core) is laid out by a short script, clean in DRC, matched in LVS, and every bench of the filter simulates it as extracted from its layout, the other blocks as schematics. Every row of the specification that a transistor bench judges is met at the three sign-off corners, noise and offset included, and the model, fitted to the extracted core at each corner and code, agrees with the transistors' cutoff within 0.96%. The datasheet is [doc/datasheet.md](doc/datasheet.md). What is still open stands in `signoff/pending`: the dynamic range stretch goal (57.1 dB against 60, bound by the power row) and one common-mode figure at a crossing of the specification's ranges. The project needs the `signoff` sign-off tool, and only a sign-off run whose last line is `SIGNOFF PASS` is signed off. Both configurations now end `SIGNOFF PASS`: the two items left in `signoff/pending` are the project's own, a stretch row that gates nothing and a common-mode aim that no row holds, so they are printed and listed but do not gate the run.
+This is the second cut of the transconductor, drawn, with its Verilog-A model and a master-slave tuning loop. One transconductor with its common-mode feedback (gm_core) is laid out by a short script, clean in DRC, matched in LVS, and every bench of the filter simulates it as extracted from its layout, the other blocks as schematics. Every row of the specification that a transistor bench judges is met at the three sign-off corners in manual mode, noise and offset included, and the model, fitted to the extracted core at each corner and code, agrees with the transistors' cutoff within 0.96%. In automatic mode a master built from the same drawn core, timed against a 16 MHz reference by synthesizable logic, sets the code that the filter shares, so the cutoff holds in use over temperature: the low range's cutoff lands within 2.3% of 2 MHz at the three corners, and the high range's within 0.8% at tt and fast but 5.7% off at slow, where the cores' excess phase binds. The datasheet is [doc/datasheet.md](doc/datasheet.md). What is still open stands in `signoff/pending`: the high range's loop cutoff at slow, the loop's parts not built yet (the whole filter in automatic mode, the long records over temperature and mismatch, the loop at the crossings and the logic's sign-off), the dynamic range stretch goal (57.1 dB against 60, bound by the power row) and one common-mode figure at a crossing of the specification's ranges. The project needs the `signoff` sign-off tool, and only a sign-off run whose last line is `SIGNOFF PASS` is signed off. The gm_core configuration ends `SIGNOFF PASS`; the filter's ends `SIGNOFF OPEN`, because loop_cutoff_high misses at slow and is on the pending list, so the filter is not signed off.
 
 ## Block diagram
 
@@ -13,7 +13,9 @@ This is the second cut of the transconductor, drawn, with its Verilog-A model. O
                          +--------- G2 (inverted) <------+
           node A: cap_bank x1            node B: cap_bank x2, trim (2.07 pF, +1.45 pF high range), output load
   iref --> bias --> tail, cascode and CMFB gates, vcm
-  iref --> tune_dac --> vtp, vtn --> tune sources and sinks in every transconductor
+  iref --> tune_dac --> vtp, vtn --> tune sources and sinks in every transconductor, and the master's
+  tune_master (one gm_core, 4.7 pF, chopper, two comparators, latch) --> osc --> tune_logic
+  clk, auto, rst_n, trim, code pins --> tune_logic --> tune code to tune_dac, master_en, beta_sel, locked
 ```
 
 ## Results
@@ -40,6 +42,16 @@ Each figure was made by `signoff run signoff/sabrel.toml` on commit 2887567, whi
 | Dynamic range, 300 mVpp full scale over the noise, low range (dynamic_range, stretch; model with the core's transistor noise) | ≥ 60 dB | 57.1 * | 57.4 * | 57.2 * |
 | The model's Gm at code 63 over code 0, from the relation fitted to the extracted core (model_tune_ratio; model) | ≥ 2.5 | 3.10 | 3.80 | 2.61 |
 
+The tuning loop's rows are the project's own, judged in automatic mode by the loop, master and power_auto benches (the transistor master, tune DAC and bias around the extracted core, with tune_logic.sv in Icarus through d_cosim). The figures come from `signoff sim signoff/sabrel.toml BENCH --corner C` at each corner on the circuit of the commit that adds the loop, before its targets were rounded to 1033 and 1064 (the held codes are the same).
+
+| Row (project's) | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| Low range −3 dB error from 2.0 MHz at the code the loop holds (loop_cutoff_low) | ≤ 3 % | 0.86 (code 16) | 2.30 (code 14) | 1.26 (code 15) |
+| High range −3 dB error from 10 MHz at the code the loop holds (loop_cutoff_high) | ≤ 3 % | 0.38 (code 32) | 5.72 (code 26) * | 0.80 (code 32) |
+| The loop locks in both ranges (loop_locks), lock time low / high | 1 | 1 (462 / 510 µs) | 1 (472 / 501 µs) | 1 (469 / 487 µs) |
+| The master oscillates at both thresholds, code 16 (master_oscillates) | 1 | 1 | 1 | 1 |
+| Supply power, automatic mode, high range, master running (power_auto) | ≤ 4 mW | 2.70 (code 32) | — (set at tt only) | — (set at tt only) |
+
 The tune codes are the ones the cutoff search found. q_high spans 0.087 of its 0.10 window over the corners and the crossings, mostly with temperature; the design notes give how the drawn core moved it and how the capacitors were recentred. Noise and offset broken down by part, which ran on the schematic, and the attempts that led here are in doc/design_notes.md; the runs outside CI (the crossings of the specification's ranges, headroom, and the 300-sample and slow-corner offset runs of the schematic) are in doc/runs.md and doc/crossings.md.
 
 ## Layout
@@ -60,20 +72,34 @@ model/gm.va is one transconductor in Verilog-A: Gm(I_T) from the unbalanced-mirr
 | voutp, voutn | output | low-pass output, common mode at vcm, 0.2 pF load per side |
 | vcm | output | common-mode reference for the driving stage, 0.65 V at 1.8 V, high impedance |
 | range | input | static; low selects 2 MHz, high selects 10 MHz |
-| code5 to code0 | input | static binary tune code; 0 is the lowest Gm |
+| code5 to code0 | input | static binary tune code; 0 is the lowest Gm. In manual mode it sets the code; in automatic mode a nonzero value at the release of rst_n is the loop's warm start, and 0 a cold search from code 32 |
+| clk | input | reference clock for the tuning loop, 16 MHz ±100 ppm |
+| auto | input | static; low: manual mode; high: automatic mode |
+| rst_n | input | the tuning loop's reset, active low; on its release in automatic mode the loop searches, then tracks |
+| trim3 to trim0 | input | static; moves the loop's target by about 0.5% of f_c a step, set once at test; 8 is no move |
+| locked | output | high once the loop's search has ended and while the measured period stays within the hold band; low in manual mode |
 | iref | input | 10 µA reference current, sunk into the bias block |
 | vdd, vss | supply | 1.71 V to 1.89 V |
 
+## Modes
+
+| Mode | auto | Code | Master | locked |
+|---|---|---|---|---|
+| manual | low | code5 to code0 | off: tails and comparators starved, outputs held at vcm | low |
+| automatic | high | set by the tuning loop: after rst_n's release a search from 32 (code pins 0) or a walk from the code pins, then tracking | running, timed against clk | high while the measured period is within the hold band |
+
+The specification's rows are judged in manual mode, at the code each bench's search finds. The loop's own rows (loop_cutoff_low, loop_cutoff_high, loop_locks, master_oscillates, power_auto) are the project's.
+
 ## Use
 
-The project needs a machine with ngspice 45, OpenVAF, Magic, the SKY130 kit under `PDK_ROOT` (sky130A), Python 3 with venv, make, and the `signoff` sign-off tool on the path; the set-up installs the Python packages, KLayout's module among them, into build/venv. Two commands do all the set-up on a fresh machine:
+The project needs a machine with ngspice 45 (with d_cosim), OpenVAF, Magic, Icarus Verilog 13, Yosys with read_slang, the SKY130 kit under `PDK_ROOT` (sky130A), Python 3 with venv, make, and the `signoff` sign-off tool on the path; the set-up installs the Python packages, KLayout's module among them, into build/venv. Two commands do all the set-up on a fresh machine:
 
 ```
 make          # sets up, draws gm_core, compiles the model, then runs the filter at typical: the tune-code search, the two-tone rejection and the model's agreement
-make test     # sets up, runs pytest, draws gm_core, then runs `signoff run` on every configuration in signoff/
+make test     # sets up, runs pytest (the tune logic's Icarus bench among them), draws gm_core, compiles the model and the logic, then runs `signoff run` on every configuration in signoff/
 ```
 
-`.ci/run` installs what it needs and calls `make test`, then prints `signoff/pending`. `make layout` draws gm_core into build/gds/gm_core.gds, and `make model` compiles the Verilog-A model into build/osdi/sabrel_gm.osdi. Other targets, run outside CI: `make headroom` prints every device's V_DS less its V_DSsat at the slow corner; `make offset300` runs the offset bench over 300 mismatch samples and `make offset_slow` over 30 at the slow corner; `make offset_shares` prints each matched device's share of the output offset; `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md; `make devices` compares the candidate mirror devices and writes doc/mirror_devices.md; `make gmid` sweeps the gm/ID tables and `make plots` draws them and the layout picture; `make twotone` runs the long two-tone record on the model, and `make datasheet` runs the model bench at the three corners and draws the datasheet's curves.
+`.ci/run` installs what it needs and calls `make test`, then prints `signoff/pending`. `make layout` draws gm_core into build/gds/gm_core.gds, `make model` compiles the Verilog-A model into build/osdi/sabrel_gm.osdi, and `make rtl` compiles tune_logic.sv for Icarus into build/rtl/tune_logic.vvp. Other targets, run outside CI: `make headroom` prints every device's V_DS less its V_DSsat at the slow corner; `make offset300` runs the offset bench over 300 mismatch samples and `make offset_slow` over 30 at the slow corner; `make offset_shares` prints each matched device's share of the output offset; `make loop_targets` prints the tuning loop's targets and trim steps from the tt design; `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md; `make devices` compares the candidate mirror devices and writes doc/mirror_devices.md; `make gmid` sweeps the gm/ID tables and `make plots` draws them and the layout picture; `make twotone` runs the long two-tone record on the model, and `make datasheet` runs the model bench at the three corners and draws the datasheet's curves.
 
 ## Layout of the tree
 
@@ -81,9 +107,10 @@ make test     # sets up, runs pytest, draws gm_core, then runs `signoff run` on 
 |---|---|
 | layout/ | the script that draws gm_core (gm_core.py: floorplan, fingers and ports) and its drawing library (drawing.py: device generation, placement, terminal landing and routing) |
 | model/ | the Verilog-A transconductor (gm.va) |
-| cells/ | one subcircuit a file: gm, cmfb, gm_core, tune_dac, bias, cap_bank, trim and the top level sabrel; tune_dac.sp and bias.sp are written by the scripts beside them |
+| cells/ | one subcircuit a file: gm, cmfb, gm_core, tune_dac, bias, cap_bank, trim, the tuning loop's master tune_master and the top level sabrel (with the logic's bridges and its Icarus instance); tune_dac.sp and bias.sp are written by the scripts beside them |
+| rtl/ | the tuning loop's logic in SystemVerilog (tune_logic.sv), its d_cosim wrapper and its Icarus benches in rtl/tb/ |
 | benches/ | the testbenches, plain ngspice decks and Python command benches |
-| sabrel/ | the measurement code (coherent FFT, cutoff, Q fit, noise integration, offset), the model's fits and the bench plumbing |
+| sabrel/ | the measurement code (coherent FFT, cutoff, Q fit, noise integration, offset, the loop's periods), the model's fits, the loop's decision rule and the bench plumbing |
 | signoff/ | the sign-off configurations (sabrel, the whole filter; gm_core, the drawn core alone), the locked limits and the pending list |
 | sweeps/, doc/gmid/ | the gm/ID sweep, the mirror-device comparison, the crossings runner and the datasheet's plots, with the tables and pictures they write |
 | doc/ | the datasheet with its curves, design notes, the review table, the runs outside CI, the crossings, the device comparison and the layout picture |

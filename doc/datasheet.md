@@ -1,6 +1,6 @@
 # Sabrel datasheet
 
-Sabrel is a fully differential second-order gm-C low-pass filter for the channel selection of a narrowband receiver's baseband, on SKY130. A range pin selects a 2 MHz or a 10 MHz cutoff, and a static 6-bit tune code sets the cutoff within the range across the spread of the chip's resistors and capacitors. Four identical tunable transconductors form a Tow-Thomas biquad with a Q of 0.707; each is a degenerated PMOS pair into two unbalanced NMOS current mirrors whose gain is set by the tune current I_T through a resistor R_T in the mirror's gate loop. A Verilog-A model of the transconductor, with its parameters fitted to the drawn core at each corner, comes with the IP for system simulation and long records.
+Sabrel is a fully differential second-order gm-C low-pass filter for the channel selection of a narrowband receiver's baseband, on SKY130. A range pin selects a 2 MHz or a 10 MHz cutoff, and a static 6-bit tune code sets the cutoff within the range across the spread of the chip's resistors and capacitors. Four identical tunable transconductors form a Tow-Thomas biquad with a Q of 0.707; each is a degenerated PMOS pair into two unbalanced NMOS current mirrors whose gain is set by the tune current I_T through a resistor R_T in the mirror's gate loop. In automatic mode a master-slave tuning loop sets the code from a 16 MHz reference and holds the cutoff over temperature. A Verilog-A model of the transconductor, with its parameters fitted to the drawn core at each corner, comes with the IP for system simulation and long records.
 
 ## Pins
 
@@ -10,7 +10,12 @@ Sabrel is a fully differential second-order gm-C low-pass filter for the channel
 | voutp, voutn | output | low-pass output, common mode at vcm, for 0.2 pF per side |
 | vcm | output | common-mode reference for the driving stage, 0.65 V at 1.8 V, high impedance |
 | range | input | static; low selects 2 MHz, high selects 10 MHz |
-| code5 to code0 | input | static binary tune code; 0 is the lowest Gm |
+| code5 to code0 | input | static binary tune code; 0 is the lowest Gm. In automatic mode a nonzero code at rst_n's release is the loop's warm start |
+| clk | input | the loop's reference clock, 16 MHz ±100 ppm |
+| auto | input | static; low: manual mode, the code pins set the code and the master is off; high: automatic mode |
+| rst_n | input | the loop's reset, active low; on its release in automatic mode the loop searches, then tracks |
+| trim3 to trim0 | input | static; moves the loop's target by 0.5% of f_c a step; 8 is no move |
+| locked | output | high once the loop's search has ended and while its count stays within ±3% of the target |
 | iref | input | 10 µA reference current, sunk into the bias block |
 | vdd, vss | supply | 1.71 V to 1.89 V |
 
@@ -48,6 +53,19 @@ The transistor figures come from `signoff run signoff/sabrel.toml` on commit 288
 | IM3, two tones of 143 mVpp at 0.9 and 1.1 MHz, low range | model | −45.6 dBc | | | |
 
 The offset and power rows are set at tt alone, as the specification sets them. The dynamic range stretch goal is not met; the design notes give the bound.
+
+## Automatic mode
+
+The loop's master is one gm_core as drawn, integrating ±25 mV about vcm onto 4.7 pF, with two comparators at one and three times that swing and a latch that turns the chopper at each threshold. The logic counts clk over 160 periods (low range) or 224 (high range) at each threshold, and the difference of the two counts, free of the comparators' delay, is compared with a target fixed at tt: 1033 counts in the low range and 1064 in the high range. From rst_n's release the loop searches for about 0.5 ms, ends on the nearer of the two codes about the target, then tracks without dithering between codes. In manual mode the master draws 3.7 nA (tt, code 63).
+
+| Quantity | Netlist | tt | slow | fast | Limit |
+|---|---|---|---|---|---|
+| Low-range cutoff error at the loop's code (code) | master and bias as schematics around the extracted core, logic in Icarus | 0.86 % (16) | 2.30 % (14) | 1.26 % (15) | ≤ 3 % |
+| High-range cutoff error at the loop's code (code) | as above | 0.38 % (32) | 5.72 % (26), not met | 0.80 % (32) | ≤ 3 % |
+| Lock time from rst_n's release, low / high range | as above | 462 / 510 µs | 472 / 501 µs | 469 / 487 µs | |
+| Supply power, automatic mode, high range | as above | 2.70 mW (32) | | | ≤ 4 mW |
+
+The figures come from the loop and power_auto benches (`signoff sim signoff/sabrel.toml BENCH --corner C`) on the circuit of this release, with targets of 1032 and 1066 that hold the same codes. The high range misses at slow because the cores' excess phase at 10 MHz makes the filter's cutoff move against the master's Gm/C with code and temperature; the design notes give the breakdown.
 
 ## Curves
 

@@ -99,6 +99,56 @@ The stretch row is 57.1 dB at tt and is not met. It is the 300 mVpp full scale o
 
 tests/faults/rt_half.patch draws the R_T of mirror 1 at half its length. It is caught by three entries, each rebuilding the drawn core from the patched schematic. The core's Gm(63)/Gm(0) falls from 3.10 to 2.67 at tt (the fitted relation, model bench) and from 2.61 to 2.29 at fast (tune deck), so tune_ratio and the model's own model_tune_ratio fail at fast (tune deck and model_gm bench in a scratch copy of the work tree before commit 3ce68da with the patch applied and the layout rebuilt, fast). `.ci/run` on commit b5d54b1 planted the three entries and caught each: tune_ratio and model_tune_ratio 2.29 at fast, model_agreement 14.6 to 68.1% over the three corners. model_agreement fails at tt by far more: the filter's search needs code 53 for 2 MHz and reaches only 7.72 MHz at code 63 in the high range, while the model at those codes gives 3.13 and 12.99 MHz (58% and 68%; model bench in the scratch copy, tt). With the two mirrors' gains unequal, the two sides' slave currents no longer balance at DC. One core with its outputs held at vcm does not show it, but in the filter the integrators' DC gain turns it into an output offset: an operating point of the faulted filter (scratch copy, tt, low range) gives 205 mV between the outputs at code 16 and 1.71 V, the outputs at the rails, at code 53, against 0 mV unfaulted. The model has no offset, so it does not follow.
 
+## The tuning loop
+
+In automatic mode a master made of one drawn gm_core sets the code that the filter shares. The core's inputs sit on a chopper of transmission gates between two taps of a res_high_po string, V_R = 50 mV apart about vcm, and it integrates onto 4.7 pF of MIM capacitance. Two comparators watch its differential output against ±β·V_R (β1 = 1, β2 = 3, from the same string), and an SR latch reverses the chopper at each threshold. The period is T = 4·β·V_R·C_M/Gm + 4·t_d, so the difference of the two periods holds no comparator delay to first order. tune_logic counts clk over K periods at each threshold and compares the difference with the range's target. The master takes the filter's own bias lines and tune lines, so it tracks their mismatch, and in manual mode its tail, tune source and comparators are starved and its nodes held at vcm. The sizes and their reasons stand beside the devices in cells/tune_master.sp.
+
+### The master
+
+| Corner | Period at β1 | Period at β2 | Difference |
+|---|---|---|---|
+| tt | 275.29 ns | 681.77 ns | 406.48 ns |
+| slow | 266.00 ns | 643.01 ns | 377.01 ns |
+| fast | 265.92 ns | 652.93 ns | 387.01 ns |
+
+The table is the master bench at code 16 (`signoff sim signoff/sabrel.toml master --corner C`, schematic master around the extracted core, the work tree of the commit that adds the loop). An operating-point probe of the first master at tt (scratch deck, not repeated after F37, which changed no bias current) found 518 µA from the supply at code 63 with the master on (0.93 mW, where the plan put 0.8 mW), 3.7 nA with it off, the taps 49.9, 50.0 and 49.6 mV apart with the string's middle 3 mV below vcm, 10.6 µA in a comparator branch and the output common mode 5 to 7.5 mV above vcm.
+
+The loop's transients run with a 5 ns step bound. At tt, code 16, the first master's difference read 401.5, 400.5 and 400.0 ns at bounds of 1, 2 and 5 ns, while a 10 ns bound gave wrong periods (177.9 and 593.6 ns against 201.1 and 601.1), so 5 ns is kept: within 0.4% of the 1 ns figure in a third of the time. The master alone costs about 1.3 s of CPU a microsecond of loop time.
+
+### The logic
+
+rtl/tune_logic.sv synchronises osc, rst_n's release, the code pins and the trim to clk. After the release it waits 20 µs, then searches from code 32, five bits on an eighth of the count and the last bit on the full count, and walks from the last code towards the target while the next code is nearer (equal errors keep the lower code). With the difference monotonic in the code this leaves the nearer of the two codes about the target (design review E1). A warm start walks from the code pins instead. Tracking measures a neighbour only once the count has moved towards it by more than HYST = 3 counts since the last decision, and moves there only if that neighbour is nearer by more than HYST, so two codes that straddle the target never alternate (design review E2). locked rises when the walk ends within the hold band of ±3% of the target and falls when a measurement leaves it, and a measurement with no osc edge for 256 µs restarts the loop. The Icarus bench rtl/tb/tune_logic_tb.sv (45 checks, run by pytest) covers the search against a table of codes, ties, the warm start, tracking after steps of Gm without dither, the trim, range changes, a stopped master and the mode mux. Yosys reads it with read_slang and infers no latch. Its sign-off is still to come (signoff/pending).
+
+### Targets
+
+The targets are fixed once from the tt design by the loop_targets bench (`make loop_targets`): the master alone at codes 13 to 19 and 28 to 36, 32 periods at each threshold on the loop's 5 ns bound, and the filter's cutoff at the same codes. The difference falls 2.31% a code in the low range and 1.68% in the high range, where f_c rises 2.65% and 2.63%, and it fits an exponential in the code within 0.75%. At the code where the filter meets its cutoff (16.34 low, 31.86 high) the count K·(T2 − T1)·f_clk is 1032.8 with K = 160 and 1063.5 with K = 224, so N_LOW = 1033 and N_HIGH = 1064. A trim step of 0.5% of f_c is 4.6 counts low and 3.5 high, so TRIM_STEP is 5 and 3. The loop bench's own reading at tt, the count interpolated at the filter's fractional code, was 1030.6 and 1065.7 with targets of 1032 and 1066 (`signoff sim signoff/sabrel.toml loop --corner tt`, the same circuit), within 0.2% of the bench's.
+
+In the high range a count error of 1% moves f_c by about 1.6%, because the filter's cutoff rises faster with the code than the master's Gm/C_M does. This is the code dependence that design review E4 found with an ideal master.
+
+### The loop bench and its error terms
+
+The loop bench runs the bias, tune DAC and master as transistors, with the filter's own load on each shared line as a capacitor (the whole filter's admittance at 100 kHz less that of the bias, DAC and master: vbp 9.81 pF, vtp 4.72, vtn 1.55, vcp 0.81, vcns 0.51, vcn 0.14 and vcm 0.016 pF at tt), and tune_logic.sv in Icarus through d_cosim. The clock is a 16 MHz sine that the logic's input bridge squares. From rst_n's release it runs to lock, then sweeps the filter at the held code and its neighbours. The terms it prints, with targets 1032 and 1066 (`signoff sim signoff/sabrel.toml loop --corner C` at each corner, schematic blocks around the extracted core, the circuit of the commit that adds the loop):
+
+| Term | Plan's budget | tt | slow | fast |
+|---|---|---|---|---|
+| low range: code held | | 16 | 14 | 15 |
+| low range: master against filter | −1.2 to +1.0% (ideal master) | −0.14% | −1.95% | +0.29% |
+| low range: quantization | ±1.2% tt, ±1.5% slow | −0.73% | −0.35% | +0.97% |
+| low range: loop_cutoff_low | 3% | 0.86% | 2.30% | 1.26% |
+| high range: code held | | 32 | 26 | 32 |
+| high range: master against filter | −4.8 to +4.4% (ideal master) | −0.07% | −5.28% | +1.22% |
+| high range: quantization | | +0.45% | −0.43% | −0.42% |
+| high range: loop_cutoff_high | 3% | 0.38% | 5.72% | 0.80% |
+| count resolution | 0.2% | 0.19% | 0.19% | 0.19% |
+| lock time, low / high | about 0.5 ms | 462 / 510 µs | 472 / 501 µs | 469 / 487 µs |
+| CPU time, low / high | | 395 / 467 s | 415 / 467 s | 408 / 465 s |
+
+The master term is the cutoff at the fractional code where the master's count meets its target, and quantization is the rest of the held code's error. The master's offset, its cubic term and the mismatch are not split by this bench: it runs without mismatch, and its master term holds the offset and compression together with the master's systematic error.
+
+Where the plan was wrong. The slow corner's master term in the low range, −1.95%, lies outside the ideal master's −1.2 to +1.0%, so the master as built adds about −1% there, a term the plan did not budget, and the cause is not yet split (the comparators' delay on an integrator of finite DC gain is the first candidate, since the difference cancels the delay exactly only for an ideal integrator). The quantization terms are smaller than the plan's half steps because each is one draw of where the target falls between codes. The master draws 0.93 mW at code 63, not 0.8 mW. The high range misses at slow, as the plan expected from the cores' excess phase, and stands in signoff/pending with its figure (attempt 1 of 3 for loop_cutoff_high).
+
+power_auto, the supply power in automatic mode in the high range with the master running at code 32, is 2.70 mW at tt (`signoff sim signoff/sabrel.toml power_auto --corner tt`, same circuit).
+
 ## Attempts at the noise and offset rows
 
 | No. | Sizes | Noise (µVrms) | Offset | Other rows | What bound it |
@@ -171,6 +221,7 @@ The 30-sample row at tt measured σ = 6.67 mV against the breakdown's 7.03 mV; t
 - Extraction. The plan sized the trim against the cores' excess phase on the schematic and expected the drawn core to change little (its a_i(63) budget of about 2.6 at fast on the extracted core holds: tune_ratio 2.61). The drawn core's wiring moved q_high up by 0.07 to 0.09 and widened its spread over corners and crossings from 0.084 to 0.087; the banks' fixed part and the trim were re-sized on the extracted core (F27, F28; `signoff run signoff/sabrel.toml` on 2887567).
 - Gm(I_T). The plan's relation is the paper's equation (8), linear in I_T. The extracted core's tune curve bends both ways: it rises more slowly than the line at the lowest codes (moderate inversion) and falls below it at the top. A line through the origin of a_i − 1 against V_T misses the tune curve's 64 codes by up to 4.4%, and a quadratic by 3.1% (scratch fit of the tt tune curve of the extracted core, commit 0a738a4), against the 4% of model_agreement; the EKV shape with a first-order fall fits within 0.52% at the three corners (model bench, 3ce68da).
 - The model's distance from the transistors. R5 expected a lossless model 4 to 9% from the transistors. With each node's conductance and admittances taken from the core at the same code, the model lies within 0.96% (model bench, three corners, 3ce68da).
+- Tuning loop. The master as built adds about −1% to the ideal master's error at slow in the low range (−1.95% against −1.2 to +1.0%), and it draws 0.93 mW at code 63 rather than 0.8 ("The tuning loop").
 - D5, unsegmented sinks. The review found long unsegmented sinks leaving saturation at fast, code 63. The 8/4 sink at I_T(63) = 37 µA keeps 123.9 mV above V_DSsat at fast, code 63, and 337.5 mV at slow (headroom bench at fast and slow, commit 69a2b10). The device that did leave saturation was the DAC's PMOS copy that feeds the sink diode, at the 1.71 V, hot crossings (F22).
 
 ## Departures from the plan
@@ -252,7 +303,13 @@ The runs that CI does not make are recorded in doc/runs.md with their commands a
 | F31 | At the fast, 1.71 V crossing the straight slaves are 34.6 mV from triode at code 63, against 40.0 mV on the schematic; no row misses (headroom bench in `make crossings`, commit b3289cc, the layout of 2887567) | The drawn slaves are two fingers of 8 µm and copy a little more current than the schematic's single 16 µm device; slave cascodes of two fingers instead of four gave 34.6 mV as well | Not mended: the plan's 40 mV is set at the slow corner, where the least margin at code 63 is 50.5 mV (`make headroom`), and the code in use there keeps 58.8 mV; kept as a margin to watch |
 | F32 | The model bench's fit of the relation stopped at the edge of its search at fast (n = 1), and the bench failed (`signoff sim signoff/sabrel.toml model --corner fast`, work tree before 3ce68da) | The four parameters are fitted together, and at 85 C the curve wants a slope factor of 0.91 with a larger fall term | The search for n widened to 0.5 to 3, with n stated as a fitted slope rather than the device's |
 | F33 | With the R_T fault planted, the model bench failed instead of giving a figure: its fit also stopped at an edge | The relation read the R_T drop of mirror 1 alone, which the fault halves while Gm is the mean of both mirrors | The R_T drop is the mean of the two mirrors' drops; under the fault the fit holds (0.21%) and the bench prints model_agreement, which fails |
+| F34 | The loop's first search ran 32, 48, 56, 60 at tt, each step up, and the logic saw the clock at twice its rate (scratch trace of the loop bench's transient) | The logic's input bridge had two thresholds, so a rising clock went 0 to x to 1, and Icarus took both changes as edges | One threshold at half the supply for every input of the logic; the search then went 32, 16 in the low range |
+| F35 | power_auto stopped at 48 µs with "time reversal in Icarus Shim VPI" (`signoff sim signoff/sabrel.toml power_auto --corner tt`, work tree) | With d_cosim's default 1 ns delay an output of the logic fell inside an analog step that ngspice then cut back, which the co-simulator can't undo | The logic's outputs come 10 ns after its clock edge, longer than the 5 ns step bound, in the loop and power_auto benches |
+| F36 | The first loop bench ran past the 1500 s that a bench gives one ngspice run | A pulse clock with 0.5 ns edges set four breakpoints a cycle (40 µs from the reset took 94 s of CPU), and the doubled clock of F34 lengthened the search | The clock is a sine that the logic's bridge squares (55 s for the same 40 µs), xtrtol 7 and a 5 ns step bound; a range now locks in 395 to 467 s of CPU |
+| F37 | The master did not oscillate at β1 at fast (master bench, oscillates 0; it ran at β2) | Each comparator's second-stage NMOS had the load mirror's W/L at half its current, so at balance it pulled its output low and read "crossed", an offset of tens of mV at ff, 85 C. With both comparators crossed at once the latch held both chopper phases on and shorted the core's input | Second-stage NMOS 1/1, half the load's W/L, so its gate sits at the load's voltage when balanced; the master runs at all three corners. The offset had hidden the comparators' delay: the β1 period at tt rose from 201.1 to 275.3 ns and the difference from 400.0 to 406.5 ns (5 ns bound), and the targets were set afterwards |
 
 ## Open items
 
 Every row that a transistor bench judges is met at the three corners and at the five crossings with gm_core drawn and extracted, noise and offset included. The Verilog-A model meets model_agreement within 0.96% at the three corners, and the planted R_T fault is caught by tune_ratio, model_agreement and model_tune_ratio. Open, and listed in signoff/pending: the static common-mode error at the slow, hot crossing (F23; 15.9 mV against the 15 mV aimed for, with no row missed), and the dynamic range stretch row, 57.1 dB at tt against 60, bound by the power row ("The model"). Margins to watch: q_high 0.670 at slow and 0.757 at fast against 0.66 to 0.76, the spread of 0.087 being nearly the window; tune_ratio 2.58 at the fast, 1.71 V crossing against 2.5; the straight slaves 34.6 mV from triode at code 63 at the same crossing (F31); HD3 −48.9 dBc against the −46 dBc stretch goal. The offset runs of 300 samples and at the slow corner have not been repeated on the drawn core. The tune devices are not segmented (rule 3); the noise row does not need it.
+
+The tuning loop is closed in ngspice on the transistor master, tune DAC and bias with the logic in Icarus: loop_cutoff_low is met at the three corners (0.86%, 2.30% and 1.26%), the loop locks at each, and power_auto is 2.70 mW at tt. loop_cutoff_high misses at slow (5.72%) and is pending with its bound, the cores' excess phase. Not built yet, and listed in signoff/pending: the whole filter in automatic mode (main_auto), the loop's long records over temperature and mismatch, the loop at the crossings, and the logic's sign-off. The low range's 2.30% at slow leaves 0.7% for the crossings.

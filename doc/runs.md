@@ -75,3 +75,20 @@ Commit a10f542, which moves the model bench's and two-tone bench's transient int
 ## The R_T fault by hand
 
 Before its three entries went into the configuration, the patch tests/faults/rt_half.patch was applied to a scratch copy of the work tree before commit 3ce68da and the layout rebuilt from it. model bench at tt: model_agreement 68.1% (codes 53 and 63; the high range reaches only 7.72 MHz), model_gm bench at fast: gm_ratio 2.29, tune deck at fast: 2.29. An operating point of the faulted filter at tt, low range: 205 mV between the outputs at code 16 and 1.71 V at code 53, against 0 mV unfaulted. A first run at tt, with the relation reading one mirror's R_T drop, failed in its fit instead of giving a figure (design notes F33).
+
+## Tuning loop, single benches
+
+`signoff sim signoff/sabrel.toml BENCH --corner C`, schematic blocks around the extracted gm_core, on the work tree of the commit that adds the loop; CI's own run of the same benches is in the README.
+
+| Bench, corner | Master | Targets low / high | Result | Status |
+|---|---|---|---|---|
+| master, fast | first master (F37) | | oscillates 0: latched at β1, ran at β2 | failed; fixed by F37 |
+| master, slow | first master | | 211.96 / 596.48 ns, difference 384.51 ns | met; superseded |
+| master, tt / slow / fast | F37 fixed | | differences 406.48 / 377.01 / 387.01 ns | met |
+| loop, tt | first master | 1022 / 1054 | low 0.86% (code 16), high 0.38% (code 32); lock 397 / 565 µs; CPU 308 / 473 s; filter_counts 1020.1 / 1050.9 | met; superseded by F37 |
+| loop, tt | F37 fixed | 1032 / 1066 | low 0.86% (code 16), high 0.38% (code 32); lock 462 / 510 µs; CPU 395 / 467 s; filter_counts 1030.6 / 1065.7 | met |
+| loop, slow | F37 fixed | 1032 / 1066 | low 2.30% (code 14), high 5.72% (code 26); lock 472 / 501 µs | high range missed (signoff/pending) |
+| loop, fast | F37 fixed | 1032 / 1066 | low 1.26% (code 15), high 0.80% (code 32); lock 469 / 487 µs | met |
+| loop_targets, tt | F37 fixed | | N 1032.8 / 1063.5, trim steps 4.6 / 3.5 counts | targets set to 1033 / 1064, trim steps 5 / 3 |
+| power_auto, tt | first master | | 2.706 mW at code 32 | met; superseded |
+| power_auto, tt | F37 fixed | | 2.702 mW at code 32 | met |
