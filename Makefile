@@ -7,10 +7,17 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: typical setup test pytest signoff layout model rtl headroom offset300 gmid devices plots clean
 
+# the three typical benches side by side, each into its own folder and log, printed in turn when all are done
+TYPICAL := cutoff main model
+
 typical: setup layout model
-	signoff sim $(CONFIG) cutoff --corner tt --out build/signoff/typical.cutoff
-	signoff sim $(CONFIG) main --corner tt --out build/signoff/typical.main
-	signoff sim $(CONFIG) model --corner tt --out build/signoff/typical.model
+	@mkdir -p build/signoff
+	@pids=""; for bench in $(TYPICAL); do \
+		signoff sim $(CONFIG) $$bench --corner tt --out build/signoff/typical.$$bench \
+			> build/signoff/typical.$$bench.txt 2>&1 & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for bench in $(TYPICAL); do echo "== $$bench"; cat build/signoff/typical.$$bench.txt; done; \
+	exit $$status
 
 setup: $(VENV)/ready
 

@@ -9,7 +9,7 @@ from sabrel import bench
 def measure(setting):
     figures = {}
     for range_name in ("low", "high"):
-        choice = bench.find_code(setting, range_name)
+        choice = bench.find_code(setting, range_name, every_code=True)
         figures[f"{range_name}_error_pct"] = choice["error_pct"]
         figures[f"{range_name}_signed_error_pct"] = choice["signed_error_pct"]
         figures[f"{range_name}_code"] = choice["code"]

@@ -1,5 +1,6 @@
 import math
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -88,16 +89,23 @@ def fit_tune(setting):
                "mirror_residual_pct": mirror["residual"] * 100,
                "vt_step_residual_mv": float(np.max(np.abs(v_t - vt_step * codes))) * 1e3,
                "gm_ratio": mirror["at"](63) / mirror["at"](0)}
+    # the same fit with n held to at least 1, a physical slope factor, for what that costs in misfit;
+    # the model keeps the free fit
+    held = model.fit_mirror(vt_step * codes, gm, u_t, n_min=1.0)
+    figures.update({"mirror_n1_n": held["n"], "mirror_n1_x_m": held["x_m"], "mirror_n1_theta": held["theta"],
+                    "mirror_n1_residual_pct": held["residual"] * 100})
     for code, value in zip(TUNE_CODES, gm):
         print(f"tune code {code}: drop {float(v_t[TUNE_CODES.index(code)]) * 1e3:.4f} mV, "
               f"gm {value * 1e6:.4f} uS core, {mirror['at'](code) * 1e6:.4f} uS relation", file=sys.stderr)
     return mirror, figures
 
 
-def core_at_code(setting, code, f_target):
-    """One gm_core at the code in use: short-circuit Gm(f), admittances, DC transfer and noise."""
-    names = {"gm": f"model_gm_{code}.txt", "yout": f"model_yout_{code}.txt",
-             "dc": f"model_dc_{code}.txt", "noise": f"model_noise_{code}.txt"}
+def core_at_code(setting, code, f_target, tag=""):
+    """One gm_core at the code in use: short-circuit Gm(f), admittances, DC transfer and noise.
+    tag names the run files apart where two ranges run it side by side, perhaps at one code."""
+    stem = f"{tag}_{code}" if tag else f"{code}"
+    names = {"gm": f"model_gm_{stem}.txt", "yout": f"model_yout_{stem}.txt",
+             "dc": f"model_dc_{stem}.txt", "noise": f"model_noise_{stem}.txt"}
     for name in names.values():
         (setting.folder / name).unlink(missing_ok=True)
     control = "\n".join([
@@ -120,7 +128,7 @@ def core_at_code(setting, code, f_target):
         f"ac lin 5 {f_target * 0.98:g} {f_target * 1.02:g}",
         "let yout = -v(od) / 2",
         f"wrdata {names['yout']} yout"])
-    output = bench.run(setting, f"model_core_{code}", core_deck(setting, f"gm_core at code {code}", code, control))
+    output = bench.run(setting, f"model_core_{stem}", core_deck(setting, f"gm_core at code {code}", code, control))
     if "Using SPARSE" not in output:
         raise MeasureError("model_core: ngspice did not use its sparse solver (KLU breaks .noise)")
 
@@ -239,53 +247,67 @@ def model_tone(setting, code, params):
     return spectrum.tone_amplitude(t, v, F_TONE), spectrum.hd3_dbc(t, v, F_TONE, PERIODS)
 
 
+def relation_gm(mirror, u_t, code):
+    """Gm of the fitted relation at a code."""
+    return float(model.mirror_gm(mirror["vt_step"] * code, mirror["gm0"], mirror["x_m"], mirror["n"],
+                                 mirror["theta"], u_t))
+
+
+def range_part(setting, mirror, range_name):
+    """One range: its code, the core's fit there, the model filter's cutoff against the transistors', and
+    for the low range the model's noise and full-scale tone; returns the figures, the card and the error."""
+    u_t = model.thermal_voltage(setting.temp)
+    choice = bench.find_code(setting, range_name)
+    code = choice["code"]
+    core = core_at_code(setting, code, bench.TARGET_HZ[range_name], tag=range_name)
+    params = card(mirror, code, core)
+    fc, peaking = model_cutoff(setting, range_name, code, params)
+    error = (fc - choice["fc"]) / choice["fc"] * 100
+    poles = model.poles_hz(core["response"]["b1"], core["response"]["b2"])
+    figures = {
+        f"{range_name}_code": code,
+        f"{range_name}_fc_transistor_mhz": choice["fc"] / 1e6,
+        f"{range_name}_fc_model_mhz": fc / 1e6,
+        f"{range_name}_signed_error_pct": error,
+        f"{range_name}_peaking_model_db": peaking,
+        f"{range_name}_gm_relation_us": relation_gm(mirror, u_t, code) * 1e6,
+        f"{range_name}_gm_core_us": core["response"]["g0"] * 1e6,
+        f"{range_name}_pole1_mhz": abs(poles[0]) / 1e6,
+        f"{range_name}_pole2_mhz": abs(poles[-1]) / 1e6,
+        f"{range_name}_zero_mhz": (1 / (2 * math.pi * core["response"]["c1"]) / 1e6
+                                   if core["response"]["c1"] != 0 else 0.0),
+        f"{range_name}_response_residual_pct": core["response"]["residual"] * 100,
+        f"{range_name}_a3_a1_per_v2": core["cubic"]["a3_a1"],
+        f"{range_name}_g_out_us": core["g_out"] * 1e6,
+        f"{range_name}_c_out_ff": core["c_out"] * 1e15,
+        f"{range_name}_c_in_ff": core["c_in"] * 1e15,
+        f"{range_name}_g_in_us": core["g_in"] * 1e6,
+        f"{range_name}_noise_white_nv": math.sqrt(core["noise"]["s_white"]) * 1e9,
+        f"{range_name}_noise_corner_khz": core["noise"]["k_flicker"] / core["noise"]["s_white"] / 1e3,
+        f"{range_name}_noise_residual_pct": core["noise"]["residual"] * 100}
+    if range_name == "low":
+        # dynamic range of the low range: full-scale tone over the model's noise
+        noise_vrms = model_noise(setting, code, params)
+        amplitude, hd3 = model_tone(setting, code, params)
+        figures.update({"noise_uvrms": noise_vrms * 1e6, "full_scale_out_mvpp": 2 * amplitude * 1e3,
+                        "hd3_dbc": hd3, "dr_db": 20 * math.log10(amplitude / math.sqrt(2) / noise_vrms)})
+    return figures, params, abs(error)
+
+
 def measure(setting):
     mirror, figures = fit_tune(setting)
-    at = mirror["at"]
-
+    plain = {name: value for name, value in mirror.items() if name != "at"}
+    # the two ranges side by side, each a process with its own run files (named by range and code)
+    with ProcessPoolExecutor(max_workers=2) as pool:
+        parts = {range_name: pool.submit(range_part, setting, plain, range_name) for range_name in ("low", "high")}
+        results = {range_name: part.result() for range_name, part in parts.items()}
     errors = []
-    cards = {}
     for range_name in ("low", "high"):
-        choice = bench.find_code(setting, range_name)
-        code = choice["code"]
-        core = core_at_code(setting, code, bench.TARGET_HZ[range_name])
-        params = card(mirror, code, core)
-        cards[range_name] = params
-        fc, peaking = model_cutoff(setting, range_name, code, params)
-        error = (fc - choice["fc"]) / choice["fc"] * 100
-        errors.append(abs(error))
-        poles = model.poles_hz(core["response"]["b1"], core["response"]["b2"])
-        figures.update({
-            f"{range_name}_code": code,
-            f"{range_name}_fc_transistor_mhz": choice["fc"] / 1e6,
-            f"{range_name}_fc_model_mhz": fc / 1e6,
-            f"{range_name}_signed_error_pct": error,
-            f"{range_name}_peaking_model_db": peaking,
-            f"{range_name}_gm_relation_us": at(code) * 1e6,
-            f"{range_name}_gm_core_us": core["response"]["g0"] * 1e6,
-            f"{range_name}_pole1_mhz": abs(poles[0]) / 1e6,
-            f"{range_name}_pole2_mhz": abs(poles[-1]) / 1e6,
-            f"{range_name}_zero_mhz": (1 / (2 * math.pi * core["response"]["c1"]) / 1e6
-                                       if core["response"]["c1"] != 0 else 0.0),
-            f"{range_name}_response_residual_pct": core["response"]["residual"] * 100,
-            f"{range_name}_a3_a1_per_v2": core["cubic"]["a3_a1"],
-            f"{range_name}_g_out_us": core["g_out"] * 1e6,
-            f"{range_name}_c_out_ff": core["c_out"] * 1e15,
-            f"{range_name}_c_in_ff": core["c_in"] * 1e15,
-            f"{range_name}_g_in_us": core["g_in"] * 1e6,
-            f"{range_name}_noise_white_nv": math.sqrt(core["noise"]["s_white"]) * 1e9,
-            f"{range_name}_noise_corner_khz": core["noise"]["k_flicker"] / core["noise"]["s_white"] / 1e3,
-            f"{range_name}_noise_residual_pct": core["noise"]["residual"] * 100})
-    figures["f3db_error_pct"] = max(errors)
-
-    # dynamic range of the low range: full-scale tone over the model's noise
-    low = cards["low"]
-    noise_vrms = model_noise(setting, low["code"], low)
-    amplitude, hd3 = model_tone(setting, low["code"], low)
-    figures.update({"noise_uvrms": noise_vrms * 1e6, "full_scale_out_mvpp": 2 * amplitude * 1e3,
-                    "hd3_dbc": hd3, "dr_db": 20 * math.log10(amplitude / math.sqrt(2) / noise_vrms)})
-    for range_name, params in cards.items():
+        part_figures, params, error = results[range_name]
+        figures.update(part_figures)
+        errors.append(error)
         print(f"{range_name} range: {model.model_card('sabrel_gm_card', params)}", file=sys.stderr)
+    figures["f3db_error_pct"] = max(errors)
     return figures
 
 

@@ -7,8 +7,9 @@ from sabrel import bench, offset
 
 
 def measure(setting):
-    code = offset.find_code(setting)["code"]
-    vp, vn = offset.outputs(setting, code)
+    found = offset.find_code(setting, outputs=True)
+    code = found["code"]
+    vp, vn = found["outputs"]
     # below the op's precision
     offset_mv = round(offset.differential_mv(vp, vn), 4) + 0.0
     return {"offset_mv": offset_mv,

@@ -50,56 +50,5 @@ echo "cm_error_mv = $&cm_error_mv"
 echo "node_b_cm_mv = $&cm_b_mv"
 echo "node_a_cm_mv = $&cm_a_mv"
 
-* static common mode at the operating point: every code in the low range, codes 0 and 63 in the
-* high range (range only switches capacitors); no transient fallback, so an operating point that
-* does not converge is an error
-optran 1 1 1 0 10u 0
-* running extremes live in the const plot, which destroy all keeps
-setplot const
-let static_max = -1
-let static_code = -1
-let static_range = -1
-let low_max = -1
-let high_max = -1
-let points = 0
-foreach rng 0 1
-  if $rng = 0
-    set codes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 )
-  else
-    set codes = ( 0 63 )
-  end
-  alter erange gain = $rng
-  foreach code $codes
-    alter vsel dc = $code
-    op
-    let cma = abs((v(xdut.ap)+v(xdut.an))/2 - v(vcm))*1000
-    let cmb = abs((v(voutp)+v(voutn))/2 - v(vcm))*1000
-    let cmx = (cma + cmb + abs(cma - cmb))/2
-    set pop = $curplot
-    setplot const
-    let cur = {$pop}.cmx
-    if cur gt static_max
-      let static_max = cur
-      let static_code = $code
-      let static_range = $rng
-    end
-    if $rng = 0
-      let low_max = (low_max + cur + abs(low_max - cur))/2
-    else
-      let high_max = (high_max + cur + abs(high_max - cur))/2
-    end
-    let points = points + 1
-    destroy all
-  end
-end
-echo "cm_static_low_max_mv = $&low_max"
-echo "cm_static_high_max_mv = $&high_max"
-if points ne 66
-  echo "static common mode: $&points operating points, expected 66, so no cm_static_max_mv is printed"
-else
-  echo "cm_static_max_mv = $&static_max"
-  echo "cm_static_code = $&static_code"
-  echo "cm_static_range = $&static_range"
-end
 .endc
 .end

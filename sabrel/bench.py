@@ -1,8 +1,11 @@
 """Command-bench plumbing: decks around the filter, ngspice runs and the tune-code search."""
 import os
+import pty
 import re
+import select
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -159,6 +162,137 @@ def run(setting, name, text):
     return output
 
 
+BAD_OUTPUT = re.compile(r"\berror\b|\baborted\b|singular matrix|timestep too small|no convergence", re.IGNORECASE)
+PROMPT = re.compile(r"^ngspice \d+ -> ")
+
+
+class Session:
+    """One ngspice in pipe mode over one circuit, fed commands in batches, so that a search pays the
+    circuit's set-up (about 15 s with the kit's devices) once rather than once a sweep.
+
+    ngspice's output goes to a pseudo-terminal, where its output is line-buffered: into a pipe it is held
+    back until later input, and a batch's end could not be seen. Each batch ends with an echoed marker,
+    and its output is checked as run() checks a whole run: an error, an abort, a singular matrix, a step
+    too small or a failed convergence is a failure, as are an exit before the marker, a batch past
+    RUN_LIMIT_S and a non-zero exit at the end. The log holds the whole exchange."""
+
+    def __init__(self, setting, name, title, body):
+        self.setting, self.name, self.batches = setting, name, 0
+        path = setting.folder / f"{name}.sp"
+        path.write_text("\n".join([title, f".include {setting.header}", f".include {setting.netlist}",
+                                   top_text(), body, ".end", ""]))
+        self.log_path = setting.folder / f"{name}.log"
+        self.log, self.pending = [], ""
+        self.terminal, slave = pty.openpty()
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p"], cwd=setting.folder, stdin=subprocess.PIPE,
+                                            stdout=slave, stderr=slave, text=True)
+        finally:
+            os.close(slave)
+        try:
+            self.do(["set num_threads=1", f"source {path.name}"])
+        except BaseException:
+            self.kill()
+            raise
+
+    def read_lines(self, limit):
+        """(lines, ended): whole lines that ngspice has written, waiting until limit (monotonic seconds)
+        for output, and whether its output has ended; None on reaching the limit."""
+        ready, _, _ = select.select([self.terminal], [], [], max(limit - time.monotonic(), 0))
+        if not ready:
+            return None
+        try:
+            chunk = os.read(self.terminal, 65536)
+        except OSError:
+            chunk = b""
+        if not chunk:
+            return [], True
+        text = self.pending + chunk.decode(errors="replace").replace("\r", "")
+        *lines, self.pending = text.split("\n")
+        return [line + "\n" for line in lines], False
+
+    def do(self, commands):
+        """Run commands; return their output, the prompts' echo of the commands left out."""
+        self.batches += 1
+        marker = f"sabrel_batch_{self.batches}_done"
+        self.process.stdin.write("\n".join(commands) + f"\necho {marker}\n")
+        self.process.stdin.flush()
+        limit = time.monotonic() + RUN_LIMIT_S
+        lines = []
+        while True:
+            read = self.read_lines(limit)
+            if read is None:
+                self.flush_log()
+                raise MeasureError(f"{self.name}: a batch ran past {RUN_LIMIT_S} s, see {self.log_path}")
+            got, ended = read
+            if ended:
+                self.flush_log()
+                raise MeasureError(f"{self.name}: ngspice ended in batch {self.batches}, see {self.log_path}")
+            self.log += got
+            done = [k for k, line in enumerate(got) if line.strip() == marker]
+            lines += [line for line in got[:done[0] if done else len(got)] if not PROMPT.match(line)]
+            if done:
+                break
+        output = "".join(lines)
+        bad = [line for line in output.splitlines() if BAD_OUTPUT.search(line)]
+        if bad:
+            self.flush_log()
+            raise MeasureError(f"{self.name}: ngspice reported '{bad[0].strip()}', see {self.log_path}")
+        return output
+
+    def flush_log(self):
+        self.log_path.write_text("".join(self.log) + self.pending)
+
+    def kill(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        os.close(self.terminal)
+        self.flush_log()
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait(timeout=60)
+        except (subprocess.TimeoutExpired, BrokenPipeError):
+            self.kill()
+            raise MeasureError(f"{self.name}: ngspice did not quit, see {self.log_path}")
+        while True:
+            read = self.read_lines(time.monotonic() + 1)
+            if read is None:
+                break
+            got, ended = read
+            self.log += got
+            if ended:
+                break
+        os.close(self.terminal)
+        self.flush_log()
+        if self.process.returncode != 0:
+            raise MeasureError(f"{self.name}: ngspice exited {self.process.returncode}, see {self.log_path}")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if kind is None:
+            self.close()
+        else:
+            self.kill()
+        return False
+
+
+def session_cutoffs(session, codes, vdd, points, data):
+    """f_c and the response of each code, swept in the session, written to one fresh wrdata file."""
+    path = session.setting.folder / data
+    path.unlink(missing_ok=True)
+    session.do(sweep_control(codes, vdd, data, points).splitlines())
+    blocks = wrdata.read_many(path)
+    if len(blocks) != len(codes):
+        raise MeasureError(f"{session.name}: {len(blocks)} sweeps written, expected {len(codes)}")
+    return [(response.cutoff(block["frequency"], block["gain"]), block) for block in blocks]
+
+
 def sweep_control(codes, vdd, data, points):
     """AC sweep of the given codes in one session, appended to one wrdata file."""
     lines = ["set wr_vecnames", "set wr_singlescale", "set appendwrite"]
@@ -184,38 +318,91 @@ def sweep(setting, range_name, codes, points, name):
     return blocks
 
 
-def find_code(setting, range_name):
-    """Sweep all 64 codes and pick the one whose f_c is nearest the target.
+def bisect(cutoff_of, target):
+    """The two codes about the target, by bisection over codes 0 to 63, assuming f_c rises with the
+    code; cutoff_of(code) gives a code's f_c and is asked for each code once. Returns the codes asked,
+    in order, with their f_c."""
+    seen = {}
 
-    Whether f_c rises with every code is returned as first_fall (None when it does), so that
-    the cutoff bench can hold it to its own row while still reporting the cutoff error.
+    def ask(code):
+        if code not in seen:
+            seen[code] = cutoff_of(code)
+        return seen[code]
 
-    The coarse sweep decides monotonicity and the neighbourhood; a fine sweep of the chosen code
-    and its neighbours gives the reported cutoff, peaking and Q.
+    low, high = CODES[0], CODES[-1]
+    if target <= ask(low):
+        return {low: seen[low], low + 1: ask(low + 1), **seen}
+    if target >= ask(high):
+        return {high - 1: ask(high - 1), **seen}
+    while high - low > 1:
+        middle = (low + high) // 2
+        if ask(middle) <= target:
+            low = middle
+        else:
+            high = middle
+    return seen
+
+
+def find_code(setting, range_name, every_code=False):
+    """The code whose f_c is nearest the target, with its fine sweep's cutoff, peaking and Q, in one
+    ngspice session.
+
+    every_code sweeps all 64 codes and returns them (fc_all) with the first code at which f_c does not
+    rise (first_fall, None when it rises with every code), so that the cutoff bench can hold it to its
+    own row while still reporting the cutoff error. The other benches need only the code, and bisect:
+    the two ends, then six halvings, the codes asked rising or the search fails. Where f_c rises with
+    the code, which the cutoff bench judges at every corner, both searches pick the same code.
+
+    The coarse sweep (20 points a decade) picks the nearest code; a fine sweep (200) of it and its
+    neighbours gives the reported cutoff, peaking and Q, and must keep the nearest code among them.
     """
     target = TARGET_HZ[range_name]
-    coarse = sweep(setting, range_name, list(CODES), f"20 {target / 100:g} {target * 10:g}",
-                   f"search_{range_name}")
-    fc = [response.cutoff(block["frequency"], block["gain"]) for block in coarse]
-    rough = response.choose_code(list(CODES), fc, target, require_rising=False)
-    # rising is judged on the one coarse grid: its interpolation error moves little from one code
-    # to the next, while a seam of coarse and fine values can be off by more than the top codes'
-    # steps of 0.2 to 0.5%
-    fall = rough["first_fall"]
-    near = [code for code in (rough["code"] - 1, rough["code"], rough["code"] + 1) if code in CODES]
-    fine = sweep(setting, range_name, near, f"200 {target / 100:g} {target * 10:g}", f"fine_{range_name}")
-    fine_fc = [response.cutoff(block["frequency"], block["gain"]) for block in fine]
-    for code, value in zip(near, fine_fc):
+    grid = f"20 {target / 100:g} {target * 10:g}"
+    vdd = setting.vdd
+    with Session(setting, f"search_{range_name}", f"code search, {range_name} range",
+                 fixture(setting, range_name, 0)) as session:
+        if every_code:
+            fc = {code: value for code, (value, _) in
+                  zip(CODES, session_cutoffs(session, list(CODES), vdd, grid, f"search_{range_name}.txt"))}
+        else:
+            asked = []
+
+            def cutoff_of(code):
+                asked.append(code)
+                (value, _), = session_cutoffs(session, [code], vdd, grid, f"search_{range_name}.txt")
+                return value
+
+            fc = bisect(cutoff_of, target)
+            print(f"code search {range_name}: codes asked {asked}", file=sys.stderr)
+        codes = sorted(fc)
+        rough = response.choose_code(codes, [fc[code] for code in codes], target, require_rising=False)
+        # rising is judged on the one coarse grid: its interpolation error moves little from one code
+        # to the next, while a seam of coarse and fine values can be off by more than the top codes'
+        # steps of 0.2 to 0.5%
+        fall = rough["first_fall"]
+        if not every_code and fall is not None:
+            raise MeasureError(f"code search {range_name}: f_c does not rise at code {fall} of the codes "
+                               f"asked {codes}, so the bisection does not hold")
+        near = [code for code in (rough["code"] - 1, rough["code"], rough["code"] + 1) if code in CODES]
+        fine = session_cutoffs(session, near, vdd, f"200 {target / 100:g} {target * 10:g}",
+                               f"fine_{range_name}.txt")
+    for code, (value, _) in zip(near, fine):
         fc[code] = value
-    choice = response.choose_code(list(CODES), fc, target, require_rising=False)
+    codes = sorted(fc)
+    choice = response.choose_code(codes, [fc[code] for code in codes], target, require_rising=False)
     if choice["code"] not in near:
         raise MeasureError(f"code search {range_name}: the fine sweep of codes {near} moved the "
                            f"nearest code to {choice['code']}, outside it")
-    best = fine[near.index(choice["code"])]
+    _, best = fine[near.index(choice["code"])]
     f, gain = best["frequency"], best["gain"]
     choice["peaking_db"] = response.peaking_db(f, gain)
     choice["f0"], choice["q"], _ = response.fit_lowpass(f, gain, f_max=3 * choice["fc"])
-    choice["fc_all"] = fc
+    if every_code:
+        choice["fc_all"] = [fc[code] for code in CODES]
+    else:
+        # the step between codes the bisection asked is no code step; step_pct, from the fine sweep's
+        # neighbours, is
+        del choice["largest_step_pct"]
     choice["first_fall"] = fall
     return choice
 

@@ -38,9 +38,16 @@ def _solve_gm0_theta(v_t, gm, ratio):
     return solution
 
 
-def fit_mirror(v_t, gm, u_t):
+N_MAX = 3.0
+
+
+def fit_mirror(v_t, gm, u_t, n_min=0.5):
     """Least-squares fit of mirror_gm to Gm against the tune drop; returns the parameters and
-    the largest relative residual."""
+    the largest relative residual.
+
+    n is searched from n_min to N_MAX. At the default 0.5 the bound is a search edge and a fit there
+    fails; a larger n_min is a constraint (n_min 1 holds n to a physical slope factor), and a fit
+    on it is the constrained fit, returned with "n_on_bound" set."""
     v_t = np.asarray(v_t, dtype=float)
     gm = np.asarray(gm, dtype=float)
     if v_t.ndim != 1 or v_t.shape != gm.shape or len(v_t) < 5:
@@ -49,6 +56,9 @@ def fit_mirror(v_t, gm, u_t):
         raise MeasureError("fit_mirror: Gm must be finite and positive, v_t finite")
     if np.any(np.diff(v_t) <= 0):
         raise MeasureError("fit_mirror: the tune drop does not rise with the code")
+    if not 0.5 <= n_min < N_MAX:
+        raise MeasureError(f"fit_mirror: n_min {n_min:g} outside 0.5 to {N_MAX:g}")
+    constrained = n_min > 0.5
 
     def misfit(x_m, n):
         ratio = gm_shape(x_m + v_t / (2 * n * u_t)) / gm_shape(x_m)
@@ -59,7 +69,7 @@ def fit_mirror(v_t, gm, u_t):
     # coarse grid, then halving grids about the best point
     best = None
     for x_m in np.linspace(-4, 6, 101):
-        for n in np.linspace(0.5, 3.0, 51):
+        for n in np.linspace(n_min, N_MAX, 51):
             error, gm0, theta = misfit(x_m, n)
             if best is None or error < best[0]:
                 best = (error, x_m, n, gm0, theta)
@@ -67,7 +77,7 @@ def fit_mirror(v_t, gm, u_t):
     for _ in range(12):
         _, x_c, n_c, _, _ = best
         for x_m in x_c + step_x * np.linspace(-1, 1, 9):
-            for n in np.clip(n_c + step_n * np.linspace(-1, 1, 9), 0.5, 3.0):
+            for n in np.clip(n_c + step_n * np.linspace(-1, 1, 9), n_min, N_MAX):
                 error, gm0, theta = misfit(x_m, n)
                 if error < best[0]:
                     best = (error, x_m, n, gm0, theta)
@@ -79,10 +89,11 @@ def fit_mirror(v_t, gm, u_t):
     if theta < 0:
         raise MeasureError(f"fit_mirror: fitted theta {theta:.4g} is negative")
     # the refining grids are not clipped in x_m, so the edge is judged by the interval
-    if not -4.0 < x_m < 6.0 or not 0.5 < n < 3.0:
+    on_bound = constrained and n <= n_min
+    if not -4.0 < x_m < 6.0 or not n < N_MAX or not (n > n_min or on_bound):
         raise MeasureError(f"fit_mirror: best fit at the edge of the search (x_m {x_m:.3g}, n {n:.3g})")
     return {"gm0": float(gm0), "x_m": float(x_m), "n": float(n), "theta": float(theta),
-            "residual": error}
+            "residual": error, "n_on_bound": bool(on_bound)}
 
 
 def fit_response(f, h, f_max):

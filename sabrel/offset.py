@@ -3,15 +3,12 @@ import re
 
 import numpy as np
 
-from . import bench, printed, response, wrdata
+from . import bench, printed, response
 from .errors import MeasureError
 
 RANGE = "low"
 TARGET = bench.TARGET_HZ[RANGE]
 SWEEP = f"20 {TARGET / 100:g} {TARGET * 10:g}"
-COARSE = sorted(set(range(0, 64, 8)) | {63})
-# one mismatch draw gives one f_c per code in every session
-SAME_FC = 1e-4
 
 # A_vt from the kit notes, V um
 NOTED_AVT = {"nfet_01v8": 3.4e-3, "nfet_01v8_lvt": 5.5e-3, "pfet_01v8": 5.9e-3, "pfet_01v8_lvt": 10.9e-3}
@@ -48,75 +45,30 @@ def rising(codes, fc):
                            f"-> {fc[n + 1]:.6g} Hz at code {codes[n + 1]}")
 
 
-def span(codes, fc, target):
-    """Codes to sweep next: from one below the coarse code at or under the target to one above the next."""
-    codes = list(codes)
-    rising(codes, fc)
-    below = sum(value <= target for value in fc)
-    lower = min(max(below - 1, 0), len(codes) - 2)
-    low, high = codes[lower], codes[lower + 1]
-    return list(range(max(low - 1, bench.CODES[0]), min(high + 1, bench.CODES[-1]) + 1))
+def find_code(setting, outputs=False):
+    """The low range's code nearest the target f_c, and with outputs v(voutp) and v(voutn) at its
+    operating point, all in one ngspice session, so one mismatch draw.
 
-
-def control(codes, vdd, data):
-    """AC sweep of each code in one session, one mismatch draw."""
-    lines = ["set wr_vecnames", "set wr_singlescale", "set appendwrite"]
-    for code in codes:
-        lines.append(bench.alter_code(code, vdd))
-        lines.append(f"ac dec {SWEEP}")
-        lines.append("let gain = vdb(voutp, voutn)")
-        lines.append(f"wrdata {data} gain")
-        lines.append("destroy all")
-    return "\n".join(lines)
-
-
-def session(setting, name, codes):
-    """f_c of each code, swept in one ngspice session."""
-    data = setting.folder / f"{name}_ac.txt"
-    data.unlink(missing_ok=True)
-    text = bench.deck(setting, f"{name}, {RANGE} range", bench.fixture(setting, RANGE, 0),
-                      control(codes, setting.vdd, data.name))
-    output = bench.run(setting, name, text)
-    converged(output, name)
-    blocks = wrdata.read_many(data)
-    if len(blocks) != len(codes):
-        raise MeasureError(f"{name}: {len(blocks)} sweeps written, expected {len(codes)}")
-    return [response.cutoff(block["frequency"], block["gain"]) for block in blocks]
-
-
-def find_code(setting):
-    """The low range's code nearest the target f_c: a coarse sweep, then the codes around the target.
-
-    Both sessions simulate the same circuit, so they hold one mismatch draw; the codes swept twice must
-    agree, and f_c must rise over all the codes swept.
+    The search bisects over the codes on one 20-point-a-decade grid (bench.bisect), and f_c must rise
+    over the codes it asks; the nearest of the two codes about the target is taken.
     """
-    coarse = session(setting, "search", COARSE)
-    near = span(COARSE, coarse, TARGET)
-    fine = session(setting, "narrow", near)
+    vdd = setting.vdd
+    with bench.Session(setting, "offset", f"offset, {RANGE} range", bench.fixture(setting, RANGE, 0)) as session:
+        def cutoff_of(code):
+            (value, _), = bench.session_cutoffs(session, [code], vdd, SWEEP, "offset_ac.txt")
+            return value
 
-    fc = dict(zip(COARSE, coarse))
-    for code, value in zip(near, fine):
-        if code in fc and abs(value / fc[code] - 1) > SAME_FC:
-            raise MeasureError(f"code search: code {code} gave f_c {fc[code]:.6g} Hz, then {value:.6g} Hz; "
-                               "the two sessions do not hold one circuit")
-        fc[code] = value
-    swept = sorted(fc)
-    rising(swept, [fc[code] for code in swept])
-
-    code = response.choose_code(near, fine, TARGET)["code"]
-    if code in (near[0], near[-1]) and code not in (bench.CODES[0], bench.CODES[-1]):
-        raise MeasureError(f"code search: nearest code {code} at the edge of the codes swept, {near}")
-    return {"code": code, "fc": fc[code], "swept": swept}
-
-
-def outputs(setting, code):
-    """v(voutp) and v(voutn) at the operating point of one code."""
-    text = bench.deck(setting, f"offset, {RANGE} range, code {code}", bench.fixture(setting, RANGE, 0),
-                      "\n".join([bench.alter_code(code, setting.vdd), "op", "print v(voutp) v(voutn)"]))
-    output = bench.run(setting, "offset", text)
-    converged(output, "offset")
-    found = printed.values(output, names=["v(voutp)", "v(voutn)"], prefix="v(")
-    return found["v(voutp)"], found["v(voutn)"]
+        fc = bench.bisect(cutoff_of, TARGET)
+        swept = sorted(fc)
+        rising(swept, [fc[code] for code in swept])
+        code = response.choose_code(swept, [fc[code] for code in swept], TARGET)["code"]
+        found = {"code": code, "fc": fc[code], "swept": swept}
+        if outputs:
+            output = session.do([bench.alter_code(code, vdd), "op", "print v(voutp) v(voutn)"])
+            converged(output, "offset")
+            values = printed.values(output, names=["v(voutp)", "v(voutn)"], prefix="v(")
+            found["outputs"] = (values["v(voutp)"], values["v(voutn)"])
+    return found
 
 
 # threshold mismatch of the kit's devices

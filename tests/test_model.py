@@ -38,6 +38,24 @@ def test_fit_mirror_recovers_parameters():
     assert fit["gm0"] == pytest.approx(60e-6, rel=1e-3)
 
 
+def test_fit_mirror_held_to_n_min():
+    # a curve made with n = 0.9 is fitted on the bound when n is held to at least 1, with a misfit
+    v_t = np.linspace(0, 0.19, 22)
+    gm = model.mirror_gm(v_t, 60e-6, 0.25, 0.9, 9.0, U_T)
+    free = model.fit_mirror(v_t, gm, U_T)
+    held = model.fit_mirror(v_t, gm, U_T, n_min=1.0)
+    assert not free["n_on_bound"] and free["n"] == pytest.approx(0.9, rel=1e-2)
+    assert held["n_on_bound"] and held["n"] == pytest.approx(1.0)
+    assert held["residual"] >= free["residual"]
+
+
+def test_fit_mirror_free_fit_refuses_its_search_edge():
+    v_t = np.linspace(0, 0.19, 22)
+    gm = model.mirror_gm(v_t, 60e-6, 0.25, 0.4, 9.0, U_T)
+    with pytest.raises(MeasureError, match="edge of the search"):
+        model.fit_mirror(v_t, gm, U_T)
+
+
 def test_fit_mirror_refuses_a_falling_drop():
     v_t = np.linspace(0.19, 0, 22)
     with pytest.raises(MeasureError, match="does not rise"):

@@ -6,11 +6,6 @@ from sabrel import offset
 from sabrel.errors import MeasureError
 from sabrel.offset import differential_mv
 
-COARSE = offset.COARSE
-# f_c rising by 2% a code from 1 MHz
-RISING = [1e6 * 1.02 ** code for code in COARSE]
-
-
 def test_differential_mv():
     assert differential_mv(0.9012, 0.9) == pytest.approx(1.2, abs=1e-9)
     assert differential_mv(0.9, 0.9012) == pytest.approx(-1.2, abs=1e-9)
@@ -20,40 +15,13 @@ def test_differential_mv():
         differential_mv(0.9, float("inf"))
 
 
-def test_coarse_codes():
-    assert COARSE == [0, 8, 16, 24, 32, 40, 48, 56, 63]
-
-
-def test_span_around_target():
-    # 1.02 ** 20 = 1.486: between codes 16 and 24
-    assert offset.span(COARSE, RISING, 1.486e6) == list(range(15, 26))
-    # on a coarse code: that code and the next
-    assert offset.span(COARSE, RISING, RISING[2]) == list(range(15, 26))
-
-
-def test_span_at_the_ends():
-    assert offset.span(COARSE, RISING, 0.5e6) == list(range(0, 10))
-    assert offset.span(COARSE, RISING, 1e7) == list(range(55, 64))
-
-
-def test_span_fails_on_a_fall():
-    fc = list(RISING)
-    fc[4], fc[5] = fc[5], fc[4]
-    with pytest.raises(MeasureError, match="code 32 -> .* at code 40"):
-        offset.span(COARSE, fc, 1.486e6)
-    flat = list(RISING)
-    flat[1] = flat[0]
-    with pytest.raises(MeasureError, match="does not rise"):
-        offset.span(COARSE, flat, 1.486e6)
+def test_rising_fails_on_a_fall():
+    codes = [0, 32, 48, 63]
+    with pytest.raises(MeasureError, match="code 32 -> .* at code 48"):
+        offset.rising(codes, [1.0, 2.0, 1.5, 3.0])
     with pytest.raises(MeasureError, match="equal"):
-        offset.span(COARSE, RISING[:-1], 1.486e6)
-
-
-def test_control_sweeps_each_code():
-    text = offset.control([3, 4], 1.8, "x.txt")
-    assert text.count("ac dec 20 20000 2e+07") == 2
-    assert "alter vcode0 dc = 1.8" in text and "alter vcode2 dc = 1.8" in text
-    assert "op" not in text.split()
+        offset.rising(codes, [1.0, 2.0])
+    offset.rising(codes, [1.0, 2.0, 2.5, 3.0])
 
 
 def test_converged():
