@@ -14,8 +14,10 @@ MAX_STEP = 2e-9
 
 
 def measure(setting):
-    choice = bench.find_code(setting, "low")
-    code = choice["code"]
+    # a code given with --at code=N is taken as it is, without the search
+    code = bench.forced_code()
+    if code is None:
+        code = bench.find_code(setting, "low")["code"]
 
     # settle, then whole periods
     settle = SETTLE_PERIODS / F0

@@ -51,6 +51,21 @@ class Setting:
                 raise MeasureError(f"missing {path}")
 
 
+def forced_code():
+    """The tune code given as the run's parameter (signoff sim ... --at code=N), or None."""
+    text = os.environ.get("SIGNOFF_CODE")
+    if text is None or text == "":
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_CODE {text!r} is not a number")
+    if value != int(value):
+        raise MeasureError(f"SIGNOFF_CODE {text!r} is not a whole code")
+    code_bits(int(value))
+    return int(value)
+
+
 def code_bits(code):
     if not 0 <= code <= 63:
         raise MeasureError(f"code {code} outside 0 to 63")

@@ -40,6 +40,16 @@ def tone_amplitude(t, v, f):
     return float(2 * abs(_bin(v, round(k))) / n)
 
 
+def tone_phasor(t, v, f):
+    """Complex peak amplitude of the tone at f, as a e^(j phase) for a cos(2 pi f (t - t[0]) + phase)."""
+    t, v, dt = _record(t, v)
+    n = len(t)
+    k = f * n * dt
+    if not abs(k - round(k)) <= 1e-6 * max(abs(k), 1.0):
+        raise MeasureError(f"tone_phasor: {f:g} Hz is {k:.6g} bins, not on a bin of the record")
+    return complex(2 * _bin(v, round(k)) / n)
+
+
 def hd3_dbc(t, v, f0, periods):
     """Third harmonic against the fundamental, dBc, from exactly `periods` periods of f0."""
     if int(periods) != periods or periods < 1:
