@@ -34,7 +34,7 @@ Each figure was made by `signoff run signoff/sabrel.toml` on commit 2887567, whi
 | Gm at code 63 over code 0 (tune_ratio), filter's bench and the drawn core's own | ≥ 2.5 | 3.10 | 3.80 | 2.61 |
 | Supply power, high range, code 63 (power) | ≤ 4 mW | 3.30 | — (set at tt only) | — (set at tt only) |
 | Output common-mode error after supply ramp (power_up) | ≤ 50 mV | 4.9 | 8.0 | 1.4 |
-| Static common-mode error, largest over every low-range code and codes 0 and 63 of the high range (printed by the startup bench beside power_up; no row) | | 7.4 | 10.9 | 2.3 |
+| Static common-mode error, largest over every low-range code and codes 0 and 63 of the high range (no row; printed by the startup bench on 2887567, now by the cm_static bench outside CI, which repeats 7.4 at tt on 14162ef) | | 7.4 | 10.9 | 2.3 |
 | f_c rises with every code, both ranges (tune_rises) | 1 | 1 | 1 | 1 |
 | Passband peaking, low / high range (peaking_low, peaking_high) | ≤ 0.5 dB | 0.002 / 0 | 0 / 0 | 0.007 / 0 |
 | Fitted pole Q, low / high range (q_low, q_high) | 0.66 to 0.76 | 0.719 / 0.712 | 0.709 / 0.670 | 0.726 / 0.757 |
@@ -95,11 +95,11 @@ The specification's rows are judged in manual mode, at the code each bench's sea
 The project needs a machine with ngspice 45 (with d_cosim), OpenVAF, Magic, Icarus Verilog 13, Yosys with read_slang, the SKY130 kit under `PDK_ROOT` (sky130A), Python 3 with venv, make, and the `signoff` sign-off tool on the path; the set-up installs the Python packages, KLayout's module among them, into build/venv. Two commands do all the set-up on a fresh machine:
 
 ```
-make          # sets up, draws gm_core, compiles the model, then runs the filter at typical: the tune-code search, the two-tone rejection and the model's agreement
+make          # sets up, draws gm_core, compiles the model, then runs the filter at typical, three benches side by side: the tune-code search, the two-tone rejection and the model's agreement
 make test     # sets up, runs pytest (the tune logic's Icarus bench among them), draws gm_core, compiles the model and the logic, then runs `signoff run` on every configuration in signoff/
 ```
 
-`.ci/run` installs what it needs and calls `make test`, then prints `signoff/pending`. `make layout` draws gm_core into build/gds/gm_core.gds, `make model` compiles the Verilog-A model into build/osdi/sabrel_gm.osdi, and `make rtl` compiles tune_logic.sv for Icarus into build/rtl/tune_logic.vvp. Other targets, run outside CI: `make headroom` prints every device's V_DS less its V_DSsat at the slow corner; `make offset300` runs the offset bench over 300 mismatch samples and `make offset_slow` over 30 at the slow corner; `make offset_shares` prints each matched device's share of the output offset; `make loop_targets` prints the tuning loop's targets and trim steps from the tt design; `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and writes doc/crossings.md; `make devices` compares the candidate mirror devices and writes doc/mirror_devices.md; `make gmid` sweeps the gm/ID tables and `make plots` draws them and the layout picture; `make twotone` runs the long two-tone record on the model, and `make datasheet` runs the model bench at the three corners and draws the datasheet's curves.
+`.ci/run` installs what it needs and calls `make test`, then prints `signoff/pending`. `make layout` draws gm_core into build/gds/gm_core.gds, `make model` compiles the Verilog-A model into build/osdi/sabrel_gm.osdi, and `make rtl` compiles tune_logic.sv for Icarus into build/rtl/tune_logic.vvp. Other targets, run outside CI: `make headroom` prints every device's V_DS less its V_DSsat at the slow corner; `make offset300` runs the offset bench over 300 mismatch samples and `make offset_slow` over 30 at the slow corner; `make offset_shares` prints each matched device's share of the output offset; `make loop_targets` prints the tuning loop's targets and trim steps from the tt design; `make crossings` runs every transistor bench but the offset bench's mismatch samples (main, main_auto, cutoff, hd3, noise, cmfb, tune, startup, cm_static, headroom, power, power_auto, master and loop) at the crossings of the specification's ranges and writes doc/crossings.md; `make devices` compares the candidate mirror devices and writes doc/mirror_devices.md; `make gmid` sweeps the gm/ID tables and `make plots` draws them and the layout picture; `make twotone` runs the long two-tone record on the model, and `make datasheet` runs the model bench at the three corners and draws the datasheet's curves.
 
 ## Layout of the tree
 

@@ -104,4 +104,4 @@ The model bench fits every parameter to simulations of one extracted gm_core at 
 | Input capacitance (differential) | 156 fF | 128 fF | 183 fF |
 | White input noise, flicker corner | 53.2 nV/√Hz, 17.4 kHz | 51.3 nV/√Hz, 19.8 kHz | 53.1 nV/√Hz, 14.5 kHz |
 
-A negative zero is in the right half-plane. n falls below 1 at fast, where theta takes more of the tune curve's bend: the four are fitted together, so n is the slope that fits, not the device's own slope factor. The model holds only what it was fitted to: the code and corner of its parameters, a differential input within the full scale, and the output common mode at vcm. It has no offset and no mismatch, so a circuit fault that unbalances the two mirrors (the planted R_T fault, which drives the filter's outputs to the rails at the codes its search then finds) puts the transistors 58 to 68% from the model at tt.
+A negative zero is in the right half-plane. n in the fit is not the slave device's own slope factor, which is at least 1. It is the scale that turns the tune drop into the shape's argument, V_T/(2·n·U_T), so it also takes in what the relation leaves out (the slave's body effect and source degeneration, and the share of the drop that moves the slave's own current), and over the 0 to 128 mV of drop that the codes span n, x_m and theta trade against one another, theta taking more of the curve's bend at fast. Held to n ≥ 1, the fit at fast ends on the bound, n = 1 with x_m = 0.609 and theta = 5.06 /V, and its largest misfit over the 22 codes rises from 0.45% to 1.16%; at tt and slow the free fit is above 1 already and holding it changes nothing (model bench, `signoff sim signoff/sabrel.toml model --corner C` on commit 14162ef, whose free fit repeats the table's figures; figures mirror_n1_*). The model keeps the free fit, the smaller misfit. The model holds only what it was fitted to: the code and corner of its parameters, a differential input within the full scale, and the output common mode at vcm. It has no offset and no mismatch, so a circuit fault that unbalances the two mirrors (the planted R_T fault, which drives the filter's outputs to the rails at the codes its search then finds) puts the transistors 58 to 68% from the model at tt.

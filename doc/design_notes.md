@@ -307,6 +307,8 @@ The runs that CI does not make are recorded in doc/runs.md with their commands a
 | F35 | power_auto stopped at 48 µs with "time reversal in Icarus Shim VPI" (`signoff sim signoff/sabrel.toml power_auto --corner tt`, work tree) | With d_cosim's default 1 ns delay an output of the logic fell inside an analog step that ngspice then cut back, which the co-simulator can't undo | The logic's outputs come 10 ns after its clock edge, longer than the 5 ns step bound, in the loop and power_auto benches |
 | F36 | The first loop bench ran past the 1500 s that a bench gives one ngspice run | A pulse clock with 0.5 ns edges set four breakpoints a cycle (40 µs from the reset took 94 s of CPU), and the doubled clock of F34 lengthened the search | The clock is a sine that the logic's bridge squares (55 s for the same 40 µs), xtrtol 7 and a 5 ns step bound; a range now locks in 395 to 467 s of CPU |
 | F37 | The master did not oscillate at β1 at fast (master bench, oscillates 0; it ran at β2) | Each comparator's second-stage NMOS had the load mirror's W/L at half its current, so at balance it pulled its output low and read "crossed", an offset of tens of mV at ff, 85 C. With both comparators crossed at once the latch held both chopper phases on and shorted the core's input | Second-stage NMOS 1/1, half the load's W/L, so its gate sits at the load's voltage when balanced; the master runs at all three corners. The offset had hidden the comparators' delay: the β1 period at tt rose from 201.1 to 275.3 ns and the difference from 400.0 to 406.5 ns (5 ns bound), and the targets were set afterwards |
+| F38 | `.ci/run` on fd45ef7 in a fresh clone took 46 minutes of wall time on 8 cores (224 CPU-minutes), against the 30 minutes CI is held to; the rows took 27 minutes and the planted faults 19 more | Each ngspice session of the filter spends about 15 s setting up the kit's devices before its first analysis, and an operating point takes about 2 s. Every bench that needed the code swept all 64 codes in one session and its neighbours in another, the offset bench made three sessions a sample, the startup bench ran 66 operating points after its transient for a figure no row judges, and signoff runs a fault's corners one after another, so the R_T fault's model bench, two full searches a corner, ran 19 minutes after the rows had finished | The code search bisects in one ngspice session held open in pipe mode (the two ends, six halvings, then a fine sweep of the nearest code and its neighbours: 11 operating points in place of 67); the cutoff bench still sweeps every code, in the same session as its fine sweep; the offset bench reads its operating point in its search's session; the model bench runs its two ranges side by side; the static common-mode sweep is a deck of its own, cm_static, which `make crossings` runs. At tt each bench repeats the CI's figures exactly (main, cutoff, model, startup and cm_static, and the offset bench's first three samples), and a search takes about 29 s in place of 120 to 150 (single benches alone on commit 14162ef: main 4.6 minutes, model 1.2, cutoff 3.5, offset 28 s a sample). The CI that closes the loop's in-use work gives the new total |
+| F39 | The first bench on a pipe-mode session hung after its first batch of commands | Into a pipe, ngspice holds its output back until it reads later input, so the marker echoed at the end of a batch never arrived | ngspice's output goes to a pseudo-terminal, where it is line-buffered; a batch's end is then seen as soon as it is written |
 
 ## Open items
 
