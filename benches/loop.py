@@ -1,7 +1,5 @@
 import resource
-import shutil
 from concurrent.futures import ProcessPoolExecutor
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,39 +8,14 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sabrel import bench, loop, response, wrdata
+from sabrel.bench import CLK_HZ, RELEASE_S, pin
 from sabrel.errors import MeasureError
 
-CLK_HZ = 16e6
-RELEASE_S = 2e-6
 # a cold search takes about 0.4 ms of loop time; a loop that has not locked by this time fails loop_locks
 LOCK_LIMIT_S = 1.5e-3
 LINES = ("vbp", "vcn", "vcns", "vcp", "vcm", "vtp", "vtn")
 LOAD_HZ = 100e3
-LOGIC = ("rtl/tune_logic.sv", "rtl/tune_logic_cosim.sv")
 STEP_S = 5e-9
-OUTPUT_DELAY_S = 10e-9
-
-
-def compile_logic(setting):
-    if shutil.which("iverilog") is None:
-        raise MeasureError("iverilog is not on the path")
-    vvp = setting.folder / "tune_logic.vvp"
-    vvp.unlink(missing_ok=True)
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *(str(bench.ROOT / f) for f in LOGIC)],
-                          capture_output=True, text=True)
-    if done.returncode != 0 or not vvp.is_file():
-        raise MeasureError(f"iverilog failed: {(done.stdout + done.stderr).strip()}")
-    return vvp
-
-
-def pin(name, level):
-    """A static pin driven through 1 kohm."""
-    return [f"v{name} {name}drv 0 {level}", f"r{name} {name}drv {name} 1k"]
-
-
-def code_pins(code, vdd):
-    return [line for bit, value in reversed(list(enumerate(bench.code_bits(code))))
-            for line in pin(f"code{bit}", value * vdd)]
 
 
 def line_admittance(setting, name, body, nodes):
@@ -94,21 +67,7 @@ def loop_deck(setting, range_name, vvp, loads):
     vdd = setting.vdd
     lines = [f"vdd vdd 0 {vdd}",
              "iref vdd iref 10u",
-             # the logic's outputs 10 ns after its clock edge, longer than the step bound, so that d_cosim never
-             # cuts an analog step back to an output it made, which the co-simulator can't undo (design notes)
-             f".model tune_logic_cosim d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay={OUTPUT_DELAY_S:g}",
-             # the reference as a full-swing sine, a crystal oscillator's output before squaring, which the
-             # logic's input bridge squares: a pulse's corners would set four breakpoints a cycle, and at
-             # tt the 40 us from the reset ran 94 s with 0.5 ns edges and 55 s with the sine
-             f"vclkdrv clkdrv 0 sin({vdd / 2:g} {vdd / 2:g} {CLK_HZ:g})",
-             "rclk clkdrv clk 1k",
-             f"vrst_ndrv rst_ndrv 0 pwl(0 0 {RELEASE_S:g} 0 {RELEASE_S + 1e-9:g} {vdd})",
-             "rrst_n rst_ndrv rst_n 1k",
-             *pin("auto", vdd),
-             *pin("range", bench.RANGE_LEVEL[range_name] * vdd),
-             *code_pins(0, vdd),
-             # trim 8, no move
-             *pin("trim3", vdd), *pin("trim2", 0), *pin("trim1", 0), *pin("trim0", 0),
+             *bench.automatic_mode(vdd, range_name, 0, vvp),
              "xtune iref vbp vcn vcns vcp vcm vtp vtn tc5 tc4 tc3 tc2 tc1 tc0 master_en beta_sel osc vdd 0 sabrel_tune",
              "xlogic clk auto rst_n range osc code5 code4 code3 code2 code1 code0 trim3 trim2 trim1 trim0 "
              "tc5 tc4 tc3 tc2 tc1 tc0 master_en beta_sel locked vdd 0 sabrel_logic",
@@ -219,7 +178,7 @@ def measure_range(setting, range_name, vvp, parameters):
 
 
 def measure(setting):
-    vvp = compile_logic(setting)
+    vvp = bench.compile_logic(setting)
     parameters = loop.rtl_parameters()
     figures = {}
     # the two ranges are two transients, run side by side, each a process of its own so that each

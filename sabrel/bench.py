@@ -1,6 +1,7 @@
 """Command-bench plumbing: decks around the filter, ngspice runs and the tune-code search."""
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -25,6 +26,12 @@ MANUAL_MODE = ["vmaster master_en 0 0",
                "vbeta beta_sel 0 0",
                "cosc osc 0 5f"]
 TOP_CELLS = ("sabrel.sp", "tune_master.sp")
+
+# automatic mode: the reference clock, the reset's release and the logic in Icarus through d_cosim
+CLK_HZ = 16e6
+RELEASE_S = 2e-6
+LOGIC = ("rtl/tune_logic.sv", "rtl/tune_logic_cosim.sv")
+OUTPUT_DELAY_S = 10e-9
 
 
 def top_text():
@@ -68,9 +75,16 @@ def fixture(setting, range_name, code, source="ac"):
     for bit, value in enumerate(code_bits(code)):
         lines.append(f"vcode{bit} codedrv{bit} 0 {value * vdd}")
         lines.append(f"rcode{bit} codedrv{bit} code{bit} 1k")
+    lines += driving_stage(source)
+    lines += MANUAL_MODE
+    lines.append("xdut vinp vinn voutp voutn vcm range code5 code4 code3 code2 code1 code0 master_en beta_sel osc "
+                 "iref vdd 0 sabrel_analog")
+    return "\n".join(lines)
 
-    # driving stage, centred on the filter's own vcm
-    lines.append("ecm cmdrv 0 vcm 0 1")
+
+def driving_stage(source="ac"):
+    """The driving stage, centred on the filter's own vcm, with its source impedance, and the output load."""
+    lines = ["ecm cmdrv 0 vcm 0 1"]
     if source == "ac":
         lines.append("vsp sp cmdrv dc 0 ac 0.5")
         lines.append("vsn sn cmdrv dc 0 ac 0.5 180")
@@ -86,10 +100,51 @@ def fixture(setting, range_name, code, source="ac"):
     lines.append(f"rsn sn vinn {SOURCE_OHMS} noisy=0")
     lines.append(f"clp voutp 0 {LOAD_FARADS}")
     lines.append(f"cln voutn 0 {LOAD_FARADS}")
-    lines += MANUAL_MODE
-    lines.append("xdut vinp vinn voutp voutn vcm range code5 code4 code3 code2 code1 code0 master_en beta_sel osc "
-                 "iref vdd 0 sabrel_analog")
-    return "\n".join(lines)
+    return lines
+
+
+def pin(name, level):
+    """A static pin driven through 1 kohm."""
+    return [f"v{name} {name}drv 0 {level}", f"r{name} {name}drv {name} 1k"]
+
+
+def code_pins(code, vdd):
+    return [line for bit, value in reversed(list(enumerate(code_bits(code))))
+            for line in pin(f"code{bit}", value * vdd)]
+
+
+def compile_logic(setting):
+    """tune_logic.sv compiled for Icarus into the run folder."""
+    if shutil.which("iverilog") is None:
+        raise MeasureError("iverilog is not on the path")
+    vvp = setting.folder / "tune_logic.vvp"
+    vvp.unlink(missing_ok=True)
+    done = subprocess.run(["iverilog", "-g2012", "-o", str(vvp), *(str(ROOT / f) for f in LOGIC)],
+                          capture_output=True, text=True)
+    if done.returncode != 0 or not vvp.is_file():
+        raise MeasureError(f"iverilog failed: {(done.stdout + done.stderr).strip()}")
+    return vvp
+
+
+def automatic_mode(vdd, range_name, code, vvp, auto=True):
+    """The logic's model, the reference clock, the reset released at RELEASE_S, and the static pins of
+    automatic mode: the range, the code pins (0 a cold search, else the warm start) and trim 8; with auto
+    False the same deck in manual mode, the code pins to the tune DAC and the master off."""
+    return [# the logic's outputs 10 ns after its clock edge, longer than the step bound, so that d_cosim never
+            # cuts an analog step back to an output it made, which the co-simulator can't undo (design notes)
+            f".model tune_logic_cosim d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay={OUTPUT_DELAY_S:g}",
+            # the reference as a full-swing sine, a crystal oscillator's output before squaring, which the
+            # logic's input bridge squares: a pulse's corners would set four breakpoints a cycle, and at
+            # tt the 40 us from the reset ran 94 s with 0.5 ns edges and 55 s with the sine
+            f"vclkdrv clkdrv 0 sin({vdd / 2:g} {vdd / 2:g} {CLK_HZ:g})",
+            "rclk clkdrv clk 1k",
+            f"vrst_ndrv rst_ndrv 0 pwl(0 0 {RELEASE_S:g} 0 {RELEASE_S + 1e-9:g} {vdd})",
+            "rrst_n rst_ndrv rst_n 1k",
+            *pin("auto", vdd if auto else 0),
+            *pin("range", RANGE_LEVEL[range_name] * vdd),
+            *code_pins(code, vdd),
+            # trim 8, no move
+            *pin("trim3", vdd), *pin("trim2", 0), *pin("trim1", 0), *pin("trim0", 0)]
 
 
 def core_fixture(setting, code):
@@ -119,9 +174,12 @@ def core_fixture(setting, code):
     return "\n".join(lines)
 
 
-def deck(setting, title, body, control):
+def deck(setting, title, body, control, osdi=()):
+    """A deck of the project's cells around a body; osdi lists compiled Verilog-A modules that ngspice
+    loads before it reads the netlist."""
     top = top_text()
     return "\n".join([title,
+                      *[line for path in osdi for line in (".control", f"pre_osdi {path}", ".endc")],
                       f".include {setting.header}",
                       f".include {setting.netlist}",
                       top,
