@@ -18,7 +18,7 @@ STEP = 0.002
 FIT_ORDERS = (1, 3, 5)
 
 # the signal path, each tap the difference of its two sides' currents
-TAPS = ("pair", "master", "slave_a", "slave_b", "cross_output")
+TAPS = ("pair", "master", "slave_a", "slave_b", "cross_diode", "cross_output")
 
 # delvto moves for the sensitivity runs: a slave threshold lower by 10 or 30 mV lifts its gate drive
 # as a larger tune drop does, with no more tune current; the pfet tails' delvto up by 20 mV lowers
@@ -26,6 +26,16 @@ TAPS = ("pair", "master", "slave_a", "slave_b", "cross_output")
 MOVES = {"slaves_minus_10mv": (("slave_a", "slave_b"), -0.010),
          "slaves_minus_30mv": (("slave_a", "slave_b"), -0.030),
          "tails_plus_20mv": (("tail",), 0.020)}
+
+# resistor moves, each resistor found by the nets it joins: R_S 20% longer lowers the pair's signal
+# current against I_B; the CMFB's split resistors twice as long halve their differential shunt across
+# the cross-mirror inputs (design notes F12)
+RESISTOR_MOVES = {"rs_times_1p2": ((("s1", "s2"),), 1.2),
+                  "cmfb_split_times_2": ((("xp", "xn"), ("k", "b")), 2.0)}
+# the kit's res_high_po is a head and a body resistor inside two levels of subcircuit
+RESISTOR_PARTS = ("x0.rhead", "x0.rbody")
+# where gm_core places its cells in the schematic netlist
+PLACED = {"gm_core": "xdut", "gm": "xdut.x1", "cmfb": "xdut.x2"}
 
 
 def core_devices(setting):
@@ -48,6 +58,36 @@ def core_devices(setting):
     if missing:
         raise MeasureError(f"no device found for {', '.join(missing)}")
     return groups
+
+
+def resistors(setting, nets):
+    """Flattened names of the res_high_po parts that join one net of each group in nets."""
+    found, inside = [], None
+    for line in setting.netlist.read_text().lower().splitlines():
+        words = line.split("$", 1)[0].split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = words[1]
+        elif words[0] == ".ends":
+            inside = None
+        elif words[0].startswith("x") and inside in PLACED:
+            plain = [word for word in words if "=" not in word]
+            if not plain[-1].startswith("sky130_fd_pr__res_high_po"):
+                continue
+            ends = {plain_net(net) for net in plain[1:3]}
+            if all(ends & set(group) for group in nets):
+                found += [f"r.{PLACED[inside]}.{words[0]}.{part}" for part in RESISTOR_PARTS]
+    if not found:
+        raise MeasureError(f"no res_high_po joins {nets} in {setting.netlist}")
+    return found
+
+
+def resistances(setting, names):
+    output = bench.run(setting, "resistances",
+                       deck(setting, 0, "\n".join(["op"] + [f"print @{name}[resistance]" for name in names])))
+    values = printed.values(output, names=[f"@{name}[resistance]" for name in names], prefix="@r.")
+    return {name: values[f"@{name}[resistance]"] for name in names}
 
 
 def deck(setting, code, control):
@@ -132,6 +172,10 @@ def measure(setting):
     a1, g1 = raw_net(groups, "master", 1, "a1"), raw_net(groups, "slave_a", 1, "g1")
     probes = [f"v({s1})", f"v({s2})"]
     prints, keys = op_lines(groups)
+    moved_r = {}
+    for move, (nets, scale) in RESISTOR_MOVES.items():
+        names = resistors(setting, nets)
+        moved_r[move] = resistances(setting, names)
 
     data = "hd3_core.txt"
     (setting.folder / data).unlink(missing_ok=True)
@@ -147,6 +191,11 @@ def measure(setting):
             control += [f"alter @{device.name}[delvto] = {(device.delvto or 0) + shift!r}" for device in moved]
             control += block
             control += [f"alter @{device.name}[delvto] = {(device.delvto or 0)!r}" for device in moved]
+            runs.append((code, move))
+        for move, (nets, scale) in RESISTOR_MOVES.items():
+            control += [f"alter @{name}[resistance] = {value * scale!r}" for name, value in moved_r[move].items()]
+            control += block
+            control += [f"alter @{name}[resistance] = {value!r}" for name, value in moved_r[move].items()]
             runs.append((code, move))
     output = bench.run(setting, "hd3_core", deck(setting, codes[0], "\n".join(control)))
 
