@@ -34,7 +34,8 @@ RESISTOR_MOVES = {"rs_times_1p2": ((("s1", "s2"),), 1.2),
                   "cmfb_split_times_2": ((("xp", "xn"), ("k", "b")), 2.0)}
 # the kit's res_high_po is a head and a body resistor inside two levels of subcircuit
 RESISTOR_PARTS = ("x0.rhead", "x0.rbody")
-# where gm_core places its cells in the schematic netlist
+# flattened paths of the cells that hold resistors: the fixture places gm_core as xdut, which places
+# gm and cmfb as x1 and x2 in the schematic netlist
 PLACED = {"gm_core": "xdut", "gm": "xdut.x1", "cmfb": "xdut.x2"}
 
 
