@@ -391,6 +391,10 @@ def sweep(setting, range_name, codes, points, name):
     return blocks
 
 
+# the codes the search falls back on where f_c does not rise over the codes the bisection asked
+FALLBACK_CODES = sorted(set(range(0, 64, 8)) | {63})
+
+
 def bisect(cutoff_of, target):
     """The two codes about the target, by bisection over codes 0 to 63, assuming f_c rises with the
     code; cutoff_of(code) gives a code's f_c and is asked for each code once. Returns the codes asked,
@@ -426,6 +430,10 @@ def find_code(setting, range_name, every_code=False):
     the two ends, then six halvings, the codes asked rising or the search fails. Where f_c rises with
     the code, which the cutoff bench judges at every corner, both searches pick the same code.
 
+    Where the codes asked do not rise (a broken circuit, which the cutoff bench's tune_rises fails), the
+    search takes the nearest of every eighth code and the top one instead of failing, and compares only
+    the fine sweep's codes.
+
     The coarse sweep (20 points a decade) picks the nearest code; a fine sweep (200) of it and its
     neighbours gives the reported cutoff, peaking and Q, and must keep the nearest code among them.
     """
@@ -453,15 +461,27 @@ def find_code(setting, range_name, every_code=False):
         # to the next, while a seam of coarse and fine values can be off by more than the top codes'
         # steps of 0.2 to 0.5%
         fall = rough["first_fall"]
-        if not every_code and fall is not None:
-            raise MeasureError(f"code search {range_name}: f_c does not rise at code {fall} of the codes "
-                               f"asked {codes}, so the bisection does not hold")
+        falling = not every_code and fall is not None
+        if falling:
+            # f_c does not rise over the codes asked, so the bisection does not hold: a broken circuit,
+            # whose cutoff bench fails tune_rises at this corner. The search then takes the nearest of
+            # every eighth code and the top one, still giving a code, so that the bench's own rows judge
+            # the broken circuit rather than the bench failing
+            rest = [code for code in FALLBACK_CODES if code not in fc]
+            fc.update({code: value for code, (value, _) in
+                       zip(rest, session_cutoffs(session, rest, vdd, grid, f"search_{range_name}.txt"))})
+            codes = sorted(fc)
+            rough = response.choose_code(codes, [fc[code] for code in codes], target, require_rising=False)
+            print(f"code search {range_name}: f_c does not rise at code {fall} of the codes asked; the "
+                  f"nearest of codes {codes} is {rough['code']}", file=sys.stderr)
         near = [code for code in (rough["code"] - 1, rough["code"], rough["code"] + 1) if code in CODES]
         fine = session_cutoffs(session, near, vdd, f"200 {target / 100:g} {target * 10:g}",
                                f"fine_{range_name}.txt")
     for code, (value, _) in zip(near, fine):
         fc[code] = value
-    codes = sorted(fc)
+    # where f_c falls somewhere, only the fine sweep's codes are compared, so that a code far off with a
+    # nearer coarse value can't move the choice out of them
+    codes = near if falling else sorted(fc)
     choice = response.choose_code(codes, [fc[code] for code in codes], target, require_rising=False)
     if choice["code"] not in near:
         raise MeasureError(f"code search {range_name}: the fine sweep of codes {near} moved the "

@@ -69,9 +69,14 @@ def test_bisect_returns_the_codes_about_the_target():
     assert bench.bisect(lambda code: fc[code], 1e8).keys() >= {62, 63}
 
 
-def test_bisection_fails_where_the_codes_asked_do_not_rise(monkeypatch):
+def test_where_the_codes_asked_do_not_rise_the_search_takes_every_eighth_code(monkeypatch):
     cutoffs = [1.2e6 * 1.027 ** code for code in bench.CODES]
     cutoffs[31] = cutoffs[63] * 1.01
-    fake(monkeypatch, cutoffs, [])
-    with pytest.raises(MeasureError, match="does not rise"):
-        bench.find_code(Setting(), "low")
+    asked = []
+    fake(monkeypatch, cutoffs, asked)
+    choice = bench.find_code(Setting(), "low")
+    assert choice["first_fall"] is not None
+    assert set(bench.FALLBACK_CODES) <= set(asked)
+    # the nearest of the codes swept (those asked and every eighth) and its neighbours: 2 MHz lies
+    # between codes 19 and 20, and the bisection asked 19
+    assert choice["code"] == 19

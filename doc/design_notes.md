@@ -149,6 +149,46 @@ Where the plan was wrong. The slow corner's master term in the low range, −1.9
 
 power_auto, the supply power in automatic mode in the high range with the master running at code 32, is 2.70 mW at tt (`signoff sim signoff/sabrel.toml power_auto --corner tt`, same circuit).
 
+## HD3 at low tune codes
+
+HD3 at 300 mVpp and 200 kHz in the low range grows as the tune code falls, and the loop makes low codes the normal case at cold, fast corners. The hd3 bench at fixed codes (`signoff sim sweeps/crossings.toml hd3 --corner C --at code=N`, extracted gm_core, schematic blocks, the circuit of fd45ef7, which is still the circuit):
+
+| Corner | Code 6 | 16 | 28 | 40 |
+|---|---|---|---|---|
+| fast_cold (ff, 1.89 V, −40 C, passives low) | −43.29 | −47.66 | −52.85 | −57.75 |
+| tt | −44.54 | −48.87 | −54.06 | |
+
+At the code each bench's search finds: slow_hot −55.89 dBc (code 28), typical_high −52.85 (21), fast_low_supply −50.41 (15), typical_low −46.55 (11), fast_cold −43.29 (6), tt −48.87 (16). The −55.9 dBc at code 28 is the slow, hot crossing's; at fast_cold code 28 gives −52.85.
+
+The hd3_core bench (sweeps/hd3.toml, outside CI) sweeps one core's differential input over ±200 mV at DC and reads the signed third harmonic at 150 mV peak at each stage of the signal path (negative is compressive), with the operating point and small moves of single devices. Shares are the change from one stage to the next, in percentage points:
+
+| Corner | Code | V_T (mV) | Gm (µS) | Pair | NMOS mirrors | Cross path | Core | Core (dBc) |
+|---|---|---|---|---|---|---|---|---|
+| fast_cold | 0 | 0.0 | 69.7 | −1.491 | +0.107 | −0.360 | −1.523 | −36.35 |
+| fast_cold | 6 | 15.4 | 86.2 | −1.490 | +0.264 | −0.408 | −1.393 | −37.12 |
+| fast_cold | 16 | 40.8 | 114.6 | −1.490 | +0.533 | −0.371 | −1.119 | −39.02 |
+| fast_cold | 28 | 70.9 | 148.6 | −1.489 | +0.813 | −0.278 | −0.805 | −41.89 |
+| fast_cold | 40 | 100.8 | 181.0 | −1.489 | +1.027 | −0.198 | −0.558 | −45.06 |
+| fast_cold | 63 | 157.4 | 231.5 | −1.489 | +1.322 | −0.109 | −0.227 | −52.89 |
+| tt | 6 | 18.3 | 72.6 | −1.024 | +0.206 | −0.277 | −0.931 | −40.62 |
+| tt | 16 | 48.5 | 95.4 | −1.023 | +0.403 | −0.257 | −0.732 | −42.71 |
+| tt | 28 | 84.2 | 122.1 | −1.023 | +0.597 | −0.193 | −0.516 | −45.75 |
+| tt | 63 | 186.5 | 183.7 | −1.022 | +0.908 | −0.076 | −0.160 | −55.91 |
+
+- The degenerated PMOS input pair (xmp1, xmp2 with R_S) makes the distortion: its drain current compresses by −1.49% at fast_cold and −1.02% at tt, the same at every code. The master's current carries the same third harmonic within 0.01 pp, so the tune source and sink take no signal.
+- The unbalanced NMOS mirrors add an expansive third-order term that grows with the tune drop V_T = R_T·I_T, the term of the reference paper's section 5, equation (30), which that paper derives for a linear input stage. Here it cancels part of the pair's compression: 18% of it at fast_cold code 6, 39% at tt code 16, 66% at slow_hot code 28 and 89% at tt code 63. So the core is least linear at code 0 and most linear at code 63, and the filter's HD3 grows as the code falls.
+- A move pins it on the slaves' gate drive, not on I_T itself: the slaves' threshold lowered by 30 mV at fast_cold code 6, with no more tune current, gives −39.47 dBc and 119.9 µS, close to code 16 (−39.02 dBc), whose V_T is 25 mV higher.
+- The PMOS cross path adds 0.1 to 0.4 pp more compression at xp/xn: the cross-mirror diode's current carries it and slave b's does not, so by current balance it is the current through the CMFB's split resistors (F12), which grows faster than linearly because the diode's V_SG is logarithmic in its current. With r_diode/R_split ≈ 0.44 this predicts −0.37 pp against −0.41 measured. Doubling the split resistors moved HD3 by only 0.1 to 0.35 dB, since the diode's own swing then grows, so no move pins this share alone.
+- No device is near triode at the low codes: the least V_DS − V_DSsat is 88 mV at fast_cold and 96 mV at tt at codes 0 to 40.
+
+Why fast_cold compresses most: R_S is 15% low at the resistor corner and 3.4% lower at −40 C (2.084 kΩ against 2.454 at tt), and the pair's g_m/I_D rises cold (17.5 against 15.0), so I_B·R_eff is 0.121 V against 0.142 and the full-scale peak signal current is 0.593 I_B against 0.512, past the 0.5 I_B that the plan allows ("Operating point and budgets", linearity). The same low R_S and capacitors raise Gm/C, so the search's code is lowest exactly where the pair compresses most: 6 at fast_cold, 11 at typical_low, against 16 at tt and 28 at slow_hot. At the crossings' own codes the core's figure runs from −49.59 dBc (slow_hot, code 28) to −37.12 (fast_cold, code 6).
+
+In the filter, G1 and G2 put their cubic currents into node A, where they cancel at DC; at 200 kHz the output keeps about −6.7 to −6.9 dB of a core's third harmonic (the biquad fitted to the measured v_out/v_in, hd3_nodes bench at fast_cold codes 6 and 28 and tt code 16), and the filter's HD3 is the core's DC figure less 6.2 ± 0.1 dB at the five crossings and at tt. At fast_cold, code 28 with the tone moved to 344 kHz, where the output's phase equals code 6's at 200 kHz, gives −48.17 dBc, 4.9 dB better than code 6, as the core's 4.8 dB predicts.
+
+The runs: hd3 bench at fixed and found codes (sweeps/crossings.toml, fast_cold, tt and the four other crossings), hd3_core at all codes at fast_cold and tt and at the code in use at each crossing, hd3_nodes at fast_cold codes 6 and 28 and tt code 16 (doc/runs.md). hd3_core was not run on the schematic.
+
+The fix is later work (the high-range work on the cores' third cut takes HD3 at low codes). Candidates, none run in the filter: a tail bias that holds I_B·R_S across the resistor corner (I_B +17.5% at fast_cold code 6 takes the core from −37.12 to −40.57 dBc and raises Gm 7.6%, so the code falls about 2; about −46.4 dBc in the filter, at the stretch goal with little margin, for about 18% more core current at the resistors' low corners); R_S about 20% longer with the banks rescaled (core −39.86 dBc, Gm −9.4%, about −46.7 dBc in the filter, for about 10% more mirror offset and noise input-referred and f_c at code 63 in the high range at slow_hot falling from 11.74 to about 10.7 MHz); removing the CMFB split's resistive shunt (about 1 dB at fast_cold code 6). A tune-current pedestal is no fix: a 30 mV slave offset raises Gm(0) by about 40%, and f_c at code 0 at fast_cold (1.608 MHz) is only about 20% below 2 MHz, so the low end of the range would be lost.
+
 ## Attempts at the noise and offset rows
 
 | No. | Sizes | Noise (µVrms) | Offset | Other rows | What bound it |
@@ -223,6 +263,7 @@ The 30-sample row at tt measured σ = 6.67 mV against the breakdown's 7.03 mV; t
 - The model's distance from the transistors. R5 expected a lossless model 4 to 9% from the transistors. With each node's conductance and admittances taken from the core at the same code, the model lies within 0.96% (model bench, three corners, 3ce68da).
 - Tuning loop. The master as built adds about −1% to the ideal master's error at slow in the low range (−1.95% against −1.2 to +1.0%), and it draws 0.93 mW at code 63 rather than 0.8 ("The tuning loop").
 - D5, unsegmented sinks. The review found long unsegmented sinks leaving saturation at fast, code 63. The 8/4 sink at I_T(63) = 37 µA keeps 123.9 mV above V_DSsat at fast, code 63, and 337.5 mV at slow (headroom bench at fast and slow, commit 69a2b10). The device that did leave saturation was the DAC's PMOS copy that feeds the sink diode, at the 1.71 V, hot crossings (F22).
+- Linearity against the code. The specification and the paper's section 5 expect distortion to rise with I_T. With a degenerated pair that compresses at 0.5 to 0.6 I_B, the core is least linear at code 0 and most linear at code 63, because the mirrors' expansion, which grows with R_T·I_T, cancels the pair's compression; and the full-scale peak signal current passes the plan's 0.5 I_B wherever R_S runs low (0.55 I_B at typical_low, 0.59 at fast_cold; hd3_core bench, "HD3 at low tune codes").
 
 ## Departures from the plan
 
@@ -309,6 +350,7 @@ The runs that CI does not make are recorded in doc/runs.md with their commands a
 | F37 | The master did not oscillate at β1 at fast (master bench, oscillates 0; it ran at β2) | Each comparator's second-stage NMOS had the load mirror's W/L at half its current, so at balance it pulled its output low and read "crossed", an offset of tens of mV at ff, 85 C. With both comparators crossed at once the latch held both chopper phases on and shorted the core's input | Second-stage NMOS 1/1, half the load's W/L, so its gate sits at the load's voltage when balanced; the master runs at all three corners. The offset had hidden the comparators' delay: the β1 period at tt rose from 201.1 to 275.3 ns and the difference from 400.0 to 406.5 ns (5 ns bound), and the targets were set afterwards |
 | F38 | `.ci/run` on fd45ef7 in a fresh clone took 46 minutes of wall time on 8 cores (224 CPU-minutes), against the 30 minutes CI is held to; the rows took 27 minutes and the planted faults 19 more | Each ngspice session of the filter spends about 15 s setting up the kit's devices before its first analysis, and an operating point takes about 2 s. Every bench that needed the code swept all 64 codes in one session and its neighbours in another, the offset bench made three sessions a sample, the startup bench ran 66 operating points after its transient for a figure no row judges, and signoff runs a fault's corners one after another, so the R_T fault's model bench, two full searches a corner, ran 19 minutes after the rows had finished | The code search bisects in one ngspice session held open in pipe mode (the two ends, six halvings, then a fine sweep of the nearest code and its neighbours: 11 operating points in place of 67); the cutoff bench still sweeps every code, in the same session as its fine sweep; the offset bench reads its operating point in its search's session; the model bench runs its two ranges side by side; the static common-mode sweep is a deck of its own, cm_static, which `make crossings` runs. At tt each bench repeats the CI's figures exactly (main, cutoff, model, startup and cm_static, and the offset bench's first three samples), and a search takes about 29 s in place of 120 to 150 (single benches alone on commit 14162ef: main 4.6 minutes, model 1.2, cutoff 3.5, offset 28 s a sample). The CI that closes the loop's in-use work gives the new total |
 | F39 | The first bench on a pipe-mode session hung after its first batch of commands | Into a pipe, ngspice holds its output back until it reads later input, so the marker echoed at the end of a batch never arrived | ngspice's output goes to a pseudo-terminal, where it is line-buffered; a batch's end is then seen as soon as it is written |
+| F40 | HD3 is −43.3 dBc at the fast, cold crossing at its code in use, 6, against the −46 dBc stretch goal; the −40 dBc row is met (`signoff sim sweeps/crossings.toml hd3 --corner fast_cold`, circuit of fd45ef7) | The input pair compresses by 1.49% at full scale (0.59 I_B peak, R_S 15% low and cold), and at code 6 the unbalanced mirrors' expansion, which grows with R_T·I_T, cancels only 0.26 pp of it; the CMFB split adds 0.41 pp | Open, listed in signoff/pending; candidates in "HD3 at low tune codes" |
 
 ## Open items
 
