@@ -91,5 +91,14 @@ datasheet: setup layout model
 crossings: setup layout
 	$(PYTHON) sweeps/crossings.py -j $(JOBS)
 
+# the tuning loop's long records, from static sweeps with the logic's rule applied, written to
+# doc/loop_records.md (make loop_temps JOBS=2; the loop bench after them runs two ngspice processes itself)
+.PHONY: loop_temps loop_mismatch
+loop_temps: setup layout
+	$(PYTHON) sweeps/loop_records.py temps -j $(JOBS)
+
+loop_mismatch: setup layout
+	$(PYTHON) sweeps/loop_records.py mismatch --samples 30 -j $(JOBS)
+
 clean:
 	rm -rf build
