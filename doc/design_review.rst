@@ -168,13 +168,13 @@ The plan was reviewed before design by reading it against the specification and 
      - CI time; the whole circuit not shown doing its job with its logic
      - Long records from static sweeps with the logic's decision rule applied, outside CI; main_auto runs the whole filter, master and logic in one transient
      - ``make loop_mismatch``, ``make loop_temps``; main_auto with function_auto at every corner
-     - Not built yet (signoff/pending: main_auto, loop_temps, loop_mismatch). The decision rule exists as sabrel/loop_rule.py, checked against the logic by pytest
+     - main_auto covered: function_auto 28.89, 27.78 and 28.34 dB at tt, slow and fast, the low range's records across the logic's threshold switch, the master's largest line at the output −72.5 to −77.0 dBc (main_auto bench; CI). The long records are built on static sweeps with the logic's rule (sabrel/loop_rule.py, checked against the logic by pytest) and proven at tt and on 2 of the 30 mismatch samples, whose quantized errors are judged by the worst sample, not a 3σ; the full records are open (signoff/pending: loop_temps, loop_mismatch; a sample costs about 45 CPU-minutes). The two samples show the master against the filter 4 to 6% apart before the trim, past the plan's 1.5%
    * - E4
      - The high range's drift comes mostly from the code dependence of f_c/(Gm/C_M), not from the fixed-code f0 shift, so a Gm/C master misses the high range at cold corners.
      - loop_cutoff_high fails
      - A breakdown into f0/(Gm/C_M) and f_c/f0 at the loop's code under each condition, then a lag that tracks
      - loop bench in the high range at the corners and crossings
-     - Open: loop_cutoff_high is 5.72% at slow, where the master term is −5.28% (loop bench); met at tt (0.38%) and fast (0.80%). Pending with its bound; the high range's excess-phase work takes it on
+     - Open: loop_cutoff_high is 5.72% at slow, where the master term is −5.00% (loop bench in ``.ci/run`` of befcee5; −5.28% with the unrounded targets); met at tt (0.38%) and fast (0.80%). Pending with its bound; the high range's excess-phase work takes it on
    * - E5
      - An excess-phase aim of 8° by mirror area does not fit the offset row: halving the mirrors' length doubles their share of the output σ.
      - offset fails, or the aim fails

@@ -2,7 +2,7 @@
 
 Sabrel is a second-order gm-C channel-select low-pass filter for the baseband of a narrowband receiver on SKY130. It has a 2 MHz and a 10 MHz range, and a 6-bit tune code sets the cutoff within each range across the spread of the chip's resistors and capacitors. Four identical tunable transconductors form a fully differential Tow-Thomas biquad with a Q of 0.707. Each transconductor is a resistively degenerated PMOS pair feeding two unbalanced NMOS current mirrors, whose gain is set by a tune current through a resistor in the mirror's gate loop (structure "b" of Bonteanu, "On the Use of Controlled Gain Current Mirrors in the Implementation of Tuneable Transconductors", Bulletin of the Polytechnic Institute of Iași, 2017, sections 2 and 3). Every block is transistors and the kit's resistors and capacitors, with no ideal element inside the IP.
 
-This is the second cut of the transconductor, drawn, with its Verilog-A model and a master-slave tuning loop. One transconductor with its common-mode feedback (gm_core) is laid out by a short script, clean in DRC, matched in LVS, and every bench of the filter simulates it as extracted from its layout, the other blocks as schematics. Every row of the specification that a transistor bench judges is met at the three sign-off corners in manual mode, noise and offset included, and the model, fitted to the extracted core at each corner and code, agrees with the transistors' cutoff within 0.96%. In automatic mode a master built from the same drawn core, timed against a 16 MHz reference by synthesizable logic, sets the code that the filter shares, so the cutoff holds in use over temperature: the low range's cutoff lands within 2.3% of 2 MHz at the three corners, and the high range's within 0.8% at tt and fast but 5.7% off at slow, where the cores' excess phase binds. The datasheet is [doc/datasheet.md](doc/datasheet.md). What is still open stands in `signoff/pending`: the high range's loop cutoff at slow, the loop's parts not built yet (the whole filter in automatic mode, the long records over temperature and mismatch, the loop at the crossings and the logic's sign-off), the dynamic range stretch goal (57.1 dB against 60, bound by the power row) and one common-mode figure at a crossing of the specification's ranges. The project needs the `signoff` sign-off tool, and only a sign-off run whose last line is `SIGNOFF PASS` is signed off. The gm_core configuration ends `SIGNOFF PASS`; the filter's ends `SIGNOFF OPEN`, because loop_cutoff_high misses at slow and is on the pending list, so the filter is not signed off.
+This is the second cut of the transconductor, drawn, with its Verilog-A model and a master-slave tuning loop. One transconductor with its common-mode feedback (gm_core) is laid out by a short script, clean in DRC, matched in LVS, and every bench of the filter simulates it as extracted from its layout, the other blocks as schematics. Every row of the specification that a transistor bench judges is met at the three sign-off corners in manual mode, noise and offset included, and the model, fitted to the extracted core at each corner and code, agrees with the transistors' cutoff within 0.96%. In automatic mode a master built from the same drawn core, timed against a 16 MHz reference by synthesizable logic, sets the code that the filter shares, so the cutoff holds in use over temperature: the low range's cutoff lands within 2.3% of 2 MHz at the three corners, and the high range's within 0.8% at tt and fast but 5.7% off at slow, where the cores' excess phase binds. The whole filter runs in automatic mode with its master beside it and still rejects the main bench's stop tone by 27.8 dB or more at the three corners, with the master's largest line at the output 72 dB below the pass tone. The datasheet is [doc/datasheet.md](doc/datasheet.md). What is still open stands in `signoff/pending`: the high range's loop cutoff at slow, the loop's long records over temperature and mismatch (built, run in part: two mismatch samples show the master 4 to 6% from the filter before the trim, past the plan's 1.5%), the loop at the crossings, the logic's sign-off, the HD3 stretch goal at the fast, cold crossing (−43.3 dBc against −46), the dynamic range stretch goal (57.1 dB against 60, bound by the power row) and one common-mode figure at a crossing of the specification's ranges. The project needs the `signoff` sign-off tool, and only a sign-off run whose last line is `SIGNOFF PASS` is signed off. The gm_core configuration ends `SIGNOFF PASS`; the filter's ends `SIGNOFF OPEN`, because loop_cutoff_high misses at slow and is on the pending list, so the filter is not signed off.
 
 ## Block diagram
 
@@ -20,17 +20,17 @@ This is the second cut of the transconductor, drawn, with its Verilog-A model an
 
 ## Results
 
-Each figure was made by `signoff run signoff/sabrel.toml` on commit 2887567, which simulates gm_core extracted from its layout (Magic, capacitance only) and the bias, tune DAC, banks and trim as schematics, in ngspice with the kit's models at the three sign-off corners: tt (1.80 V, 27 C), slow (ss, 1.71 V, −40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). signoff's own table marks these rows "schematic", because part of each netlist is. The offset row is 30 fixed-seed mismatch samples at tt, as the sign-off runs it. tune_ratio of the drawn core alone comes from `signoff run signoff/gm_core.toml` on the same commit, which signoff marks "layout". The model rows come from the model bench (`signoff sim signoff/sabrel.toml model` at each corner, run by `make datasheet`) on commit 3ce68da, whose circuit and layout are those of 2887567: the transistor side is the filter with the extracted core, the model side the same filter with the Verilog-A model in place of the four cores. model_tune_ratio comes from the model_gm bench (`signoff sim signoff/sabrel.toml model_gm` at each corner), same commit. A figure marked with an asterisk is not met and is listed in `signoff/pending`. `.ci/run` in a fresh clone of commit b5d54b1 with an empty HOME repeated every figure of the table, both configurations ending SIGNOFF PASS, with all four planted faults in the filter's configuration caught (the R_T fault by tune_ratio and model_tune_ratio at fast, 2.29, and by model_agreement, 14.6 to 68.1% over the corners).
+Each figure was made by `.ci/run` in a fresh clone of commit befcee5 with an empty HOME (26 minutes of wall time on 8 cores), whose `signoff run signoff/sabrel.toml` simulates gm_core extracted from its layout (Magic, capacitance only) and the bias, tune DAC, master, banks and trim as schematics, in ngspice with the kit's models at the three sign-off corners: tt (1.80 V, 27 C), slow (ss, 1.71 V, −40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). signoff's own table marks these rows "schematic", because part of each netlist is. The offset row is 30 fixed-seed mismatch samples at tt, as the sign-off runs it; adding the master to the netlist changed which draw each device takes, so its figure differs from the −16.8 / +18.1 mV of the netlist before the loop. tune_ratio of the drawn core alone comes from `signoff run signoff/gm_core.toml` in the same run, which signoff marks "layout" and which ends SIGNOFF PASS. The model rows come from the model bench in the same run: the transistor side is the filter with the extracted core, the model side the same filter with the Verilog-A model in place of the four cores. The filter's configuration ends SIGNOFF OPEN: every row is met but loop_cutoff_high, which misses at slow and is on the pending list, and all five planted faults were caught (the R_T fault by tune_ratio and model_tune_ratio at fast, 2.29, and by model_agreement; the CMFB fault by power_up; the master's chopper fault by master_oscillates). A figure marked with an asterisk is not met and is listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Rejection of 5 f_c against f_c/10, both ranges (function, function_typical) | ≥ 25 dB | 28.90 | 28.30 | 29.09 |
-| Low range −3 dB error from 2.0 MHz (cutoff_low) | ≤ 3 % | 0.86 (code 16) | 0.86 (code 15) | 1.02 (code 14) |
-| High range −3 dB error from 10 MHz (cutoff_high) | ≤ 3 % | 0.38 (code 32) | 0.73 (code 28) | 0.83 (code 32) |
+| Rejection of 5 f_c against f_c/10, both ranges (function, function_typical) | ≥ 25 dB | 28.90 | 28.30 | 29.10 |
+| Low range −3 dB error from 2.0 MHz (cutoff_low) | ≤ 3 % | 0.86 (code 16) | 0.86 (code 15) | 1.07 (code 14) |
+| High range −3 dB error from 10 MHz (cutoff_high) | ≤ 3 % | 0.38 (code 32) | 0.73 (code 28) | 0.80 (code 32) |
 | HD3 at 300 mVpp, 200 kHz, low range (hd3, hd3_stretch) | ≤ −40 dBc, stretch ≤ −46 | −48.9 | −49.3 | −50.2 |
 | Output noise, 1 kHz to 2 MHz, low range (noise) | ≤ 250 µVrms | 148.5 | 143.8 | 147.9 |
-| Output offset, mean ± 3σ, 30 samples at tt (offset) | within ±30 mV | −16.8 / +18.1 | — (run at tt) | — (run at tt) |
-| CMFB phase margin, least of both nodes, both ranges, codes 0, 32, 63 (cmfb_pm) | ≥ 55° | 64.5 | 66.3 | 62.4 |
+| Output offset, mean ± 3σ, 30 samples at tt (offset) | within ±30 mV | −22.3 / +21.3 | — (run at tt) | — (run at tt) |
+| CMFB phase margin, least of both nodes, both ranges, codes 0, 32, 63 (cmfb_pm) | ≥ 55° | 63.9 | 65.6 | 61.8 |
 | Gm at code 63 over code 0 (tune_ratio), filter's bench and the drawn core's own | ≥ 2.5 | 3.10 | 3.80 | 2.61 |
 | Supply power, high range, code 63 (power) | ≤ 4 mW | 3.30 | — (set at tt only) | — (set at tt only) |
 | Output common-mode error after supply ramp (power_up) | ≤ 50 mV | 4.9 | 8.0 | 1.4 |
@@ -38,17 +38,19 @@ Each figure was made by `signoff run signoff/sabrel.toml` on commit 2887567, whi
 | f_c rises with every code, both ranges (tune_rises) | 1 | 1 | 1 | 1 |
 | Passband peaking, low / high range (peaking_low, peaking_high) | ≤ 0.5 dB | 0.002 / 0 | 0 / 0 | 0.007 / 0 |
 | Fitted pole Q, low / high range (q_low, q_high) | 0.66 to 0.76 | 0.719 / 0.712 | 0.709 / 0.670 | 0.726 / 0.757 |
-| Model against transistors, −3 dB frequency at the found code, low / high range (model_agreement; model) | ≤ 4 % | +0.06 / +0.91 | +0.12 / +0.90 | −0.28 / +0.96 |
+| Model against transistors, −3 dB frequency at the found code, low / high range (model_agreement; model) | ≤ 4 % | +0.06 / +0.91 | +0.12 / +0.90 | −0.24 / +0.99 |
 | Dynamic range, 300 mVpp full scale over the noise, low range (dynamic_range, stretch; model with the core's transistor noise) | ≥ 60 dB | 57.1 * | 57.4 * | 57.2 * |
 | The model's Gm at code 63 over code 0, from the relation fitted to the extracted core (model_tune_ratio; model) | ≥ 2.5 | 3.10 | 3.80 | 2.61 |
 
-The tuning loop's rows are the project's own, judged in automatic mode by the loop, master and power_auto benches (the transistor master, tune DAC and bias around the extracted core, with tune_logic.sv in Icarus through d_cosim). The figures come from `signoff sim signoff/sabrel.toml BENCH --corner C` at each corner on the circuit of the commit that adds the loop, before its targets were rounded to 1033 and 1064 (the held codes are the same).
+The tuning loop's rows are the project's own, judged in automatic mode by the loop, main_auto, master and power_auto benches: the loop bench runs the transistor master, tune DAC and bias around the extracted core, with tune_logic.sv in Icarus through d_cosim, and main_auto the whole filter with its master and logic in one transient from a warm start at codes 16 and 32. Same run, commit befcee5.
 
 | Row (project's) | Limit | tt | slow | fast |
 |---|---|---|---|---|
-| Low range −3 dB error from 2.0 MHz at the code the loop holds (loop_cutoff_low) | ≤ 3 % | 0.86 (code 16) | 2.30 (code 14) | 1.26 (code 15) |
+| Low range −3 dB error from 2.0 MHz at the code the loop holds (loop_cutoff_low) | ≤ 3 % | 0.86 (code 16) | 2.30 (code 14) | 1.07 (code 14) |
 | High range −3 dB error from 10 MHz at the code the loop holds (loop_cutoff_high) | ≤ 3 % | 0.38 (code 32) | 5.72 (code 26) * | 0.80 (code 32) |
-| The loop locks in both ranges (loop_locks), lock time low / high | 1 | 1 (462 / 510 µs) | 1 (472 / 501 µs) | 1 (469 / 487 µs) |
+| The loop locks in both ranges (loop_locks), lock time low / high | 1 | 1 (641 / 659 µs) | 1 (639 / 501 µs) | 1 (469 / 487 µs) |
+| Rejection of 5 f_c against f_c/10 in automatic mode, warm codes, master running (function_auto) | ≥ 25 dB | 28.89 | 27.78 | 28.34 |
+| The master's largest line at the output, against the pass tone (main_auto; no row) | | −72.6 dBc | −72.5 dBc | −77.0 dBc |
 | The master oscillates at both thresholds, code 16 (master_oscillates) | 1 | 1 | 1 | 1 |
 | Supply power, automatic mode, high range, master running (power_auto) | ≤ 4 mW | 2.70 (code 32) | — (set at tt only) | — (set at tt only) |
 
@@ -99,7 +101,7 @@ make          # sets up, draws gm_core, compiles the model, then runs the filter
 make test     # sets up, runs pytest (the tune logic's Icarus bench among them), draws gm_core, compiles the model and the logic, then runs `signoff run` on every configuration in signoff/
 ```
 
-`.ci/run` installs what it needs and calls `make test`, then prints `signoff/pending`. `make layout` draws gm_core into build/gds/gm_core.gds, `make model` compiles the Verilog-A model into build/osdi/sabrel_gm.osdi, and `make rtl` compiles tune_logic.sv for Icarus into build/rtl/tune_logic.vvp. Other targets, run outside CI: `make headroom` prints every device's V_DS less its V_DSsat at the slow corner; `make offset300` runs the offset bench over 300 mismatch samples and `make offset_slow` over 30 at the slow corner; `make offset_shares` prints each matched device's share of the output offset; `make loop_targets` prints the tuning loop's targets and trim steps from the tt design; `make crossings` runs every transistor bench but the offset bench's mismatch samples (main, main_auto, cutoff, hd3, noise, cmfb, tune, startup, cm_static, headroom, power, power_auto, master and loop) at the crossings of the specification's ranges and writes doc/crossings.md; `make devices` compares the candidate mirror devices and writes doc/mirror_devices.md; `make gmid` sweeps the gm/ID tables and `make plots` draws them and the layout picture; `make twotone` runs the long two-tone record on the model, and `make datasheet` runs the model bench at the three corners and draws the datasheet's curves.
+`.ci/run` installs what it needs and calls `make test`, then prints `signoff/pending`. `make layout` draws gm_core into build/gds/gm_core.gds, `make model` compiles the Verilog-A model into build/osdi/sabrel_gm.osdi, and `make rtl` compiles tune_logic.sv for Icarus into build/rtl/tune_logic.vvp. Other targets, run outside CI: `make headroom` prints every device's V_DS less its V_DSsat at the slow corner; `make offset300` runs the offset bench over 300 mismatch samples and `make offset_slow` over 30 at the slow corner; `make offset_shares` prints each matched device's share of the output offset; `make loop_targets` prints the tuning loop's targets and trim steps from the tt design; `make loop_temps` and `make loop_mismatch` apply the logic's decision rule to static sweeps of the filter and the master over temperature and over 30 mismatch samples and write doc/loop_records.md (`make loop_mismatch` takes about 24 CPU-hours); `make crossings` runs every transistor bench but the offset bench's mismatch samples (main, main_auto, cutoff, hd3, noise, cmfb, tune, startup, cm_static, headroom, power, power_auto, master and loop) at the crossings of the specification's ranges and writes doc/crossings.md; `make devices` compares the candidate mirror devices and writes doc/mirror_devices.md; `make gmid` sweeps the gm/ID tables and `make plots` draws them and the layout picture; `make twotone` runs the long two-tone record on the model, and `make datasheet` runs the model bench at the three corners and draws the datasheet's curves.
 
 ## Layout of the tree
 
@@ -112,6 +114,6 @@ make test     # sets up, runs pytest (the tune logic's Icarus bench among them),
 | benches/ | the testbenches, plain ngspice decks and Python command benches |
 | sabrel/ | the measurement code (coherent FFT, cutoff, Q fit, noise integration, offset, the loop's periods), the model's fits, the loop's decision rule and the bench plumbing |
 | signoff/ | the sign-off configurations (sabrel, the whole filter; gm_core, the drawn core alone), the locked limits and the pending list |
-| sweeps/, doc/gmid/ | the gm/ID sweep, the mirror-device comparison, the crossings runner and the datasheet's plots, with the tables and pictures they write |
+| sweeps/, doc/gmid/ | the gm/ID sweep, the mirror-device comparison, the crossings runner, the loop's long records, the HD3 benches outside CI (sweeps/hd3.toml), the main_auto control and the datasheet's plots, with the tables and pictures they write |
 | doc/ | the datasheet with its curves, design notes, the review table, the runs outside CI, the crossings, the device comparison and the layout picture |
 | tests/ | pytest cases, their inputs in tests/cases/, planted faults in tests/faults/ |

@@ -31,28 +31,28 @@ Every figure below is simulated in ngspice with the kit's models. The benches dr
 
 ## Results
 
-The transistor figures come from `signoff run signoff/sabrel.toml` on commit 2887567, whose circuit and layout are those of this release; the model figures from the model bench (`signoff sim signoff/sabrel.toml model`, run by `make datasheet`) on commit 3ce68da. The tune code is the one each bench's own search finds.
+The transistor and model figures come from `signoff run signoff/sabrel.toml` in `.ci/run` of commit befcee5, whose circuit and layout are those of this release (the model bench runs in it); the IM3 figure from the model's two-tone record on commit 3ce68da. The tune code is the one each bench's own search finds. Adding the master to the netlist changed which mismatch draw each device takes, so the offset figure differs from the release before the loop (−16.8 / +18.1 mV).
 
 | Quantity | Netlist | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| Low-range cutoff error from 2.0 MHz (code) | extracted core | 0.86 % (16) | 0.86 % (15) | 1.02 % (14) | ≤ 3 % |
-| High-range cutoff error from 10 MHz (code) | extracted core | 0.38 % (32) | 0.73 % (28) | 0.83 % (32) | ≤ 3 % |
+| Low-range cutoff error from 2.0 MHz (code) | extracted core | 0.86 % (16) | 0.86 % (15) | 1.07 % (14) | ≤ 3 % |
+| High-range cutoff error from 10 MHz (code) | extracted core | 0.38 % (32) | 0.73 % (28) | 0.80 % (32) | ≤ 3 % |
 | Pole Q, low / high range | extracted core | 0.719 / 0.712 | 0.709 / 0.670 | 0.726 / 0.757 | 0.66 to 0.76 |
-| Rejection of 5 f_c against f_c/10, both ranges | extracted core | 28.90 dB | 28.30 dB | 29.09 dB | ≥ 25 dB |
+| Rejection of 5 f_c against f_c/10, both ranges | extracted core | 28.90 dB | 28.30 dB | 29.10 dB | ≥ 25 dB |
 | HD3, 300 mVpp at 200 kHz, low range | extracted core | −48.9 dBc | −49.3 dBc | −50.2 dBc | ≤ −40 dBc |
 | Output noise, 1 kHz to 2 MHz, low range | extracted core | 148.5 µVrms | 143.8 µVrms | 147.9 µVrms | ≤ 250 µVrms |
-| Output offset, mean ± 3σ, 30 samples | extracted core | −16.8 / +18.1 mV | | | within ±30 mV |
-| CMFB phase margin, least of nodes, ranges and codes | extracted core | 64.5° | 66.3° | 62.4° | ≥ 55° |
+| Output offset, mean ± 3σ, 30 samples | extracted core | −22.3 / +21.3 mV | | | within ±30 mV |
+| CMFB phase margin, least of nodes, ranges and codes | extracted core | 63.9° | 65.6° | 61.8° | ≥ 55° |
 | Gm at code 63 over code 0 | extracted core | 3.10 | 3.80 | 2.61 | ≥ 2.5 |
 | Supply power, high range, code 63 | extracted core | 3.30 mW | | | ≤ 4 mW |
 | Output common-mode error after a supply ramp | extracted core | 4.9 mV | 8.0 mV | 1.4 mV | ≤ 50 mV |
-| −3 dB frequency, model against transistors, low / high range | model | +0.06 / +0.91 % | +0.12 / +0.90 % | −0.28 / +0.96 % | within 4 % |
+| −3 dB frequency, model against transistors, low / high range | model | +0.06 / +0.91 % | +0.12 / +0.90 % | −0.24 / +0.99 % | within 4 % |
 | Output noise, 1 kHz to 2 MHz, low range | model | 147.2 µVrms | 142.8 µVrms | 146.4 µVrms | |
 | HD3, 300 mVpp at 200 kHz, low range | model | −50.1 dBc | −50.9 dBc | −51.8 dBc | |
 | Dynamic range, 300 mVpp full scale over the noise, low range | model | 57.1 dB | 57.4 dB | 57.2 dB | stretch ≥ 60 dB, not met |
 | IM3, two tones of 143 mVpp at 0.9 and 1.1 MHz, low range | model | −45.6 dBc | | | |
 
-The offset and power rows are set at tt alone, as the specification sets them. The dynamic range stretch goal is not met; the design notes give the bound.
+The offset and power rows are set at tt alone, as the specification sets them. The dynamic range stretch goal is not met; the design notes give the bound. HD3 grows as the tune code falls, since the mirrors' expansion that offsets the input pair's compression grows with the tune current: at the fast, cold crossing (ff, 1.89 V, −40 C, passives low), where the search finds code 6, it is −43.3 dBc, within the −40 dBc row but not the −46 dBc stretch goal (hd3 bench outside CI, design notes "HD3 at low tune codes").
 
 ## Automatic mode
 
@@ -60,12 +60,14 @@ The loop's master is one gm_core as drawn, integrating ±25 mV about vcm onto 4.
 
 | Quantity | Netlist | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| Low-range cutoff error at the loop's code (code) | master and bias as schematics around the extracted core, logic in Icarus | 0.86 % (16) | 2.30 % (14) | 1.26 % (15) | ≤ 3 % |
+| Low-range cutoff error at the loop's code (code) | master and bias as schematics around the extracted core, logic in Icarus | 0.86 % (16) | 2.30 % (14) | 1.07 % (14) | ≤ 3 % |
 | High-range cutoff error at the loop's code (code) | as above | 0.38 % (32) | 5.72 % (26), not met | 0.80 % (32) | ≤ 3 % |
-| Lock time from rst_n's release, low / high range | as above | 462 / 510 µs | 472 / 501 µs | 469 / 487 µs | |
-| Supply power, automatic mode, high range | as above | 2.70 mW (32) | | | ≤ 4 mW |
+| Lock time from rst_n's release, low / high range | as above | 641 / 659 µs | 639 / 501 µs | 469 / 487 µs | |
+| Rejection of 5 f_c against f_c/10, warm start at codes 16 and 32, master running | the whole filter with its master, extracted cores, logic in Icarus | 28.89 dB | 27.78 dB | 28.34 dB | ≥ 25 dB |
+| The master's largest line at the output, against the pass tone (f_stop − 2f0, low range) | as above | −72.6 dBc | −72.5 dBc | −77.0 dBc | |
+| Supply power, automatic mode, high range | master and filter, as above | 2.70 mW (32) | | | ≤ 4 mW |
 
-The figures come from the loop and power_auto benches (`signoff sim signoff/sabrel.toml BENCH --corner C`) on the circuit of this release, with targets of 1032 and 1066 that hold the same codes. The high range misses at slow because the cores' excess phase at 10 MHz makes the filter's cutoff move against the master's Gm/C with code and temperature; the design notes give the breakdown.
+The figures come from the loop, main_auto and power_auto benches in `.ci/run` of commit befcee5. The high range misses at slow because the cores' excess phase at 10 MHz makes the filter's cutoff move against the master's Gm/C with code and temperature; the design notes give the breakdown. In automatic mode the master runs beside the filter on the shared bias and tune lines: its strongest line at the output is the stop tone mixed with the master's second harmonic, which falls in the passband, 72 dB or more below a pass tone of 37.5 mV a side. Two mismatch samples of the long records (design notes, "The long records") show the master and the filter 4 to 6% of f_c apart before the trim, which the trim's ±4% does not always take out in the high range; the full 30-sample record is still to run.
 
 ## Curves
 

@@ -143,11 +143,33 @@ The loop bench runs the bias, tune DAC and master as transistors, with the filte
 | lock time, low / high | about 0.5 ms | 462 / 510 µs | 472 / 501 µs | 469 / 487 µs |
 | CPU time, low / high | | 395 / 467 s | 415 / 467 s | 408 / 465 s |
 
-The master term is the cutoff at the fractional code where the master's count meets its target, and quantization is the rest of the held code's error. The master's offset, its cubic term and the mismatch are not split by this bench: it runs without mismatch, and its master term holds the offset and compression together with the master's systematic error.
+With the targets rounded to 1033 and 1064, `.ci/run` of befcee5 gives the same held codes but at fast in the low range, which holds 14 (1.07%: master +0.15%, quantization −1.21%) where 1032 held 15; low range −0.30 and −0.56% at tt, −2.16 and −0.14% at slow; high range +0.15 and +0.23% at tt, −5.00 and −0.71% at slow (5.72%), +1.39 and −0.58% at fast; lock 641 / 659, 639 / 501 and 469 / 487 µs, the tt search in the low range ending on 15 and walking 15, 16, 17 on full counts; CPU 557 / 607, 546 / 494 and 444 / 495 s under CI's load. The master term is the cutoff at the fractional code where the master's count meets its target, and quantization is the rest of the held code's error. The master's offset, its cubic term and the mismatch are not split by this bench: it runs without mismatch, and its master term holds the offset and compression together with the master's systematic error.
 
 Where the plan was wrong. The slow corner's master term in the low range, −1.95%, lies outside the ideal master's −1.2 to +1.0%, so the master as built adds about −1% there, a term the plan did not budget, and the cause is not yet split (the comparators' delay on an integrator of finite DC gain is the first candidate, since the difference cancels the delay exactly only for an ideal integrator). The quantization terms are smaller than the plan's half steps because each is one draw of where the target falls between codes. The master draws 0.93 mW at code 63, not 0.8 mW. The high range misses at slow, as the plan expected from the cores' excess phase, and stands in signoff/pending with its figure (attempt 1 of 3 for loop_cutoff_high).
 
 power_auto, the supply power in automatic mode in the high range with the master running at code 32, is 2.70 mW at tt (`signoff sim signoff/sabrel.toml power_auto --corner tt`, same circuit).
+
+### The whole filter in automatic mode
+
+The main_auto bench runs the top cell, the filter with its master and tune_logic.sv in Icarus, in one transient from a warm start at the codes the loop holds at tt (16 low, 32 high), with the main bench's two tones (f_c/10 and 5 f_c, 37.5 mV peak a side) and the main bench's record (two periods of the pass tone on 4096 points, read on exact bins). The logic waits 20 µs after the reset's release, then measures the master at the warm code: K periods at the first threshold, the switch, K periods at the second, then its first decision. In the low range the transient runs past the threshold switch and three records are read, one ending at the switch, one centred on it and one starting at it; in the high range one record lies early in the measurement, at the first threshold, because records around its switch took 536 s of CPU at tt. Neither range reaches the logic's first decision, about 175 µs after the release, which would cost 800 to 1100 s of CPU a range (4.5 to 5.5 s a microsecond outside the records); at a warm code that decision measures a neighbour first in any case. A code move, an unexpected threshold change, a stopped master, a step above the records' bound or a record that drifts by more than 0.1 dB fails the bench rather than giving a figure.
+
+The main bench's bound of 40 steps a period of the stop tone holds only inside the records, through a Verilog-A device whose $bound_step tightens the step there (benches/step_bound.va); outside them the loop's 5 ns bound holds, the stop tone starts 2 µs before the first record, and the bench runs on KLU, about 1.25 times faster than the default solver here. Every step inside the records is checked against the bound. With the master off (sweeps/main_auto_control.toml, manual mode) the same deck gives 28.8952 and 36.7908 dB, the main bench's figures to four decimals.
+
+function_auto, the lowest rejection of a range's records, was 28.89, 27.78 and 28.34 dB at tt, slow and fast, set by the low range, and the rejection moved by 0.002 dB across the threshold switch (`signoff sim signoff/sabrel.toml main_auto --corner C`, the circuit of fd45ef7; CI repeats it). It is below the main bench's 28.30 at slow and 29.09 at fast because main_auto holds the tt code 16 there, where the main bench's search finds 15 and 14 and the loop holds 14 and 15. The master's largest line at the output is the stop tone mixed with its second harmonic, f_stop − 2f0, in the passband at −72.6, −72.5 and −77.0 dBc against the pass tone (low range, first threshold), and −87 to −92 dBc in the high range; the master's own harmonics are at −92 to −106 dBc over a floor of −116 to −131 dBc. The line follows the master's frequency across the corners (2.5363 MHz at slow against 2.5333 predicted, 2.5064 at fast against 2.5074) and falls to −94 to −106 dBc at the same frequency in the record at the second threshold, and with the master off it reads −136.5 dBc there. Whether part of it is numerical, tied to the master's switching, would need a run with a halved step bound, which was not made.
+
+### The long records
+
+`make loop_temps` and `make loop_mismatch` (sweeps/loop_records.py with sweeps/loop_records.toml) apply the logic's decision rule (sabrel/loop_rule.py, checked against the RTL by pytest) to static sweeps: at each condition one ngspice session sweeps the filter's cutoff at all 64 codes in both ranges, and the master alone runs at fixed codes about the rule's pick, in sessions of a few codes, until the pick and both its neighbours are measured (the short counts of unmeasured codes are bounded by the measured ones, since D falls with the code). D = K·(T2 − T1)·16 MHz with T1 and T2 the means of 64 periods at each threshold on the loop's 5 ns bound: with 16 periods the first tt run read D to ±3.7 and ±5.1 counts, more than a trim step, so 64 are taken (1.8 and 2.6 counts, about 0.2% and 0.4% of f_c). Each session prints the threshold shift (delvto) of all 359 kit transistors of the tune part, the master's core among them, and of the filter's first core, and the filter's deck, every master session and a sample's three temperatures must read them alike: signoff's header sets the seed and the temperature, and the bench changes only the temperature, so equal delvto shows one draw. The master's core is the tune part's, the first kit instance in both decks, and the four filter cores are drawn on their own, as four devices on a chip are (the rms delvto difference of the master's core against the first filter core is 4.0 and 4.7 mV in the samples). The trim is chosen at 27 C over all 16 trims by the least error in the worse range, then in the other. A transient of the loop bench at tt at −40 and 85 C checks the rule's code against the RTL's, and the record fails where they differ.
+
+Proof runs at tt (work tree before d24798e): the rule picked the loop bench's codes, 16 low at −0.87% (master term −0.17, quantization −0.70) and 32 high at +0.38%, with D 1040.9 and 1062.8 against targets of 1033 and 1064, decision margins of 6.6 and 5.9 counts, in 521 s of CPU. loop_mismatch's reference without mismatch and two samples:
+
+| Run | Trim | Low range at 27 / −40 / 85 C | High range at 27 / −40 / 85 C | CPU |
+|---|---|---|---|---|
+| Reference, no mismatch | 8 | −0.87 / −0.89 / −0.20% | +0.38 / −6.74 / +3.54% | 2461 s |
+| Sample 1 | 0 | −2.22 / +0.63 / −1.05% | −0.43 / −4.28 / +5.81% | 2662 s |
+| Sample 2 | 15 | +0.43 / +0.72 / −0.88% | −3.94 / −9.28 / +0.31% | 3046 s |
+
+Without mismatch the high range lands at code 21 at −40 C with a master term of −5.37%, and at code 41 at 85 C with +4.11%, the code dependence of f_c/(Gm/C_M) that design review E4 expected and the loop bench found at slow. At trim 8 and 27 C the two samples' master terms were +3.49 and −3.94% (low) and +5.43 and −6.07% (high), far past the plan's 1.2 to 1.5% σ for the master against the filter; in sample 2 the master's T1 fell 18% while D fell 2.9%. Both trims went to an end of the range. The trim took the low range's master term from 5.3% to 0.44% (two samples) at 27 C, where it holds at the temperature ends, but the high range's only from 8.1% to 3.6%, because ±8 steps of 0.5% do not reach. The worst error with the trim was −2.22% low and −9.28% high (sample 2, −40 C: the reference's master term −5.37, the mismatch's share −6.51, the trim's move +2.90, quantization −0.30). Two samples are not the record: a sample costs about 45 CPU-minutes (three temperatures, the master at about 45 s a code, the filter's sweep about 4.4 minutes a temperature, most of it the operating point at each code), so the 30 samples take about 24 CPU-hours and have not been run. The master's mismatch is not yet split by part (the comparators' gain match, the V_R taps and the master's core).
 
 ## HD3 at low tune codes
 
@@ -264,6 +286,7 @@ The 30-sample row at tt measured σ = 6.67 mV against the breakdown's 7.03 mV; t
 - Tuning loop. The master as built adds about −1% to the ideal master's error at slow in the low range (−1.95% against −1.2 to +1.0%), and it draws 0.93 mW at code 63 rather than 0.8 ("The tuning loop").
 - D5, unsegmented sinks. The review found long unsegmented sinks leaving saturation at fast, code 63. The 8/4 sink at I_T(63) = 37 µA keeps 123.9 mV above V_DSsat at fast, code 63, and 337.5 mV at slow (headroom bench at fast and slow, commit 69a2b10). The device that did leave saturation was the DAC's PMOS copy that feeds the sink diode, at the 1.71 V, hot crossings (F22).
 - Linearity against the code. The specification and the paper's section 5 expect distortion to rise with I_T. With a degenerated pair that compresses at 0.5 to 0.6 I_B, the core is least linear at code 0 and most linear at code 63, because the mirrors' expansion, which grows with R_T·I_T, cancels the pair's compression; and the full-scale peak signal current passes the plan's 0.5 I_B wherever R_S runs low (0.55 I_B at typical_low, 0.59 at fast_cold; hd3_core bench, "HD3 at low tune codes").
+- The master against the filter under mismatch. The plan put its σ at 1.2 to 1.5% of f_c after the shared bias and DAC. Two samples of loop_mismatch gave master terms of +3.49 and −3.94% (low) and +5.43 and −6.07% (high) at trim 8, 27 C, and both trims went to an end of their ±4% range; two samples are not a σ, and the 30-sample record is still to run ("The long records").
 
 ## Departures from the plan
 
@@ -356,4 +379,4 @@ The runs that CI does not make are recorded in doc/runs.md with their commands a
 
 Every row that a transistor bench judges is met at the three corners and at the five crossings with gm_core drawn and extracted, noise and offset included. The Verilog-A model meets model_agreement within 0.96% at the three corners, and the planted R_T fault is caught by tune_ratio, model_agreement and model_tune_ratio. Open, and listed in signoff/pending: the static common-mode error at the slow, hot crossing (F23; 15.9 mV against the 15 mV aimed for, with no row missed), and the dynamic range stretch row, 57.1 dB at tt against 60, bound by the power row ("The model"). Margins to watch: q_high 0.670 at slow and 0.757 at fast against 0.66 to 0.76, the spread of 0.087 being nearly the window; tune_ratio 2.58 at the fast, 1.71 V crossing against 2.5; the straight slaves 34.6 mV from triode at code 63 at the same crossing (F31); HD3 −48.9 dBc against the −46 dBc stretch goal. The offset runs of 300 samples and at the slow corner have not been repeated on the drawn core. The tune devices are not segmented (rule 3); the noise row does not need it.
 
-The tuning loop is closed in ngspice on the transistor master, tune DAC and bias with the logic in Icarus: loop_cutoff_low is met at the three corners (0.86%, 2.30% and 1.26%), the loop locks at each, and power_auto is 2.70 mW at tt. loop_cutoff_high misses at slow (5.72%) and is pending with its bound, the cores' excess phase. Not built yet, and listed in signoff/pending: the whole filter in automatic mode (main_auto), the loop's long records over temperature and mismatch, the loop at the crossings, and the logic's sign-off. The low range's 2.30% at slow leaves 0.7% for the crossings.
+The tuning loop is closed in ngspice on the transistor master, tune DAC and bias with the logic in Icarus: loop_cutoff_low is met at the three corners (0.86%, 2.30% and 1.26%), the loop locks at each, and power_auto is 2.70 mW at tt. loop_cutoff_high misses at slow (5.72%) and is pending with its bound, the cores' excess phase. The whole filter runs in automatic mode with its master and logic, and function_auto is met at the three corners with the master's largest line at the output 72 dB below the pass tone. HD3 at the fast, cold crossing, −43.3 dBc at its code 6, misses the −46 dBc stretch goal (F40, "HD3 at low tune codes"), and typical_low is 0.55 dB inside it. The long records are built and proven at tt; their two mismatch samples show the master against the filter 4 to 6% apart before the trim, past the plan's 1.5%, the trim at the ends of its range, and the high range 9.28% off at −40 C in one sample, while the reference without mismatch puts the high range at −6.74% at −40 C at tt: the full records and the master's mismatch by part are open, with the logic's sign-off (signoff/pending). The low range's 2.30% at slow leaves 0.7% for the crossings.

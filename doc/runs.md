@@ -92,3 +92,41 @@ Before its three entries went into the configuration, the patch tests/faults/rt_
 | loop_targets, tt | F37 fixed | | N 1032.8 / 1063.5, trim steps 4.6 / 3.5 counts | targets set to 1033 / 1064, trim steps 5 / 3 |
 | power_auto, tt | first master | | 2.706 mW at code 32 | met; superseded |
 | power_auto, tt | F37 fixed | | 2.702 mW at code 32 | met |
+| loop, tt (after the bench plumbing moved to sabrel/bench.py) | F37 fixed | 1033 / 1064 | low 0.861% (code 16), high 0.380% (code 32), unchanged; lock 641 / 659 µs (the search ends on 15 and walks 15, 16, 17 on full counts); CPU 470 / 540 s | met |
+
+## The whole filter in automatic mode
+
+`signoff sim signoff/sabrel.toml main_auto --corner C` (the main_auto bench; gm_core extracted, the other blocks schematic), on the commit that adds the bench (the circuit of fd45ef7). The control `signoff sim sweeps/main_auto_control.toml main_auto_master_off --corner tt` runs the same deck in manual mode with the master off.
+
+| Corner | Rejection, low (before / across / after the threshold switch) | Rejection, high (early record) | Master's largest line at the output | CPU, low / high | Status |
+|---|---|---|---|---|---|
+| tt | 28.892 / 28.893 / 28.894 dB | 36.789 dB | −72.6 dBc at 2.794 MHz (f_stop − 2f0), low, first threshold | 368 / 188 s | met |
+| slow | 27.778 / 27.778 / 27.779 dB | 33.733 dB | −72.5 dBc (f_stop − 2f0) | 357 / 176 s | met |
+| fast | 28.341 / 28.341 / 28.342 dB | 37.849 dB | −77.0 dBc (f_stop − 2f0) | 461 / 200 s | met |
+| tt, master off | 28.8952 dB | 36.7908 dB | −136.5 dBc at f_stop − 2f0 | | equals the main bench |
+
+## HD3 at low tune codes
+
+On the circuit of fd45ef7 (the circuit since), gm_core extracted, outside CI. The hd3 bench at a fixed code: `signoff sim sweeps/crossings.toml hd3 --corner C --at code=N`; hd3_core and hd3_nodes: `signoff sim sweeps/hd3.toml BENCH --corner C [--at code=N]`.
+
+| Run | Result |
+|---|---|
+| hd3, fast_cold, codes 6 / 16 / 28 / 40 | −43.29 / −47.66 / −52.85 / −57.75 dBc |
+| hd3, tt, codes 6 / 16 / 28 | −44.54 / −48.87 / −54.06 dBc |
+| hd3 at the code each search finds: slow_hot, typical_high, fast_low_supply, typical_low, fast_cold | −55.89 (28), −52.85 (21), −50.41 (15), −46.55 (11), −43.29 dBc (6) |
+| hd3_core, fast_cold and tt, codes 0 to 63; at the code in use at each crossing | the pair's third harmonic −1.49% (fast_cold) and −1.02% (tt) at every code; the mirrors' share +0.11 to +1.32 pp rising with the code (design notes, "HD3 at low tune codes") |
+| hd3_nodes, fast_cold codes 6 and 28 (28 also at 344 kHz), tt code 16 | the output keeps −6.7 to −6.9 dB of a core's third harmonic at 200 kHz; code 28 at 344 kHz −48.17 dBc |
+
+## The bench plumbing's speed
+
+Single benches alone at tt on commit 14162ef, against the CI of fd45ef7 (design notes F38): main, cutoff, model, startup and cm_static repeat the CI's figures exactly, and the offset bench's first three samples (`--samples 3`) repeat 4.264, −6.3767 and 3.9008 mV. Wall time alone: main 4.6 minutes, cutoff 3.5, model 1.2, offset 28 s a sample; `make` (the three typical benches side by side) 5.5 minutes. The model bench's relation held to n ≥ 1 (`signoff sim signoff/sabrel.toml model --corner C`, same commit): at fast n = 1, x_m 0.609, theta 5.06 /V, misfit 1.16% against the free fit's 0.45%; at tt and slow the free fit's n is above 1 and unchanged. The planted R_T fault's model bench with the search's fallback (scratch copy with the patch, commit 3b683e3's bench): model_agreement 68.6% tt, 45.9% slow, 158.7% fast, about 1.5 minutes a corner.
+
+## The tuning loop's long records
+
+`make loop_temps` and `make loop_mismatch` (sweeps/loop_records.py with sweeps/loop_records.toml; gm_core extracted, other blocks schematic) write doc/loop_records.md; a partial run writes its table under build/loop_records/.
+
+| Commit | Run | Result | CPU | Status |
+|---|---|---|---|---|
+| work tree before d24798e | loop_temps, tt only, 16 periods a threshold | D 1038.7 / 1070.6, count noise 3.7 / 5.1 counts | 435 s | superseded: 64 periods |
+| work tree before d24798e | loop_temps, tt only | low code 16, −0.87%; high code 32, +0.38%; D 1040.9 / 1062.8 | 521 s | proof run; agrees with the loop bench |
+| work tree before d24798e | loop_mismatch, the reference without mismatch and 2 samples | reference high −6.74% at −40 C, +3.54% at 85 C; trims 0 and 15; worst with the trim low −2.22%, high −9.28% (sample 2, −40 C) | 2461 / 2662 / 3046 s | proof run of 2 of 30 samples; not the record |
