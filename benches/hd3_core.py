@@ -9,6 +9,8 @@ from sabrel import bench, devices, distortion, printed, wrdata
 from sabrel.roles import ROLES, plain_net, role_of
 from sabrel.errors import MeasureError
 
+import core as core_bench
+
 CODES = (0, 6, 16, 28, 40, 63)
 # G1 and G2 see the hd3 bench's full scale, 150 mV peak differential
 PEAK = 0.15
@@ -91,17 +93,7 @@ def resistances(setting, names):
     return {name: values[f"@{name}[resistance]"] for name in names}
 
 
-def deck(setting, code, control):
-    return "\n".join([f"one transconductor, code {code}",
-                      f".include {setting.header}",
-                      f".include {setting.netlist}",
-                      bench.core_fixture(setting, code),
-                      ".options sparse",
-                      ".control",
-                      "set num_threads=1",
-                      control,
-                      ".endc",
-                      ".end", ""])
+deck = core_bench.deck
 
 
 def raw_net(groups, role, side, net):

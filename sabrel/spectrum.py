@@ -32,12 +32,7 @@ def _bin(v, k):
 
 def tone_amplitude(t, v, f):
     """Single-sided peak amplitude of the tone at f, on an exact bin of the record."""
-    t, v, dt = _record(t, v)
-    n = len(t)
-    k = f * n * dt
-    if not abs(k - round(k)) <= 1e-6 * max(abs(k), 1.0):
-        raise MeasureError(f"tone_amplitude: {f:g} Hz is {k:.6g} bins, not on a bin of the record")
-    return float(2 * abs(_bin(v, round(k))) / n)
+    return float(abs(tone_phasor(t, v, f)))
 
 
 def tone_phasor(t, v, f):
