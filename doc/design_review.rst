@@ -156,7 +156,7 @@ The plan was reviewed before design by reading it against the specification and 
      - loop_cutoff_low fails at slow and at a crossing
      - V_R 50 mV; K = 160 and 224 periods for about 1000 counts (0.19% resolution); the search ends by walking to the nearer code about the target; every term printed by the loop bench at the code in use
      - loop bench at three corners; the loop at the crossings
-     - Covered at the three corners: loop_cutoff_low 0.86, 2.30 and 1.26%, quantization −0.73, −0.35 and +0.97% (design notes, "The tuning loop"). The crossings are not run yet (signoff/pending, loop_crossings)
+     - Covered at the three corners: loop_cutoff_low 0.86, 2.30 and 1.07% in ``.ci/run`` of befcee5 (design notes, "The tuning loop"). ``make crossings`` on befcee5 ran the loop bench at the crossings: 1.57% at the slow, hot one and 0.31% at the fast, 1.71 V one; at the fast, cold crossing it ran past the 1500 s a run is given, with no figure (signoff/pending, loop_crossings); ``make loop_temps`` holds the low range within 2.30% at every condition that finished
    * - E2
      - A fixed hold band of one tt step is narrower than half a step where steps are larger, so the code would toggle between two codes that straddle the target.
      - loop_locks fails, the filter's cutoff dithers

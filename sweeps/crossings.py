@@ -150,7 +150,8 @@ def judge(spec, corner, run, as_printed=()):
         return "fail", "not printed"
     low, high = spec.get("min"), spec.get("max")
     met = (low is None or value >= low) and (high is None or value <= high)
-    if met and low is None and value < 0 and name not in as_printed:
+    # a lone max of zero or more met only by a negative figure (a negative limit is met by its sign)
+    if met and low is None and high >= 0 and value < 0 and name not in as_printed:
         met = False
     return ("pass" if met else "miss"), f"{value:.4g}"
 

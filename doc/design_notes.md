@@ -169,7 +169,20 @@ Proof runs at tt (work tree before d24798e): the rule picked the loop bench's co
 | Sample 1 | 0 | −2.22 / +0.63 / −1.05% | −0.43 / −4.28 / +5.81% | 2662 s |
 | Sample 2 | 15 | +0.43 / +0.72 / −0.88% | −3.94 / −9.28 / +0.31% | 3046 s |
 
-Without mismatch the high range lands at code 21 at −40 C with a master term of −5.37%, and at code 41 at 85 C with +4.11%, the code dependence of f_c/(Gm/C_M) that design review E4 expected and the loop bench found at slow. At trim 8 and 27 C the two samples' master terms were +3.49 and −3.94% (low) and +5.43 and −6.07% (high), far past the plan's 1.2 to 1.5% σ for the master against the filter; in sample 2 the master's T1 fell 18% while D fell 2.9%. Both trims went to an end of the range. The trim took the low range's master term from 5.3% to 0.44% (two samples) at 27 C, where it holds at the temperature ends, but the high range's only from 8.1% to 3.6%, because ±8 steps of 0.5% do not reach. The worst error with the trim was −2.22% low and −9.28% high (sample 2, −40 C: the reference's master term −5.37, the mismatch's share −6.51, the trim's move +2.90, quantization −0.30). Two samples are not the record: a sample costs about 45 CPU-minutes (three temperatures, the master at about 45 s a code, the filter's sweep about 4.4 minutes a temperature, most of it the operating point at each code), so the 30 samples take about 24 CPU-hours and have not been run. The master's mismatch is not yet split by part (the comparators' gain match, the V_R taps and the master's core).
+Without mismatch the high range lands at code 21 at −40 C with a master term of −5.37%, and at code 41 at 85 C with +4.11%, the code dependence of f_c/(Gm/C_M) that design review E4 expected and the loop bench found at slow. At trim 8 and 27 C the two samples' master terms were +3.49 and −3.94% (low) and +5.43 and −6.07% (high), far past the plan's 1.2 to 1.5% σ for the master against the filter; in sample 2 the master's T1 fell 18% while D fell 2.9%. Both trims went to an end of the range. The trim took the low range's master term from 5.3% to 0.44% (two samples) at 27 C, where it holds at the temperature ends, but the high range's only from 8.1% to 3.6%, because ±8 steps of 0.5% do not reach. The worst error with the trim was −2.22% low and −9.28% high (sample 2, −40 C: the reference's master term −5.37, the mismatch's share −6.51, the trim's move +2.90, quantization −0.30). `make loop_temps` on befcee5 (static sweeps, no mismatch, trim 8; stopped before the ff, 1.89 V, −40 C condition and the loop bench's transients at −40 and 85 C finished, so it wrote no doc/loop_records.md; figures from each condition's bench log) gave, as code and error at each condition, low range then high range:
+
+| Condition | Low range | High range |
+|---|---|---|
+| tt, −40 C | 10, −0.89% | 21, −6.74% |
+| tt, 0 C | 14, +0.22% | 28, −0.87% |
+| tt, 27 C | 16, −0.87% | 32, +0.38% |
+| tt, 55 C | 19, +0.69% | 36, +1.29% |
+| tt, 85 C | 21, −0.20% | 41, +3.54% |
+| slow (ss, 1.71 V, −40 C, passives high) | 14, −2.30% | 26, −5.73% |
+| ss, 1.71 V, 85 C, passives high | 27, −1.57% | 52, +6.18% |
+| fast (ff, 1.89 V, 85 C, passives low) | 15, +1.25% | 32, +0.79% |
+
+The low range holds within 2.3% at every condition run; the high range follows its master term (−5.37% at tt, −40 C, +4.11% at 85 C, +6.19% at the slow process hot), the code dependence of f_c/(Gm/C_M) that the high-range work on the cores' excess phase takes on. At slow the rule repeats the loop bench's codes and errors (14 and 26; 2.30 and 5.72%); at fast the rule picks 15 in the low range where the loop bench in CI held 14 (1.07%), the target lying near the middle of the two codes. Two samples are not the record: a sample costs about 45 CPU-minutes (three temperatures, the master at about 45 s a code, the filter's sweep about 4.4 minutes a temperature, most of it the operating point at each code), so the 30 samples take about 24 CPU-hours and have not been run. The master's mismatch is not yet split by part (the comparators' gain match, the V_R taps and the master's core).
 
 ## HD3 at low tune codes
 
@@ -300,6 +313,7 @@ The 30-sample row at tt measured σ = 6.67 mV against the breakdown's 7.03 mV; t
 
 The runs that CI does not make are recorded in doc/runs.md with their commands and commits, superseded runs included; the crossings' table is doc/crossings.md.
 
+- `make crossings` on commit befcee5, every transistor bench, stopped before typical_low and fast_cold's power_auto finished (doc/crossings.md): 66 row figures pass and one misses, loop_cutoff_high at 6.19% at the slow, hot crossing (code 52); the loop and main_auto ran past the 1500 s wall-time limit of one ngspice run at fast_cold with eight runs on eight cores, and main_auto failed at slow_hot because it places its records by the tt master's frequency; HD3 misses its stretch goal at fast_cold (−43.3 dBc, F40). The bench plumbing's run limit is in seconds of wall time, which the load moves; a limit by steps is open (signoff/pending).
 - `make crossings` on commit b3289cc (the circuit and layout of 2887567), gm_core extracted: all 50 row figures pass at the five crossings; q_high is 0.671 to 0.756, cmfb_pm at least 61.9°, tune_ratio at least 2.58 (fast, 1.71 V, 85 C), power_up at most 12.8 mV. The straight slaves are 34.6 mV from triode at code 63 at the fast, 1.71 V crossing (F31), and the static common-mode error is 15.9 mV at the slow, hot crossing (F23).
 - `make headroom` on commit 2887567, gm_core extracted: at slow every device is at least 133.4 mV out of triode at the code in use (15) and 50.5 mV at code 63.
 - On commit 69a2b10, schematic, not yet repeated on the drawn core: `make offset300` gave −21.30 / +21.13 mV (mean −0.08, σ 7.07 mV) over 300 samples at tt, and `make offset_slow` (slow corner, its own codes 15 to 18) −24.77 / +21.55 mV, σ 7.72 mV, both met. On the drawn core the offset figure is CI's, 30 samples at tt: −16.8 / +18.1 mV (commit 2887567).

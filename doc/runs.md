@@ -25,10 +25,11 @@ The tune sinks' change to nfet_01v8_lvt moved the mismatch draws of the whole ci
 
 ## Crossings of the specification's ranges
 
-`make crossings JOBS=2` (`python3 sweeps/crossings.py -j 2`): each block's shortest bench (cutoff, tune, cmfb, startup, headroom) at the five crossings in sweeps/crossings.toml, without mismatch. The table of the last run is doc/crossings.md, which the script writes.
+`make crossings JOBS=3` (`python3 sweeps/crossings.py -j 3`): from commit befcee5 every transistor bench but the offset bench's mismatch samples (loop, main_auto, main, hd3, noise, cutoff, headroom, cm_static, master, cmfb, tune, startup, power, power_auto; before it, each block's shortest bench: cutoff, tune, cmfb, startup, headroom) at the five crossings in sweeps/crossings.toml, without mismatch. The table of the last run is doc/crossings.md, which the script writes.
 
 | Commit | Netlists | Rows | Other findings | Status |
 |---|---|---|---|---|
+| befcee5 | gm_core extracted; every transistor bench | 66 pass, 1 miss, 5 not measured: loop_cutoff_high 6.19% at slow_hot (code 52); the loop and main_auto past the 1500 s run limit at fast_cold and main_auto's records misplaced at slow_hot (no figure); HD3's stretch −43.3 dBc at fast_cold; loop_cutoff_low 1.57 / 0.31 / 0.88% at slow_hot / fast_low_supply / typical_high; function_auto 28.46 / 31.08 dB at fast_low_supply / typical_high | stopped at the end of the stop: fast_cold's power_auto and the whole typical_low crossing did not finish; the table was written from the finished runs' folders by the script's own table writer, and says so | partial, kept: doc/crossings.md |
 | b3289cc (circuit and layout of 2887567) | gm_core extracted | 50 pass, 0 miss; q_high 0.671 to 0.756 | the straight slaves 34.6 mV from triode at code 63 at the fast, 1.71 V crossing (F31); tune_ratio 2.58 there; static common-mode error 15.9 mV at the slow, hot crossing (F23) | kept: doc/crossings.md |
 | 96926a0 | gm_core extracted | 50 pass, 0 miss; q_high 0.672 to 0.757 | the straight slaves 34.8 mV from triode at code 63 at the fast, 1.71 V crossing; static common-mode error 15.9 mV at the slow, hot crossing | superseded by the masters' 8 µm fingers |
 | 69a2b10 | schematic | 50 pass, 0 miss | every device at least 40.0 mV out of triode at code 63 (least at fast, 1.71 V, 85 C) and 65.5 mV at the code in use; the static common-mode error is 15.7 mV at the slow, hot crossing (code 0), against the 15 mV aimed for (F23, in signoff/pending) | superseded by the drawn core |
@@ -130,3 +131,4 @@ Single benches alone at tt on commit 14162ef, against the CI of fd45ef7 (design 
 | work tree before d24798e | loop_temps, tt only, 16 periods a threshold | D 1038.7 / 1070.6, count noise 3.7 / 5.1 counts | 435 s | superseded: 64 periods |
 | work tree before d24798e | loop_temps, tt only | low code 16, −0.87%; high code 32, +0.38%; D 1040.9 / 1062.8 | 521 s | proof run; agrees with the loop bench |
 | work tree before d24798e | loop_mismatch, the reference without mismatch and 2 samples | reference high −6.74% at −40 C, +3.54% at 85 C; trims 0 and 15; worst with the trim low −2.22%, high −9.28% (sample 2, −40 C) | 2461 / 2662 / 3046 s | proof run of 2 of 30 samples; not the record |
+| befcee5 | `make loop_temps JOBS=2`, in a clean checkout | tt at −40 / 0 / 27 / 55 / 85 C: low codes 10 / 14 / 16 / 19 / 21 at −0.89 / +0.22 / −0.87 / +0.69 / −0.20%, high codes 21 / 28 / 32 / 36 / 41 at −6.74 / −0.87 / +0.38 / +1.29 / +3.54%; slow 14 / 26 at −2.30 / −5.73%; ss, 1.71 V, 85 C 27 / 52 at −1.57 / +6.18%; fast 15 / 32 at +1.25 / +0.79% (from each condition's bench log) | about 10 CPU-minutes a condition; the fast, cold condition's master sessions ran past 15 CPU-minutes and were stopped at the end of the stop | partial: the fast, cold condition and the loop bench's transients at tt at −40 and 85 C did not finish, so no doc/loop_records.md was written |
