@@ -13,19 +13,26 @@ POINTS = 4096
 MAX_STEP = 2e-9
 
 
-def measure(setting):
-    # a code given with --at code=N is taken as it is, without the search
+def code_in_use(setting):
+    """The low range's code: one given with --at code=N as it is, else the search's."""
     code = bench.forced_code()
-    if code is None:
-        code = bench.find_code(setting, "low")["code"]
+    return bench.find_code(setting, "low")["code"] if code is None else code
 
-    # settle, then whole periods
-    settle = SETTLE_PERIODS / F0
-    capture = PERIODS / F0
-    step = capture / POINTS
-    source = (f"sin(0 {PEAK:.6g} {F0:g})", f"sin(0 {-PEAK:.6g} {F0:g})")
+
+def tone_deck(setting, code, f0):
+    """The full-scale tone at f0 into the filter at a code: the record's settle, capture and step, settling
+    SETTLE_PERIODS then whole periods, and the deck's body."""
+    settle = SETTLE_PERIODS / f0
+    capture = PERIODS / f0
+    source = (f"sin(0 {PEAK:.6g} {f0:g})", f"sin(0 {-PEAK:.6g} {f0:g})")
     body = "\n".join([bench.fixture(setting, "low", code, source=source),
                       ".options reltol=1e-5 abstol=1e-13 vntol=1e-7"])
+    return settle, capture, capture / POINTS, body
+
+
+def measure(setting):
+    code = code_in_use(setting)
+    settle, capture, step, body = tone_deck(setting, code, F0)
     data = "hd3.txt"
     control = "\n".join([
         "set wr_vecnames", "set wr_singlescale",

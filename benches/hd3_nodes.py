@@ -8,13 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sabrel import bench, distortion, spectrum, wrdata
 from sabrel.errors import MeasureError
 
+import hd3 as hd3_bench
+
 # the hd3 bench's drive and record
-F0 = 200e3
-PEAK = 0.075
-SETTLE_PERIODS = 3
-PERIODS = 4
-POINTS = 4096
-MAX_STEP = 2e-9
+F0, PERIODS, POINTS, MAX_STEP = hd3_bench.F0, hd3_bench.PERIODS, hd3_bench.POINTS, hd3_bench.MAX_STEP
 
 # differential nodes: the filter's input pins, node A (first integrator) and node B (the output)
 NODES = {"in": ("vinp", "vinn"), "a": ("xdut.ap", "xdut.an"), "out": ("voutp", "voutn")}
@@ -35,17 +32,9 @@ def tone():
 
 
 def measure(setting):
-    code = bench.forced_code()
-    if code is None:
-        code = bench.find_code(setting, "low")["code"]
+    code = hd3_bench.code_in_use(setting)
     f0 = tone()
-
-    settle = SETTLE_PERIODS / f0
-    capture = PERIODS / f0
-    step = capture / POINTS
-    source = (f"sin(0 {PEAK:.6g} {f0:g})", f"sin(0 {-PEAK:.6g} {f0:g})")
-    body = "\n".join([bench.fixture(setting, "low", code, source=source),
-                      ".options reltol=1e-5 abstol=1e-13 vntol=1e-7"])
+    settle, capture, step, body = hd3_bench.tone_deck(setting, code, f0)
     data = "hd3_nodes.txt"
     saved = [f"v({node})" for pair in NODES.values() for node in pair]
     lets = [f"let {name}_d = v({p}) - v({n})" for name, (p, n) in NODES.items()]

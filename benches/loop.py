@@ -15,7 +15,7 @@ from sabrel.errors import MeasureError
 LOCK_LIMIT_S = 1.5e-3
 LINES = ("vbp", "vcn", "vcns", "vcp", "vcm", "vtp", "vtn")
 LOAD_HZ = 100e3
-STEP_S = 5e-9
+STEP_S = bench.MASTER_STEP_S
 
 
 def line_admittance(setting, name, body, nodes):

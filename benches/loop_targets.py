@@ -12,12 +12,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from sabrel import bench, loop, response
 from sabrel.errors import MeasureError
 
-CLK_HZ = 16e6
+CLK_HZ = bench.CLK_HZ
 # codes about each range's tt code in use, 16 and 32, wide enough to bracket the target
 CODES = {"low": list(range(13, 20)), "high": list(range(28, 37))}
 # periods counted at each threshold, after the master has run 2 us at that threshold
 PERIODS = 32
-STEP_S = 5e-9
+STEP_S = bench.MASTER_STEP_S
 TRIM_PCT = 0.5
 
 

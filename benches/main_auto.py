@@ -42,7 +42,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from sabrel import bench, loop, spectrum, wrdata
+from sabrel import bench, loop, records, spectrum, static, wrdata
 from sabrel.bench import CLK_HZ, RELEASE_S
 from sabrel.errors import MeasureError
 
@@ -56,7 +56,7 @@ PERIODS = 2
 POINTS = 4096
 STEPS_A_STOP_PERIOD = 40
 # the loop bench's step bound, for the master, outside the records
-COARSE_STEP_S = 5e-9
+COARSE_STEP_S = bench.MASTER_STEP_S
 # clocks from the reset's release to the first measurement: two through the reset's synchroniser, two
 # through auto's, one to leave IDLE, START_CYCLES in START and one in DECIDE
 CLOCKS_TO_MEASURE = 6
@@ -65,13 +65,13 @@ CLOCKS_TO_MEASURE = 6
 # (high range, 188 s at tt; records around its switch, 72 us after the release, took 536 s)
 AROUND_SWITCH = {"low": True, "high": False}
 LEAD_S = 1e-6
-# the master's frequency at each threshold at the warm code (this bench at tt): the first places the
-# threshold switch, SKIP_PERIODS + 1 + K of its periods into the measurement, and with the master off
-# the lines are read at these
-MASTER_TT_HZ = {"low": {"b1": 3.6102e6, "b2": 1.4655e6}, "high": {"b1": 4.5824e6}}
-# the transient runs this share of that span past it, since a slower master, as with the MIM capacitors
-# 11.5% high, switches later (at slow and fast the switch came 3.2% and 3.8% early, this bench), and a
-# microsecond more costs about 4.5 s in the low range
+# The master's frequency at each threshold at the warm code is simulated first at the corner, on the tune
+# part alone (the long records' master deck): the first places the threshold switch, SKIP_PERIODS + 1 + K
+# of its periods into the measurement, and with the master off the lines are read at these. A frequency
+# typed in from tt put the switch outside the records at the slow, hot crossing, where the master at
+# code 16 runs slower (make crossings).
+# The transient runs this share of that span past it, for the difference between the master alone and
+# the master beside the filter, and a microsecond more costs about 4.5 s in the low range
 SPREAD = 0.12
 # the records' bound and the stop tone start this long before the recorded span; until then the stop
 # tone is off, since it bounds the step by itself (the high range ran 8.2 s of CPU a microsecond before
@@ -87,13 +87,44 @@ BAND_FC = 20
 DRIFT_DB = 0.1
 
 
-def timing(range_name, parameters):
-    """Tones, step and bound, the span that is recorded, and where the threshold switch is expected."""
+def master_alone(setting, range_name):
+    """The master's frequency at the warm code at this corner: the tune part alone, as the long records
+    measure it (static.master_deck), the mean of static.PERIODS periods after it has settled, in a window
+    twice as long where a slower master's periods do not fit. At the first threshold only, which places
+    the switch; at the second too with the master off, whose lines are read at both."""
+    vdd = setting.vdd
+    data = setting.folder / f"master_{range_name}.txt"
+    for stretch in (1.0, static.RETRY_STRETCH):
+        body, switch = static.master_deck(setting, stretch)
+        end = switch + static.SETTLE_S + static.PERIODS * static.PERIOD_LIMIT_S[1] * stretch if MASTER_OFF else switch
+        data.unlink(missing_ok=True)
+        control = [bench.alter_code(WARM_CODE[range_name], vdd).replace("vcode", "vtc"), "save osc",
+                   f"tran {static.STEP_S:g} {end:g}", "set wr_vecnames", "set wr_singlescale",
+                   f"wrdata {data.name} v(osc)"]
+        bench.run(setting, f"master_{range_name}",
+                  bench.deck(setting, f"master alone at code {WARM_CODE[range_name]}", body, "\n".join(control)))
+        block = wrdata.read(data, ["time", "v(osc)"])
+        edges = loop.rising_edges(block["time"], block["v(osc)"], vdd / 2)
+        try:
+            t1, _ = records.periods(edges, static.ENABLE_S + static.SETTLE_S, switch, static.PERIODS)
+            if MASTER_OFF:
+                t2, _ = records.periods(edges, switch + static.SETTLE_S, end, static.PERIODS)
+        except MeasureError as failure:
+            print(f"{range_name} range, master alone, window x{stretch:g}: {failure}", file=sys.stderr)
+            continue
+        return {"b1": 1 / t1, "b2": 1 / t2} if MASTER_OFF else {"b1": 1 / t1}
+    raise MeasureError(f"{range_name} range: the master alone at code {WARM_CODE[range_name]} did not give "
+                       f"{static.PERIODS} periods at each threshold in a window of {static.RETRY_STRETCH:g} times")
+
+
+def timing(range_name, parameters, master_hz):
+    """Tones, step and bound, the span that is recorded, and where the threshold switch is expected, from
+    the master's frequency at its first threshold."""
     f_c = bench.TARGET_HZ[range_name]
     f_pass, f_stop = f_c / 10, 5 * f_c
     capture = PERIODS / f_pass
     first = RELEASE_S + (parameters["START_CYCLES"] + CLOCKS_TO_MEASURE) / CLK_HZ
-    count = (parameters["SKIP_PERIODS"] + 1 + parameters[f"K_{range_name.upper()}"]) / MASTER_TT_HZ[range_name]["b1"]
+    count = (parameters["SKIP_PERIODS"] + 1 + parameters[f"K_{range_name.upper()}"]) / master_hz
     switch = first + count
     around = AROUND_SWITCH[range_name]
     start = first + LEAD_S
@@ -171,7 +202,7 @@ def run_range(setting, range_name, vvp, osdi, when):
     return record, tones, cpu, wall
 
 
-def loop_state(range_name, record, when, vdd, skip_after):
+def loop_state(range_name, record, when, vdd, skip_after, alone):
     """The code, threshold and locked flag through the recorded span, the threshold switch, and the
     master's frequency at each threshold; anything that spoils the records is a failure."""
     t = record["time"]
@@ -208,7 +239,7 @@ def loop_state(range_name, record, when, vdd, skip_after):
         if len(edges):
             raise MeasureError(f"{range_name} range: osc rose {len(edges)} times with the master off")
         switch = when["switch"] if when["around"] else None
-        return figures, switch, dict(MASTER_TT_HZ[range_name])
+        return figures, switch, dict(alone)
     switch = None
     spans = [(0, t[0], t[-1], 0)]
     if changes.size:
@@ -291,12 +322,14 @@ def line_elsewhere(grid, v, f, products, pass_amplitude):
 
 
 def measure_range(setting, range_name, vvp, osdi, parameters):
-    when = timing(range_name, parameters)
+    alone = master_alone(setting, range_name)
+    when = timing(range_name, parameters, alone["b1"])
     f_pass, f_stop = when["f_pass"], when["f_stop"]
     record, data, cpu, wall = run_range(setting, range_name, vvp, osdi, when)
     figures = {f"{range_name}_cpu_s": cpu, f"{range_name}_wall_s": wall,
-               f"{range_name}_step_bound_ns": when["bound"] * 1e9}
-    state, switch, frequency = loop_state(range_name, record, when, setting.vdd, parameters["SKIP_PERIODS"])
+               f"{range_name}_step_bound_ns": when["bound"] * 1e9,
+               **{f"{range_name}_master_alone_{name}_mhz": value / 1e6 for name, value in alone.items()}}
+    state, switch, frequency = loop_state(range_name, record, when, setting.vdd, parameters["SKIP_PERIODS"], alone)
     figures.update(state)
 
     # the linearized span, and the records on its grid: around the switch, one ending at it, one centred

@@ -52,9 +52,9 @@ The plan was reviewed before design by reading it against the specification and 
    * - R7
      - A binary code search assumes that f_c rises with the code, which failed at the slow, hot crossing.
      - a search can settle on a wrong code
-     - Every search sweeps all 64 codes in one ngspice session and takes the nearest; the row tune_rises holds f_c rising with every code
-     - cutoff bench (row tune_rises, largest step printed); pytest cases of a falling f_c
-     - Covered; tune_rises is met at all three corners
+     - The cutoff bench sweeps all 64 codes in one ngspice session and takes the nearest, and its row tune_rises holds f_c rising with every code at every corner and crossing. The other benches bisect, for CI's time (design notes F38), and fail where the codes they ask do not rise, or, where the circuit is broken, take the nearest of every eighth code; a bisection can miss a fall between the codes it asks, so a run whose other benches bisect a falling f_c is one whose tune_rises fails at that corner
+     - cutoff bench (row tune_rises, largest step printed); pytest cases of a falling f_c, and of the bisection against the full sweep
+     - Covered; tune_rises is met at all three corners (``.ci/run`` of befcee5) and at the four crossings that ``make crossings`` finished on befcee5
    * - R8
      - An input common mode of ±50 mV left the tail 0.185 V at slow, and the output stack needs 0.60 V at code 63.
      - headroom breaks at slow

@@ -35,6 +35,9 @@ CLK_HZ = 16e6
 RELEASE_S = 2e-6
 LOGIC = ("rtl/tune_logic.sv", "rtl/tune_logic_cosim.sv")
 OUTPUT_DELAY_S = 10e-9
+# the step bound of every transient that runs the master: its period difference reads within 0.4% of a
+# 1 ns bound's at tt, code 16, in a third of the time, while 10 ns gives wrong periods (design notes)
+MASTER_STEP_S = 5e-9
 
 
 def top_text():

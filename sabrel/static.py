@@ -12,9 +12,9 @@ import numpy as np
 from . import bench, draws, loop, records, response, wrdata
 from .errors import MeasureError
 
-CLK_HZ = 16e6
+CLK_HZ = bench.CLK_HZ
 # the loop bench's step bound, so that the counts are those the loop reads
-STEP_S = 5e-9
+STEP_S = bench.MASTER_STEP_S
 ENABLE_S = 1e-6
 # the master runs 2 us at each threshold before its periods are taken, as in the loop_targets bench
 SETTLE_S = 2e-6

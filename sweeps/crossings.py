@@ -172,6 +172,25 @@ def run_one(config, corner, bench, folder, environment):
             "seconds": seconds, "exit": done.returncode, "log": folder / "signoff.log"}
 
 
+def from_folder(name, bench, folder):
+    """A run as run_one returns it, read back from the signoff.log that run_one left in its folder; None
+    where the run left no log. Its time is not kept there."""
+    log = folder / "signoff.log"
+    if not log.is_file():
+        return None
+    head, _, output = log.read_text().partition("\n")
+    status, _, output = output.partition("\n")
+    done = re.fullmatch(r"exit (-?\d+)", status)
+    if not head.startswith("$ signoff sim") or not done:
+        raise SystemExit(f"crossings: {log} is not a log that this script wrote")
+    figures, reason = parse_summary(output, bench, name, folder / "run")
+    if figures is None and not reason:
+        reason = f"signoff exited {done.group(1)}"
+    rows = row_values(folder / "run" / "spec" / "values.csv", name) if figures is not None else {}
+    return {"corner": name, "bench": bench, "figures": figures, "reason": reason, "rows": rows,
+            "seconds": math.nan, "exit": int(done.group(1)), "log": log}
+
+
 def changed_files(status, table):
     """Paths of 'git status --porcelain' lines other than the table's own."""
     return [line[3:] for line in status.splitlines() if line.strip() and line[3:] != table]
@@ -250,7 +269,8 @@ def write_table(path, crossings, benches, specs, runs, partial, state, as_printe
             result = f"failed: {cell(run['reason'])[:300]}"
         else:
             result = f"ran ({len(run['figures'])} figures)"
-        lines.append(f"| {name} | {bench} | {result} | {run['seconds']:.0f} |")
+        seconds = f"{run['seconds']:.0f}" if math.isfinite(run["seconds"]) else "—"
+        lines.append(f"| {name} | {bench} | {result} | {seconds} |")
     lines += ["", f"Rows: {counts['pass']} pass, {counts['miss']} miss, {counts['fail']} not measured; "
               f"runs: {len(runs) - failed} ran, {failed} failed.", ""]
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -265,6 +285,9 @@ def main():
     parser.add_argument("--out", default=OUT, help=f"run folders (default {OUT})")
     parser.add_argument("--table", default=TABLE, help=f"results table (default {TABLE})")
     parser.add_argument("-j", "--jobs", type=int, default=WORKERS, help=f"benches at once (default {WORKERS})")
+    parser.add_argument("--from-folders", metavar="STATE",
+                        help="run nothing: write the table from the run folders that an earlier run left under "
+                             "--out, naming STATE (such as 'commit abc1234') as what they ran on")
     arguments = parser.parse_args()
     if arguments.jobs < 1:
         raise SystemExit("crossings: --jobs must be at least 1")
@@ -294,6 +317,16 @@ def main():
     out = out if out.is_absolute() else ROOT / out
     jobs = [(c["name"], b) for c in crossings for b in benches]
     runs = {}
+    if arguments.from_folders:
+        for name, bench in jobs:
+            run = from_folder(name, bench, out / name / bench)
+            if run is not None:
+                runs[(name, bench)] = run
+        missing = [f"{name} {bench}" for name, bench in jobs if (name, bench) not in runs]
+        if missing:
+            partial.append("read back from the run folders of a run stopped before these finished: "
+                           + ", ".join(missing))
+        jobs = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
         futures = {pool.submit(run_one, CONFIG, name, bench, out / name / bench, environment): (name, bench)
                    for name, bench in jobs}
@@ -305,7 +338,7 @@ def main():
 
     table = Path(arguments.table)
     table = table if table.is_absolute() else ROOT / table
-    state = source_state(arguments.table)
+    state = arguments.from_folders or source_state(arguments.table)
     counts, failed = write_table(table, crossings, benches, specs, runs, "; ".join(partial), state, as_printed,
                                  netlist_text(drawn_cells(CONFIG)))
     print(f"crossings: {counts['pass']} pass, {counts['miss']} miss, {counts['fail']} not measured, "

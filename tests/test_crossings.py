@@ -107,3 +107,16 @@ def test_changed_files_leaves_out_the_table():
     assert crossings.changed_files(status, "doc/crossings.md") == ["cells/gm.sp", "notes.txt"]
     assert crossings.changed_files(" M doc/crossings.md", "doc/crossings.md") == []
     assert crossings.changed_files("", "doc/crossings.md") == []
+
+
+def test_a_run_is_read_back_from_its_folder(tmp_path):
+    folder = tmp_path / "slow_hot" / "tune"
+    folder.mkdir(parents=True)
+    (folder / "signoff.log").write_text("$ signoff sim sweeps/crossings.toml tune --corner slow_hot --out x\nexit 0\n"
+                                        "tune slow_hot: gm_ratio=2.919\nrow tune_ratio, met\n")
+    run = crossings.from_folder("slow_hot", "tune", folder)
+    assert run["figures"] == {"gm_ratio": 2.919} and run["exit"] == 0
+    assert crossings.from_folder("slow_hot", "cmfb", tmp_path / "slow_hot" / "cmfb") is None
+    (folder / "signoff.log").write_text("something else\n")
+    with pytest.raises(SystemExit):
+        crossings.from_folder("slow_hot", "tune", folder)

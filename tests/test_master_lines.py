@@ -140,7 +140,9 @@ def bench_module():
 def test_records_are_the_main_benchs_within_the_first_measurement(range_name):
     main_auto = bench_module()
     parameters = loop.rtl_parameters()
-    when = main_auto.timing(range_name, parameters)
+    # the master's frequency at its first threshold at the warm code, tt (master alone, main_auto bench)
+    master_hz = {"low": 3.61e6, "high": 4.58e6}[range_name]
+    when = main_auto.timing(range_name, parameters, master_hz)
     first = main_auto.RELEASE_S + (parameters["START_CYCLES"] + main_auto.CLOCKS_TO_MEASURE) / main_auto.CLK_HZ
     # two periods of the pass tone on 4096 points at 40 steps a period of the stop tone, as the main bench
     assert when["step"] * main_auto.POINTS == pytest.approx(2 / when["f_pass"])
@@ -149,7 +151,7 @@ def test_records_are_the_main_benchs_within_the_first_measurement(range_name):
     assert when["start"] > first
     # the logic's first decision, K (T1 + T2) into the measurement with T2 > T1, comes after the records
     k = parameters[f"K_{range_name.upper()}"]
-    assert when["stop"] < first + 2 * k / main_auto.MASTER_TT_HZ[range_name]["b1"]
+    assert when["stop"] < first + 2 * k / master_hz
     count = when["switch"] - first
     if main_auto.AROUND_SWITCH[range_name]:
         # a switch as early as at slow still leaves a whole record before it

@@ -2,9 +2,9 @@
 
 # Crossings of the specification's ranges
 
-Ran on the commit befcee5, 2026-12-25 17:05 UTC, gm_core extracted from its layout and the other blocks schematic, without mismatch, loop, main_auto, main, hd3, noise, cutoff, headroom, cm_static, master, cmfb, tune, startup, power, power_auto at each crossing.
+Ran on the commit befcee5, 2026-12-25 17:08 UTC, gm_core extracted from its layout and the other blocks schematic, without mismatch, loop, main_auto, main, hd3, noise, cutoff, headroom, cm_static, master, cmfb, tune, startup, power, power_auto at each crossing.
 
-Partial run: stopped at the end of the session before these runs finished: fast_cold power_auto, typical_low loop, typical_low main_auto, typical_low main, typical_low hd3, typical_low noise, typical_low cutoff, typical_low headroom, typical_low cm_static, typical_low master, typical_low cmfb, typical_low tune, typical_low startup, typical_low power, typical_low power_auto.
+Partial run: read back from the run folders of a run stopped before these finished: fast_cold power_auto, typical_low loop, typical_low main_auto, typical_low main, typical_low hd3, typical_low noise, typical_low cutoff, typical_low headroom, typical_low cm_static, typical_low master, typical_low cmfb, typical_low tune, typical_low startup, typical_low power, typical_low power_auto.
 
 | Crossing | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -328,60 +328,60 @@ Printed by the same runs, with no row of their own.
 
 | Crossing | Bench | Result | Time (s) |
 |---|---|---|---|
-| slow_hot | loop | ran (48 figures) | 444 |
-| slow_hot | main_auto | failed: the command of bench main_auto exited with 1: bench failed: low range: the master ran 1 periods at threshold 2 in the records; see build/crossings/slow_hot/main_auto/run/spec/main_auto/slow_hot/command.log | 451 |
-| slow_hot | main | ran (7 figures) | 286 |
-| slow_hot | hd3 | ran (3 figures) | 244 |
-| slow_hot | noise | ran (19 figures) | 23 |
-| slow_hot | cutoff | ran (23 figures) | 171 |
-| slow_hot | headroom | ran (5 figures) | 32 |
-| slow_hot | cm_static | ran (5 figures) | 78 |
-| slow_hot | master | ran (8 figures) | 17 |
-| slow_hot | cmfb | ran (40 figures) | 61 |
-| slow_hot | tune | ran (3 figures) | 4 |
-| slow_hot | startup | ran (5 figures) | 28 |
-| slow_hot | power | ran (2 figures) | 22 |
-| slow_hot | power_auto | ran (7 figures) | 228 |
-| fast_low_supply | loop | ran (48 figures) | 366 |
-| fast_low_supply | main_auto | ran (80 figures) | 379 |
-| fast_low_supply | main | ran (7 figures) | 191 |
-| fast_low_supply | hd3 | ran (3 figures) | 227 |
-| fast_low_supply | noise | ran (19 figures) | 21 |
-| fast_low_supply | cutoff | ran (23 figures) | 160 |
-| fast_low_supply | headroom | ran (5 figures) | 24 |
-| fast_low_supply | cm_static | ran (5 figures) | 76 |
-| fast_low_supply | master | ran (8 figures) | 17 |
-| fast_low_supply | cmfb | ran (40 figures) | 56 |
-| fast_low_supply | tune | ran (3 figures) | 3 |
-| fast_low_supply | startup | ran (5 figures) | 33 |
-| fast_low_supply | power | ran (2 figures) | 34 |
-| fast_low_supply | power_auto | ran (7 figures) | 267 |
-| fast_cold | loop | failed: the command of bench loop exited with 1: bench failed: loop_low: ngspice ran past 1500 s; see build/crossings/fast_cold/loop/run/spec/loop/fast_cold/command.log | 1516 |
-| fast_cold | main_auto | failed: the command of bench main_auto exited with 1: bench failed: auto_low: ngspice ran past 1500 s; see build/crossings/fast_cold/main_auto/run/spec/main_auto/fast_cold/command.log | 1503 |
-| fast_cold | main | ran (7 figures) | 245 |
-| fast_cold | hd3 | ran (3 figures) | 340 |
-| fast_cold | noise | ran (19 figures) | 53 |
-| fast_cold | cutoff | ran (23 figures) | 287 |
-| fast_cold | headroom | ran (5 figures) | 43 |
-| fast_cold | cm_static | ran (5 figures) | 113 |
-| fast_cold | master | ran (8 figures) | 121 |
-| fast_cold | cmfb | ran (40 figures) | 77 |
-| fast_cold | tune | ran (3 figures) | 4 |
-| fast_cold | startup | ran (5 figures) | 26 |
-| fast_cold | power | ran (2 figures) | 35 |
-| typical_high | loop | ran (48 figures) | 483 |
-| typical_high | main_auto | ran (80 figures) | 458 |
-| typical_high | main | ran (7 figures) | 188 |
-| typical_high | hd3 | ran (3 figures) | 188 |
-| typical_high | noise | ran (19 figures) | 25 |
-| typical_high | cutoff | ran (23 figures) | 203 |
-| typical_high | headroom | ran (5 figures) | 34 |
-| typical_high | cm_static | ran (5 figures) | 95 |
-| typical_high | master | ran (8 figures) | 17 |
-| typical_high | cmfb | ran (40 figures) | 78 |
-| typical_high | tune | ran (3 figures) | 4 |
-| typical_high | startup | ran (5 figures) | 42 |
-| typical_high | power | ran (2 figures) | 30 |
-| typical_high | power_auto | ran (7 figures) | 244 |
+| slow_hot | loop | ran (48 figures) | — |
+| slow_hot | main_auto | failed: the command of bench main_auto exited with 1: bench failed: low range: the master ran 1 periods at threshold 2 in the records; see build/crossings/slow_hot/main_auto/run/spec/main_auto/slow_hot/command.log | — |
+| slow_hot | main | ran (7 figures) | — |
+| slow_hot | hd3 | ran (3 figures) | — |
+| slow_hot | noise | ran (19 figures) | — |
+| slow_hot | cutoff | ran (23 figures) | — |
+| slow_hot | headroom | ran (5 figures) | — |
+| slow_hot | cm_static | ran (5 figures) | — |
+| slow_hot | master | ran (8 figures) | — |
+| slow_hot | cmfb | ran (40 figures) | — |
+| slow_hot | tune | ran (3 figures) | — |
+| slow_hot | startup | ran (5 figures) | — |
+| slow_hot | power | ran (2 figures) | — |
+| slow_hot | power_auto | ran (7 figures) | — |
+| fast_low_supply | loop | ran (48 figures) | — |
+| fast_low_supply | main_auto | ran (80 figures) | — |
+| fast_low_supply | main | ran (7 figures) | — |
+| fast_low_supply | hd3 | ran (3 figures) | — |
+| fast_low_supply | noise | ran (19 figures) | — |
+| fast_low_supply | cutoff | ran (23 figures) | — |
+| fast_low_supply | headroom | ran (5 figures) | — |
+| fast_low_supply | cm_static | ran (5 figures) | — |
+| fast_low_supply | master | ran (8 figures) | — |
+| fast_low_supply | cmfb | ran (40 figures) | — |
+| fast_low_supply | tune | ran (3 figures) | — |
+| fast_low_supply | startup | ran (5 figures) | — |
+| fast_low_supply | power | ran (2 figures) | — |
+| fast_low_supply | power_auto | ran (7 figures) | — |
+| fast_cold | loop | failed: the command of bench loop exited with 1: bench failed: loop_low: ngspice ran past 1500 s; see build/crossings/fast_cold/loop/run/spec/loop/fast_cold/command.log | — |
+| fast_cold | main_auto | failed: the command of bench main_auto exited with 1: bench failed: auto_low: ngspice ran past 1500 s; see build/crossings/fast_cold/main_auto/run/spec/main_auto/fast_cold/command.log | — |
+| fast_cold | main | ran (7 figures) | — |
+| fast_cold | hd3 | ran (3 figures) | — |
+| fast_cold | noise | ran (19 figures) | — |
+| fast_cold | cutoff | ran (23 figures) | — |
+| fast_cold | headroom | ran (5 figures) | — |
+| fast_cold | cm_static | ran (5 figures) | — |
+| fast_cold | master | ran (8 figures) | — |
+| fast_cold | cmfb | ran (40 figures) | — |
+| fast_cold | tune | ran (3 figures) | — |
+| fast_cold | startup | ran (5 figures) | — |
+| fast_cold | power | ran (2 figures) | — |
+| typical_high | loop | ran (48 figures) | — |
+| typical_high | main_auto | ran (80 figures) | — |
+| typical_high | main | ran (7 figures) | — |
+| typical_high | hd3 | ran (3 figures) | — |
+| typical_high | noise | ran (19 figures) | — |
+| typical_high | cutoff | ran (23 figures) | — |
+| typical_high | headroom | ran (5 figures) | — |
+| typical_high | cm_static | ran (5 figures) | — |
+| typical_high | master | ran (8 figures) | — |
+| typical_high | cmfb | ran (40 figures) | — |
+| typical_high | tune | ran (3 figures) | — |
+| typical_high | startup | ran (5 figures) | — |
+| typical_high | power | ran (2 figures) | — |
+| typical_high | power_auto | ran (7 figures) | — |
 
 Rows: 66 pass, 1 miss, 5 not measured; runs: 52 ran, 3 failed.

@@ -151,7 +151,7 @@ power_auto, the supply power in automatic mode in the high range with the master
 
 ### The whole filter in automatic mode
 
-The main_auto bench runs the top cell, the filter with its master and tune_logic.sv in Icarus, in one transient from a warm start at the codes the loop holds at tt (16 low, 32 high), with the main bench's two tones (f_c/10 and 5 f_c, 37.5 mV peak a side) and the main bench's record (two periods of the pass tone on 4096 points, read on exact bins). The logic waits 20 µs after the reset's release, then measures the master at the warm code: K periods at the first threshold, the switch, K periods at the second, then its first decision. In the low range the transient runs past the threshold switch and three records are read, one ending at the switch, one centred on it and one starting at it; in the high range one record lies early in the measurement, at the first threshold, because records around its switch took 536 s of CPU at tt. Neither range reaches the logic's first decision, about 175 µs after the release, which would cost 800 to 1100 s of CPU a range (4.5 to 5.5 s a microsecond outside the records); at a warm code that decision measures a neighbour first in any case. A code move, an unexpected threshold change, a stopped master, a step above the records' bound or a record that drifts by more than 0.1 dB fails the bench rather than giving a figure.
+The main_auto bench runs the top cell, the filter with its master and tune_logic.sv in Icarus, in one transient from a warm start at the codes the loop holds at tt (16 low, 32 high), with the main bench's two tones (f_c/10 and 5 f_c, 37.5 mV peak a side) and the main bench's record (two periods of the pass tone on 4096 points, read on exact bins). The logic waits 20 µs after the reset's release, then measures the master at the warm code: K periods at the first threshold, the switch, K periods at the second, then its first decision. In the low range the transient runs past the threshold switch and three records are read, one ending at the switch, one centred on it and one starting at it; in the high range one record lies early in the measurement, at the first threshold, because records around its switch took 536 s of CPU at tt. The switch is placed from the master's frequency at the warm code, simulated first on the tune part alone at the corner (F41). Neither range reaches the logic's first decision, about 175 µs after the release, which would cost 800 to 1100 s of CPU a range (4.5 to 5.5 s a microsecond outside the records); at a warm code that decision measures a neighbour first in any case. A code move, an unexpected threshold change, a stopped master, a step above the records' bound or a record that drifts by more than 0.1 dB fails the bench rather than giving a figure.
 
 The main bench's bound of 40 steps a period of the stop tone holds only inside the records, through a Verilog-A device whose $bound_step tightens the step there (benches/step_bound.va); outside them the loop's 5 ns bound holds, the stop tone starts 2 µs before the first record, and the bench runs on KLU, about 1.25 times faster than the default solver here. Every step inside the records is checked against the bound. With the master off (sweeps/main_auto_control.toml, manual mode) the same deck gives 28.8952 and 36.7908 dB, the main bench's figures to four decimals.
 
@@ -313,7 +313,7 @@ The 30-sample row at tt measured σ = 6.67 mV against the breakdown's 7.03 mV; t
 
 The runs that CI does not make are recorded in doc/runs.md with their commands and commits, superseded runs included; the crossings' table is doc/crossings.md.
 
-- `make crossings` on commit befcee5, every transistor bench, stopped before typical_low and fast_cold's power_auto finished (doc/crossings.md): 66 row figures pass and one misses, loop_cutoff_high at 6.19% at the slow, hot crossing (code 52); the loop and main_auto ran past the 1500 s wall-time limit of one ngspice run at fast_cold with eight runs on eight cores, and main_auto failed at slow_hot because it places its records by the tt master's frequency; HD3 misses its stretch goal at fast_cold (−43.3 dBc, F40). The bench plumbing's run limit is in seconds of wall time, which the load moves; a limit by steps is open (signoff/pending).
+- `make crossings` on commit befcee5, every transistor bench, stopped before typical_low and fast_cold's power_auto finished (doc/crossings.md): 66 row figures pass and one misses, loop_cutoff_high at 6.19% at the slow, hot crossing (code 52); the loop and main_auto ran past the 1500 s wall-time limit of one ngspice run at fast_cold with eight runs on eight cores, and main_auto failed at slow_hot because it placed its records by a master frequency typed in from tt (since mended, F41, 32.96 dB there in a single run); HD3 misses its stretch goal at fast_cold (−43.3 dBc, F40). The bench plumbing's run limit is in seconds of wall time, which the load moves; a limit by steps is open (signoff/pending).
 - `make crossings` on commit b3289cc (the circuit and layout of 2887567), gm_core extracted: all 50 row figures pass at the five crossings; q_high is 0.671 to 0.756, cmfb_pm at least 61.9°, tune_ratio at least 2.58 (fast, 1.71 V, 85 C), power_up at most 12.8 mV. The straight slaves are 34.6 mV from triode at code 63 at the fast, 1.71 V crossing (F31), and the static common-mode error is 15.9 mV at the slow, hot crossing (F23).
 - `make headroom` on commit 2887567, gm_core extracted: at slow every device is at least 133.4 mV out of triode at the code in use (15) and 50.5 mV at code 63.
 - On commit 69a2b10, schematic, not yet repeated on the drawn core: `make offset300` gave −21.30 / +21.13 mV (mean −0.08, σ 7.07 mV) over 300 samples at tt, and `make offset_slow` (slow corner, its own codes 15 to 18) −24.77 / +21.55 mV, σ 7.72 mV, both met. On the drawn core the offset figure is CI's, 30 samples at tt: −16.8 / +18.1 mV (commit 2887567).
@@ -388,6 +388,7 @@ The runs that CI does not make are recorded in doc/runs.md with their commands a
 | F38 | `.ci/run` on fd45ef7 in a fresh clone took 46 minutes of wall time on 8 cores (224 CPU-minutes), against the 30 minutes CI is held to; the rows took 27 minutes and the planted faults 19 more | Each ngspice session of the filter spends about 15 s setting up the kit's devices before its first analysis, and an operating point takes about 2 s. Every bench that needed the code swept all 64 codes in one session and its neighbours in another, the offset bench made three sessions a sample, the startup bench ran 66 operating points after its transient for a figure no row judges, and signoff runs a fault's corners one after another, so the R_T fault's model bench, two full searches a corner, ran 19 minutes after the rows had finished | The code search bisects in one ngspice session held open in pipe mode (the two ends, six halvings, then a fine sweep of the nearest code and its neighbours: 11 operating points in place of 67); the cutoff bench still sweeps every code, in the same session as its fine sweep; the offset bench reads its operating point in its search's session; the model bench runs its two ranges side by side; the static common-mode sweep is a deck of its own, cm_static, which `make crossings` runs. At tt each bench repeats the CI's figures exactly (main, cutoff, model, startup and cm_static, and the offset bench's first three samples), and a search takes about 29 s in place of 120 to 150 (single benches alone on commit 14162ef: main 4.6 minutes, model 1.2, cutoff 3.5, offset 28 s a sample). The CI that closes the loop's in-use work gives the new total |
 | F39 | The first bench on a pipe-mode session hung after its first batch of commands | Into a pipe, ngspice holds its output back until it reads later input, so the marker echoed at the end of a batch never arrived | ngspice's output goes to a pseudo-terminal, where it is line-buffered; a batch's end is then seen as soon as it is written |
 | F40 | HD3 is −43.3 dBc at the fast, cold crossing at its code in use, 6, against the −46 dBc stretch goal; the −40 dBc row is met (`signoff sim sweeps/crossings.toml hd3 --corner fast_cold`, circuit of fd45ef7) | The input pair compresses by 1.49% at full scale (0.59 I_B peak, R_S 15% low and cold), and at code 6 the unbalanced mirrors' expansion, which grows with R_T·I_T, cancels only 0.26 pp of it; the CMFB split adds 0.41 pp | Open, listed in signoff/pending; candidates in "HD3 at low tune codes" |
+| F41 | main_auto failed at the slow, hot crossing: one period of the master at the second threshold in its records (`make crossings` on befcee5) | The bench placed the logic's threshold switch from the master's frequency typed in from tt, with 12% of spread for a slower master; at code 16 at slow_hot the master runs at 2.84 MHz against 3.61 at tt, 21% slower, so the switch came after the records | The bench first runs the tune part alone at the warm code at the corner (the long records' master deck, 64 periods, about 18 s) and places the switch from that frequency: the switch then comes 0.18 µs (tt) and 0.15 µs (slow_hot) after the prediction, and function_auto is 28.89 dB at tt, unchanged, and 32.96 dB at slow_hot (`signoff sim signoff/sabrel.toml main_auto --corner tt`, `signoff sim sweeps/crossings.toml main_auto --corner slow_hot`, work tree of 5e2866d) |
 
 ## Open items
 

@@ -105,6 +105,8 @@ Before its three entries went into the configuration, the patch tests/faults/rt_
 | slow | 27.778 / 27.778 / 27.779 dB | 33.733 dB | −72.5 dBc (f_stop − 2f0) | 357 / 176 s | met |
 | fast | 28.341 / 28.341 / 28.342 dB | 37.849 dB | −77.0 dBc (f_stop − 2f0) | 461 / 200 s | met |
 | tt, master off | 28.8952 dB | 36.7908 dB | −136.5 dBc at f_stop − 2f0 | | equals the main bench |
+| tt, the switch placed from the master simulated alone at the corner (work tree of 5e2866d) | 28.892 dB | 36.789 dB | −72.6 dBc | 340 s low | met, unchanged; switch 0.18 µs after the prediction |
+| slow_hot crossing, the same (`signoff sim sweeps/crossings.toml main_auto --corner slow_hot`) | 32.96 dB (the lowest record) | 42.49 dB | −85.1 dBc | 317 s low | met; it had failed in make crossings on befcee5 (F41) |
 
 ## HD3 at low tune codes
 
