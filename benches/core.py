@@ -25,6 +25,7 @@ def deck(setting, code, body_control):
                       ".options sparse",
                       ".control",
                       "set num_threads=1",
+                      bench.stop_limit(),
                       body_control,
                       ".endc",
                       ".end", ""])

@@ -39,7 +39,8 @@ def tune_drops(setting):
 
 
 def control_block(control):
-    return "\n".join([".options sparse", ".control", "set num_threads=1", control, ".endc", ".end", ""])
+    return "\n".join([".options sparse", ".control", "set num_threads=1", bench.stop_limit(), control, ".endc",
+                      ".end", ""])
 
 
 def core_deck(setting, title, code, control):

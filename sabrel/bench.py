@@ -20,7 +20,15 @@ TARGET_HZ = {"low": 2.0e6, "high": 10.0e6}
 RANGE_LEVEL = {"low": 0, "high": 1}
 SOURCE_OHMS = 1000
 LOAD_FARADS = 0.2e-12
-RUN_LIMIT_S = 1500
+# the limit of one analysis, in accepted time points, set by ngspice's "stop after": a count, which the
+# machine's load does not move. The longest run, the loop bench's 1.5 ms at its 5 ns step bound, needs
+# about 300,000 points with the clock's; its lock at tt took about 140,000 (CI of 17218a3)
+POINT_LIMIT = 1_000_000
+# what ngspice prints when that limit is reached; a "stop when" of a bench prints its own condition
+# an error, an abort, a singular matrix, a step too small, a failed convergence, or a stop that could not be set
+BAD_OUTPUT = re.compile(r"\berror\b|\baborted\b|singular matrix|timestep too small|no convergence|"
+                        r"stopping is not possible", re.IGNORECASE)
+LIMIT_MET = re.compile(r"condition met: stop\s+after\s+\d+", re.IGNORECASE)
 
 # Manual mode as the loop logic sets it: the code pins pass to the tune DAC and the master is off. The
 # logic runs in ngspice only within a transient (d_cosim gives no operating point), so the benches that
@@ -207,6 +215,7 @@ def deck(setting, title, body, control, osdi=()):
                       body,
                       ".control",
                       "set num_threads=1",
+                      stop_limit(),
                       control,
                       ".endc",
                       ".end", ""])
@@ -216,29 +225,36 @@ def alter_code(code, vdd):
     return "\n".join(f"alter vcode{bit} dc = {value * vdd}" for bit, value in enumerate(code_bits(code)))
 
 
+def stop_limit():
+    """The control line that stops an analysis at POINT_LIMIT time points."""
+    return f"stop after {POINT_LIMIT}"
+
+
+def past_limit(name, output, log):
+    """Fail if an analysis reached POINT_LIMIT time points."""
+    if LIMIT_MET.search(output):
+        raise MeasureError(f"{name}: an analysis ran past {POINT_LIMIT} time points, see {log}")
+
+
 def run(setting, name, text):
-    """Run one deck in the run folder; any ngspice error or abort is a failure."""
+    """Run one deck in the run folder; any ngspice error or abort is a failure, as is an analysis past
+    POINT_LIMIT time points (deck() sets it). No limit in seconds: signoff's own time-out of the bench
+    stands over a run that hangs."""
     path = setting.folder / f"{name}.sp"
     log = setting.folder / f"{name}.log"
     path.write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=setting.folder, capture_output=True,
-                              text=True, timeout=RUN_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise MeasureError(f"{name}: ngspice ran past {RUN_LIMIT_S} s")
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=setting.folder, capture_output=True, text=True)
     output = done.stdout + done.stderr
     log.write_text(output)
     if done.returncode != 0:
         raise MeasureError(f"{name}: ngspice exited {done.returncode}, see {log}")
-    bad = [line for line in output.splitlines()
-           if re.search(r"\berror\b|\baborted\b|singular matrix|timestep too small|no convergence",
-                        line, re.IGNORECASE)]
+    past_limit(name, output, log)
+    bad = [line for line in output.splitlines() if BAD_OUTPUT.search(line)]
     if bad:
         raise MeasureError(f"{name}: ngspice reported '{bad[0].strip()}', see {log}")
     return output
 
 
-BAD_OUTPUT = re.compile(r"\berror\b|\baborted\b|singular matrix|timestep too small|no convergence", re.IGNORECASE)
 PROMPT = re.compile(r"^ngspice \d+ -> ")
 
 
@@ -249,8 +265,8 @@ class Session:
     ngspice's output goes to a pseudo-terminal, where its output is line-buffered: into a pipe it is held
     back until later input, and a batch's end could not be seen. Each batch ends with an echoed marker,
     and its output is checked as run() checks a whole run: an error, an abort, a singular matrix, a step
-    too small or a failed convergence is a failure, as are an exit before the marker, a batch past
-    RUN_LIMIT_S and a non-zero exit at the end. The log holds the whole exchange."""
+    too small or a failed convergence is a failure, as are an exit before the marker, an analysis past
+    POINT_LIMIT time points and a non-zero exit at the end. The log holds the whole exchange."""
 
     def __init__(self, setting, name, title, body):
         self.setting, self.name, self.batches = setting, name, 0
@@ -266,15 +282,18 @@ class Session:
         finally:
             os.close(slave)
         try:
-            self.do(["set num_threads=1", f"source {path.name}"])
+            # a stop is set on a loaded circuit, so after the source
+            self.do(["set num_threads=1", f"source {path.name}", stop_limit()])
         except BaseException:
             self.kill()
             raise
 
-    def read_lines(self, limit):
-        """(lines, ended): whole lines that ngspice has written, waiting until limit (monotonic seconds)
-        for output, and whether its output has ended; None on reaching the limit."""
-        ready, _, _ = select.select([self.terminal], [], [], max(limit - time.monotonic(), 0))
+    def read_lines(self, limit=None):
+        """(lines, ended): whole lines that ngspice has written, waiting for output until limit (monotonic
+        seconds) or, with none, until there is some, and whether its output has ended; None on reaching
+        the limit."""
+        wait = None if limit is None else max(limit - time.monotonic(), 0)
+        ready, _, _ = select.select([self.terminal], [], [], wait)
         if not ready:
             return None
         try:
@@ -293,14 +312,9 @@ class Session:
         marker = f"sabrel_batch_{self.batches}_done"
         self.process.stdin.write("\n".join(commands) + f"\necho {marker}\n")
         self.process.stdin.flush()
-        limit = time.monotonic() + RUN_LIMIT_S
         lines = []
         while True:
-            read = self.read_lines(limit)
-            if read is None:
-                self.flush_log()
-                raise MeasureError(f"{self.name}: a batch ran past {RUN_LIMIT_S} s, see {self.log_path}")
-            got, ended = read
+            got, ended = self.read_lines()
             if ended:
                 self.flush_log()
                 raise MeasureError(f"{self.name}: ngspice ended in batch {self.batches}, see {self.log_path}")
@@ -314,6 +328,9 @@ class Session:
         if bad:
             self.flush_log()
             raise MeasureError(f"{self.name}: ngspice reported '{bad[0].strip()}', see {self.log_path}")
+        if LIMIT_MET.search(output):
+            self.flush_log()
+        past_limit(self.name, output, self.log_path)
         return output
 
     def flush_log(self):

@@ -3,6 +3,7 @@
 through signoff sim and write doc/loop_records.md from the run folders. A run of fewer conditions or samples
 than the record's writes its table under build/ instead, so that a partial run never stands as the record."""
 import argparse
+import concurrent.futures
 import datetime
 import json
 import math
@@ -365,11 +366,13 @@ def main():
                 made = simulate(["loop", "--corner", ",".join(LOOP_CORNERS)], out / "loop")
                 status |= made["exit"] != 0
         else:
-            made = simulate(["loop_mismatch", "--corner", "tt"], out / "mismatch_nominal")
-            status |= made["exit"] != 0
-            made = simulate(["loop_mismatch", "--corner", "tt", "--samples", str(arguments.samples),
-                             "-j", str(arguments.jobs)], out / "mismatch")
-            status |= made["exit"] != 0
+            # the reference without mismatch runs beside the samples, as one more job
+            with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+                reference = pool.submit(simulate, ["loop_mismatch", "--corner", "tt"], out / "mismatch_nominal")
+                drawn = pool.submit(simulate, ["loop_mismatch", "--corner", "tt", "--samples", str(arguments.samples),
+                                               "-j", str(arguments.jobs)], out / "mismatch")
+                for made in (reference.result(), drawn.result()):
+                    status |= made["exit"] != 0
     try:
         if arguments.record == "temps":
             lines, failed = temps_section(out, conditions, not arguments.no_loop)

@@ -43,7 +43,7 @@ def test_temps_section_judges_each_condition_and_the_logic(tmp_path):
     run_folder(tmp_path, "loop", "loop", "tt_cold",
                {"low_code": 14, "high_code": 23, "low_signed_error_pct": 1.0, "high_signed_error_pct": -2.0,
                 "low_lock_us": 400, "high_lock_us": 500})
-    run_folder(tmp_path, "loop", "loop", "tt_hot", failure="ngspice ran past 1500 s")
+    run_folder(tmp_path, "loop", "loop", "tt_hot", failure="loop_low: an analysis ran past 1000000 time points")
     lines, failed = loop_records.temps_section(tmp_path, ["tt_cold", "tt_hot", "tt"], True)
     text = "\n".join(lines)
     assert "high range at tt, 1.8 V, −40 C (-3.40%)" in text
