@@ -60,10 +60,13 @@ headroom: setup layout
 offset300: setup layout
 	signoff sim $(CONFIG) offset --corner tt --samples 300 -j $(JOBS) --out build/signoff/offset300
 
-.PHONY: offset_shares offset_slow loop_targets
+.PHONY: offset_shares offset_slow loop_targets master_shares
 
 offset_shares: setup layout
 	signoff sim $(CONFIG) offset_shares --corner tt --out build/signoff/offset_shares
+
+master_shares: setup layout
+	signoff sim $(CONFIG) master_shares --corner tt --out build/signoff/master_shares
 
 loop_targets: setup layout
 	signoff sim $(CONFIG) loop_targets --corner tt --out build/signoff/loop_targets
