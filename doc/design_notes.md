@@ -182,7 +182,28 @@ Without mismatch the high range lands at code 21 at −40 C with a master term o
 | ss, 1.71 V, 85 C, passives high | 27, −1.57% | 52, +6.18% |
 | fast (ff, 1.89 V, 85 C, passives low) | 15, +1.25% | 32, +0.79% |
 
-The low range holds within 2.3% at every condition run; the high range follows its master term (−5.37% at tt, −40 C, +4.11% at 85 C, +6.19% at the slow process hot), the code dependence of f_c/(Gm/C_M) that the high-range work on the cores' excess phase takes on. At slow the rule repeats the loop bench's codes and errors (14 and 26; 2.30 and 5.72%); at fast the rule picks 15 in the low range where the loop bench in CI held 14 (1.07%), the target lying near the middle of the two codes. Two samples are not the record: a sample costs about 45 CPU-minutes (three temperatures, the master at about 45 s a code, the filter's sweep about 4.4 minutes a temperature, most of it the operating point at each code), so the 30 samples take about 24 CPU-hours and have not been run. The master's mismatch is not yet split by part (the comparators' gain match, the V_R taps and the master's core).
+The low range holds within 2.3% at every condition run; the high range follows its master term (−5.37% at tt, −40 C, +4.11% at 85 C, +6.19% at the slow process hot), the code dependence of f_c/(Gm/C_M) that the high-range work on the cores' excess phase takes on. At slow the rule repeats the loop bench's codes and errors (14 and 26; 2.30 and 5.72%); at fast the rule picks 15 in the low range where the loop bench in CI held 14 (1.07%), the target lying near the middle of the two codes. Two samples are not the record: a sample costs about 45 CPU-minutes (three temperatures, the master at about 45 s a code, the filter's sweep about 4.4 minutes a temperature, most of it the operating point at each code), so the 30 samples take about 24 CPU-hours. The master's mismatch by part is in the next section.
+
+### The master against the filter under mismatch, by part
+
+The loop sets the code where D meets its target, and D = K·(T2 − T1)·f_clk with T2 − T1 = 2·C_M·(R2 + R4)/(Gm·R3): the chopper drives the core with the voltage across R3, the string's middle segment, and the thresholds add R2 and R4 at β2 (cell tune_master). So, to first order, mismatch moves the filter's cutoff at the loop's code by ln((R2 + R4)/R3) + ln C_M − ln Gm_master − Σ_k w_k ln Gm_k, with w_k = d ln f_c / d ln Gm_k of the filter's four cores. The master_shares bench (`make master_shares`, commit af448f3, nominal circuit at tt, gm_core extracted) measures one core's Gm at 1 kHz in the core bench's fixture with each of its 138 kit MOSFETs moved by +1σ of its threshold draw and each of its 10 poly resistors' head and body moved by +1σ of the kit's mismatch terms (sw_mm 0.0206/√(w·l) for the body and 0.063/√w for the head), and the filter's weights from the R_S head moved in each core in turn; the string and C_M come from the kit's coefficients and the equation above, not from a simulation of each part. It is linear and first-order: the DAC and bias, which the master shares with the filter, and the filter's own capacitors are not moved.
+
+| Part, one σ of the loop's cutoff error | Low range, code 16 | High range, code 32 |
+|---|---|---|
+| Filter weights w_k of xg1 / xg2 / xg3 / xg4 | 0.00 / +1.07 / −1.07 / +1.08 | 0.00 / +1.80 / −2.03 / +1.88 |
+| A core part's factor √(1 + Σ w_k²) (master's core and four filter cores) | 2.11 | 3.44 |
+| R_S, heads and bodies (2 res_high_po_0p69, l = 4.1) | 1.26% | 2.07% |
+| Master's string, (R2 + R4)/R3 (three res_high_po_1p41, l = 4.2, 1.17% each) | 1.43% | 1.43% |
+| Cross mirrors, diodes and outputs | 0.91% | 1.30% |
+| CMFB devices | 0.83% | 0.58% |
+| NMOS masters and slaves | 0.96% | 1.10% |
+| R_T, tune sources and sinks, tails, cascodes, pair, CMFB resistors | 0.37% | 0.70% |
+| Master's C_M (two MIM halves of 34.1 µm square) | 0.01% | 0.01% |
+| Total | 2.50% | 3.17% |
+
+The cores give 2.05% (low) and 2.82% (high), one core's Gm alone 0.97% and 0.82% σ; with the weights the filter's own cutoff spreads by 1.80% and 2.70% at a fixed code, against the 24-sample Monte Carlo of the plan's section "The tuning loop", 1.56% and 2.62% (with the DAC and bias, which move the cores together). The CMFB's share is the least certain: a CMFB MOSFET moved in xg4, whose CMFB holds node B, moves the cutoff with a weight of −0.15 where the R_S head gives +1.08, so its effect is not through Gm alone.
+
+Where the plan was wrong (master_shares on af448f3). The plan put the master against the filter at 1.2 to 1.5% σ, one core's Gm spread of 1.17% less the DAC and bias that both share. It left out two terms. The filter's own cores add to the master's: three of the four cores set f_c through f0 and Q with weights near ±1 in the low range and ±1.8 to 2.0 in the high range, where the cores' excess phase raises Q's sensitivity (the damping core xg3 enters through Q alone, with the sign opposite to xg2 and xg4), so the filter's core mismatch is 1.9 and 3.3 times one core's. And the master's reference string, whose three 1.25 kΩ segments are 1.41 µm wide and only 4.2 µm long, so the head term (6.3%/√1.41 on 221 Ω of 1247) makes each 1.17%: 1.43% on D. At 3σ the master against the filter is then 7.5% (low) and 9.5% (high), against the trim's ±4% (16 steps of 0.5%); the two samples' master terms, +3.49 and −3.94% (low) and +5.43 and −6.07% (high), are 1.4 to 1.9σ on these figures, and both trims went to an end of the range. The levers, for later work: the string's segments wider and longer (a res_high_po_5p73 segment of the same resistance cuts the head term about fourfold), R_S of a wider resistor at the same resistance (its head term falls as 1/√w), and a trim range that covers 3σ.
 
 ## HD3 at low tune codes
 
@@ -299,7 +320,7 @@ The 30-sample row at tt measured σ = 6.67 mV against the breakdown's 7.03 mV; t
 - Tuning loop. The master as built adds about −1% to the ideal master's error at slow in the low range (−1.95% against −1.2 to +1.0%), and it draws 0.93 mW at code 63 rather than 0.8 ("The tuning loop").
 - D5, unsegmented sinks. The review found long unsegmented sinks leaving saturation at fast, code 63. The 8/4 sink at I_T(63) = 37 µA keeps 123.9 mV above V_DSsat at fast, code 63, and 337.5 mV at slow (headroom bench at fast and slow, commit 69a2b10). The device that did leave saturation was the DAC's PMOS copy that feeds the sink diode, at the 1.71 V, hot crossings (F22).
 - Linearity against the code. The specification and the paper's section 5 expect distortion to rise with I_T. With a degenerated pair that compresses at 0.5 to 0.6 I_B, the core is least linear at code 0 and most linear at code 63, because the mirrors' expansion, which grows with R_T·I_T, cancels the pair's compression; and the full-scale peak signal current passes the plan's 0.5 I_B wherever R_S runs low (0.55 I_B at typical_low, 0.59 at fast_cold; hd3_core bench, "HD3 at low tune codes").
-- The master against the filter under mismatch. The plan put its σ at 1.2 to 1.5% of f_c after the shared bias and DAC. Two samples of loop_mismatch gave master terms of +3.49 and −3.94% (low) and +5.43 and −6.07% (high) at trim 8, 27 C, and both trims went to an end of their ±4% range; two samples are not a σ, and the 30-sample record is still to run ("The long records").
+- The master against the filter under mismatch. The plan put its σ at 1.2 to 1.5% of f_c after the shared bias and DAC. The master_shares bench (af448f3) puts it at 2.50% (low, code 16) and 3.17% (high, code 32) at tt: the filter's own cores add to the master's with weights near ±1 (low) and ±2 (high) on three of them, and the master's reference string adds 1.43% that the plan did not count ("The master against the filter under mismatch, by part").
 
 ## Departures from the plan
 

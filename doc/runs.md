@@ -124,6 +124,14 @@ On the circuit of fd45ef7 (the circuit since), gm_core extracted, outside CI. Th
 
 Single benches alone at tt on commit 14162ef, against the CI of fd45ef7 (design notes F38): main, cutoff, model, startup and cm_static repeat the CI's figures exactly, and the offset bench's first three samples (`--samples 3`) repeat 4.264, −6.3767 and 3.9008 mV. Wall time alone: main 4.6 minutes, cutoff 3.5, model 1.2, offset 28 s a sample; `make` (the three typical benches side by side) 5.5 minutes. The model bench's relation held to n ≥ 1 (`signoff sim signoff/sabrel.toml model --corner C`, same commit): at fast n = 1, x_m 0.609, theta 5.06 /V, misfit 1.16% against the free fit's 0.45%; at tt and slow the free fit's n is above 1 and unchanged. The planted R_T fault's model bench with the search's fallback (scratch copy with the patch, commit 3b683e3's bench): model_agreement 68.6% tt, 45.9% slow, 158.7% fast, about 1.5 minutes a corner.
 
+## The master against the filter under mismatch, by part
+
+`make master_shares` (`signoff sim signoff/sabrel.toml master_shares --corner tt`), nominal circuit, gm_core extracted, other blocks schematic: one core's Gm with each kit MOSFET and each poly resistor's head and body moved by one σ of its kit draw, the filter's weights on each core's Gm, the master's string and C_M from its equation and the kit's coefficients. Its table is in the design notes ("The master against the filter under mismatch, by part").
+
+| Commit | Low range, code 16 | High range, code 32 | Largest parts | CPU | Status |
+|---|---|---|---|---|---|
+| af448f3 | 2.50% σ (cores 2.05, string 1.43) | 3.17% σ (cores 2.82, string 1.43) | R_S heads and bodies, the master's string, the cross mirrors | not timed | first-order estimate; kept |
+
 ## The tuning loop's long records
 
 `make loop_temps` and `make loop_mismatch` (sweeps/loop_records.py with sweeps/loop_records.toml; gm_core extracted, other blocks schematic) write doc/loop_records.md; a partial run writes its table under build/loop_records/.
