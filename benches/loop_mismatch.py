@@ -15,6 +15,11 @@ from sabrel.errors import MeasureError
 TEMPS = {"room": 27.0, "cold": -40.0, "hot": 85.0}
 RANGES = ("low", "high")
 ROUNDS = 8
+# periods averaged at each threshold: half the temperature record's 64, which halves the master's time, the
+# larger part of a sample's (about 45 CPU-minutes with 64); the count noise grows by sqrt(2), from about 1.8
+# and 2.6 counts to 2.5 and 3.7 (0.25 and 0.35% of f_c at tt), against the record's 3% and the several
+# per cent it spreads
+PERIODS = 32
 
 
 def sample(setting):
@@ -51,7 +56,7 @@ def measure(setting):
     core_difference = []
     for label, moved in settings.items():
         fc[label], references[label], core_draws[label], cpu = static.cutoffs(moved, tune, core)
-        masters[label] = static.Master(moved, references[label], tune)
+        masters[label] = static.Master(moved, references[label], tune, PERIODS)
         ac_cpu += cpu
         # one sample holds one draw at every temperature: the whole tune part and the filter's first core
         # read alike
@@ -71,7 +76,7 @@ def measure(setting):
     targets = {(name, trimmed): loop_rule.effective_target(n, trim if trimmed else records.NO_TRIM, step)
                for name, (k, n, step) in ranges.items() for trimmed in (True, False)}
 
-    figures = {"seed": seed, "trim": trim}
+    figures = {"seed": seed, "trim": trim, "periods": PERIODS}
     for label, master in masters.items():
         if label != "room":
             # the room's master code, moved by the filter's own move with temperature
@@ -87,7 +92,7 @@ def measure(setting):
         picks = static.settle(master, [(ranges[name][0], targets[(name, trimmed)]) for name, trimmed in jobs], shift)
         for (name, trimmed), code in zip(jobs, picks):
             k = ranges[name][0]
-            d, noise = static.counts(master.periods, k)
+            d, noise = static.counts(master.periods, k, PERIODS)
             found = records.terms(d, fc[label][name], targets[(name, trimmed)], bench.TARGET_HZ[name], code)
             prefix = f"{label}_{name}" + ("" if trimmed else "_untrimmed")
             figures[f"{prefix}_code"] = code

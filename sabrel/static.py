@@ -136,9 +136,9 @@ def cutoffs(setting, tune, core):
     return fc, record, draws.read(output, FILTER_CORE, core), cpu
 
 
-def master_deck(setting, stretch):
+def master_deck(setting, stretch, count=PERIODS):
     vdd = setting.vdd
-    switch = ENABLE_S + SETTLE_S + PERIODS * PERIOD_LIMIT_S[0] * stretch
+    switch = ENABLE_S + SETTLE_S + count * PERIOD_LIMIT_S[0] * stretch
     lines = [f"vdd vdd 0 {vdd}", "iref vdd iref 10u"]
     lines += [f"vtc{bit} tc{bit} 0 0" for bit in range(6)]
     lines += [f"ven master_en 0 pwl(0 0 {ENABLE_S:g} 0 {ENABLE_S + 1e-9:g} {vdd})",
@@ -151,14 +151,15 @@ def master_deck(setting, stretch):
     return "\n".join(lines), switch
 
 
-def master_codes(setting, codes, tag, tune, stretch=1.0):
-    """The master alone at each code in one session: the mean periods at beta1 and beta2 and their spread.
+def master_codes(setting, codes, tag, tune, stretch=1.0, count=PERIODS):
+    """The master alone at each code in one session: the mean of count periods at beta1 and at beta2, and
+    the spread of the single periods.
 
     Returns the codes measured, the codes whose periods did not fit their window, the session's record
     and its cpu time."""
     vdd = setting.vdd
-    body, switch = master_deck(setting, stretch)
-    end = switch + SETTLE_S + PERIODS * PERIOD_LIMIT_S[1] * stretch
+    body, switch = master_deck(setting, stretch, count)
+    end = switch + SETTLE_S + count * PERIOD_LIMIT_S[1] * stretch
     data = setting.folder / f"master_{setting.label}_{tag}.txt"
     data.unlink(missing_ok=True)
     control = ["set wr_vecnames", "set wr_singlescale", "set appendwrite",
@@ -177,8 +178,8 @@ def master_codes(setting, codes, tag, tune, stretch=1.0):
     for code, block in zip(codes, blocks):
         edges = loop.rising_edges(block["time"], block["v(osc)"], vdd / 2)
         try:
-            t1, spread1 = records.periods(edges, ENABLE_S + SETTLE_S, switch, PERIODS)
-            t2, spread2 = records.periods(edges, switch + SETTLE_S, end, PERIODS)
+            t1, spread1 = records.periods(edges, ENABLE_S + SETTLE_S, switch, count)
+            t2, spread2 = records.periods(edges, switch + SETTLE_S, end, count)
         except MeasureError as failure:
             print(f"{name}: code {code}: {failure}", file=sys.stderr)
             short.append(code)
@@ -204,11 +205,11 @@ def same_circuit(reference, record, label):
     return draws.same(reference.tune_draw, record.tune_draw, f"{label}, the tune part's devices")
 
 
-def counts(periods, k):
+def counts(periods, k, count=PERIODS):
     """D = K (T2 - T1) f_clk of each measured code, and the one-sigma uncertainty of that figure from the
-    spread of the single periods, taken as independent."""
+    spread of the single periods, taken as independent, over count periods at each threshold."""
     d = {code: k * (p["t2"] - p["t1"]) * CLK_HZ for code, p in periods.items()}
-    noise = {code: k * CLK_HZ * float(np.hypot(p["spread1"], p["spread2"])) / np.sqrt(PERIODS)
+    noise = {code: k * CLK_HZ * float(np.hypot(p["spread1"], p["spread2"])) / np.sqrt(count)
              for code, p in periods.items()}
     return d, noise
 
@@ -217,12 +218,12 @@ class Master:
     """The master's periods at one condition, measured in sessions as the rule asks for codes, each
     session checked against the filter's deck of that condition."""
 
-    def __init__(self, setting, reference, tune):
-        self.setting, self.reference, self.tune = setting, reference, tune
+    def __init__(self, setting, reference, tune, count=PERIODS):
+        self.setting, self.reference, self.tune, self.count = setting, reference, tune, count
         self.periods, self.sessions, self.cpu, self.checked = {}, 0, 0.0, 0
 
     def _session(self, codes, stretch):
-        found, short, record, cpu = master_codes(self.setting, codes, self.sessions, self.tune, stretch)
+        found, short, record, cpu = master_codes(self.setting, codes, self.sessions, self.tune, stretch, self.count)
         self.checked = same_circuit(self.reference, record, f"{self.setting.label}, master session {self.sessions}")
         self.periods.update(found)
         self.sessions += 1
@@ -241,7 +242,7 @@ class Master:
                                    f"{RETRY_STRETCH:g} times the usual")
 
     def table(self, k):
-        return counts(self.periods, k)[0]
+        return counts(self.periods, k, self.count)[0]
 
 
 def settle(master, jobs, shift, rounds=8):

@@ -55,7 +55,7 @@ def test_temps_section_judges_each_condition_and_the_logic(tmp_path):
 
 
 def mismatch_figures(trim, scale):
-    figures = dict(COSTS) | {"seed": 1, "trim": trim, "core_draw_difference_mv": 3.0 * scale}
+    figures = dict(COSTS) | {"seed": 1, "trim": trim, "periods": 32, "core_draw_difference_mv": 3.0 * scale}
     for temp in loop_records.TEMPS:
         for name in loop_records.RANGES:
             figures |= {f"{temp}_{name}_filter_code": 16.3, f"{temp}_{name}_count_noise": 0.1}
