@@ -1,5 +1,9 @@
 """The whole filter in automatic mode: the top cell with its master and tune_logic.sv in Icarus through
-d_cosim, warm-started from the code the loop holds at tt, while the main bench's two tones run through it.
+d_cosim, warm-started from a stored code, while the main bench's two tones run through it. The stored code is
+the one the loop would hold at this corner and keep at its lock: the code nearest where the master alone at
+the corner meets its target at trim 8, from static sweeps of the tune part (the long records' master deck).
+Typed-in codes from tt left the filter ten codes from its code at the fast, cold crossing, where the
+records, which end before the logic's first decision, then saw the filter at the wrong cutoff.
 
 One transient a range. After the reset's release the logic waits START_CYCLES, then makes its first
 measurement at the warm code: K periods of the master at its first threshold, the threshold switch, K
@@ -30,6 +34,8 @@ each threshold's largest line read at the other threshold. With --master-off (th
 sweeps/main_auto_control.toml, outside CI) the same deck runs in manual mode at the warm code with the
 master off, and the same lines are read at the master's tt frequencies: what they read there is not the
 master's."""
+import copy
+import re
 import resource
 import shutil
 import subprocess
@@ -47,8 +53,12 @@ from sabrel.bench import CLK_HZ, RELEASE_S
 from sabrel.errors import MeasureError
 
 MASTER_OFF = "--master-off" in sys.argv[1:]
-# the stored codes a test program would keep: the codes the loop holds at tt (loop bench)
-WARM_CODE = {"low": 16, "high": 32}
+# where the search for the stored code starts: the codes the loop holds at tt (loop bench)
+TT_CODE = {"low": 16, "high": 32}
+# periods a threshold of the master alone in that search, as in the mismatch record: D to about 2.5 and
+# 3.7 counts at tt, against some 20 to 30 counts a code step
+STORED_PERIODS = 32
+STORED_ROUNDS = 4
 # the main bench's tones: f_c/10 and 5 f_c, 37.5 mV peak each side, antiphase, and its record: two
 # periods of the pass tone on 4096 points, at 40 steps a period of the stop tone
 TONE_PEAK = 0.0375
@@ -87,7 +97,44 @@ BAND_FC = 20
 DRIFT_DB = 0.1
 
 
-def master_alone(setting, range_name):
+def temperature(setting):
+    found = re.findall(r"(?im)^\.temp\s+(\S+)", setting.header.read_text())
+    if len(found) != 1:
+        raise MeasureError(f"the header sets .temp {len(found)} times, expected once")
+    return float(found[0])
+
+
+def stored_code(setting, range_name, parameters):
+    """The code nearest where the master alone meets the range's target at trim 8, as the logic's walk
+    judges nearness (|D - N|, a tie to the lower code), from sessions of two codes about the estimate.
+    Returns the code, the fractional estimate and the sessions' cpu time."""
+    k = parameters[f"K_{range_name.upper()}"]
+    n = parameters[f"N_{range_name.upper()}"]
+    alone = copy.copy(setting)
+    alone.label, alone.temp = f"stored_{range_name}", temperature(setting)
+    tune, _ = static.parts(alone)
+    found, cpu = {}, 0.0
+    codes = [TT_CODE[range_name], TT_CODE[range_name] + 1]
+    for session in range(STORED_ROUNDS):
+        measured, short, _, used = static.master_codes(alone, codes, session, tune, count=STORED_PERIODS)
+        cpu += used
+        if short:
+            raise MeasureError(f"{range_name} range: the master alone's periods at codes {short} did not fit their "
+                               "window")
+        found.update(measured)
+        d = static.counts(found, k, STORED_PERIODS)[0]
+        guess = records.estimate(d, n)
+        pair = records.first_codes(guess)
+        codes = [code for code in pair if code not in found]
+        if not codes:
+            code = min(pair, key=lambda c: (abs(d[c] - n), c))
+            print(f"{range_name} range: stored code {code} (the master meets N = {n:g} at {guess:.2f}; D "
+                  + ", ".join(f"{d[c]:.1f} at {c}" for c in sorted(d)) + ")", file=sys.stderr)
+            return code, guess, cpu
+    raise MeasureError(f"{range_name} range: the master's target not bracketed in {STORED_ROUNDS} sessions")
+
+
+def master_alone(setting, range_name, warm):
     """The master's frequency at the warm code at this corner: the tune part alone, as the long records
     measure it (static.master_deck), the mean of static.PERIODS periods after it has settled, in a window
     twice as long where a slower master's periods do not fit. At the first threshold only, which places
@@ -98,11 +145,11 @@ def master_alone(setting, range_name):
         body, switch = static.master_deck(setting, stretch)
         end = switch + static.SETTLE_S + static.PERIODS * static.PERIOD_LIMIT_S[1] * stretch if MASTER_OFF else switch
         data.unlink(missing_ok=True)
-        control = [bench.alter_code(WARM_CODE[range_name], vdd).replace("vcode", "vtc"), "save osc",
+        control = [bench.alter_code(warm, vdd).replace("vcode", "vtc"), "save osc",
                    f"tran {static.STEP_S:g} {end:g}", "set wr_vecnames", "set wr_singlescale",
                    f"wrdata {data.name} v(osc)"]
         bench.run(setting, f"master_{range_name}",
-                  bench.deck(setting, f"master alone at code {WARM_CODE[range_name]}", body, "\n".join(control)))
+                  bench.deck(setting, f"master alone at code {warm}", body, "\n".join(control)))
         block = wrdata.read(data, ["time", "v(osc)"])
         edges = loop.rising_edges(block["time"], block["v(osc)"], vdd / 2)
         try:
@@ -113,7 +160,7 @@ def master_alone(setting, range_name):
             print(f"{range_name} range, master alone, window x{stretch:g}: {failure}", file=sys.stderr)
             continue
         return {"b1": 1 / t1, "b2": 1 / t2} if MASTER_OFF else {"b1": 1 / t1}
-    raise MeasureError(f"{range_name} range: the master alone at code {WARM_CODE[range_name]} did not give "
+    raise MeasureError(f"{range_name} range: the master alone at code {warm} did not give "
                        f"{static.PERIODS} periods at each threshold in a window of {static.RETRY_STRETCH:g} times")
 
 
@@ -157,7 +204,7 @@ def body(setting, range_name, vvp, when):
     antiphase = [f"sin(0 {-TONE_PEAK} {f_pass:g})", f"sin(0 {-TONE_PEAK} {f_stop:g} {fine:.9g})"]
     lines = [f"vdd vdd 0 {vdd}",
              "iref vdd iref 10u",
-             *bench.automatic_mode(vdd, range_name, WARM_CODE[range_name], vvp, auto=not MASTER_OFF),
+             *bench.automatic_mode(vdd, range_name, when["warm"], vvp, auto=not MASTER_OFF),
              *bench.driving_stage((tones, antiphase)),
              "clocked locked 0 5f",
              "xdut vinp vinn voutp voutn vcm range code5 code4 code3 code2 code1 code0 clk auto rst_n "
@@ -217,9 +264,9 @@ def loop_state(range_name, record, when, vdd, skip_after, alone):
     beta = np.rint(record["v(xdut.beta_sel)"] / vdd).astype(int)
     locked = record["v(locked)"] > vdd / 2
     moves = int(np.count_nonzero(np.diff(codes)))
-    if moves or codes[0] != WARM_CODE[range_name]:
+    if moves or codes[0] != when["warm"]:
         raise MeasureError(f"{range_name} range: the code went {codes[0]} to {codes[-1]} with {moves} moves in the "
-                           f"records, not the warm code {WARM_CODE[range_name]} throughout; a move spoils their "
+                           f"records, not the warm code {when['warm']} throughout; a move spoils their "
                            "coherence")
     changes = np.nonzero(np.diff(beta))[0]
     expected = 1 if when["around"] and not MASTER_OFF else 0
@@ -228,7 +275,7 @@ def loop_state(range_name, record, when, vdd, skip_after, alone):
                            f"from threshold {beta[0] + 1}, not {expected} times from the first: it changed at "
                            f"{', '.join(f'{t[i] * 1e6:.3f}' for i in changes) or 'no time'} us, the switch was "
                            f"expected at {when['switch'] * 1e6:.3f} us")
-    figures = {f"{range_name}_warm_code": WARM_CODE[range_name],
+    figures = {f"{range_name}_warm_code": when["warm"],
                f"{range_name}_code_start": codes[0],
                f"{range_name}_code_end": codes[-1],
                f"{range_name}_locked_start": int(locked[0]),
@@ -322,11 +369,14 @@ def line_elsewhere(grid, v, f, products, pass_amplitude):
 
 
 def measure_range(setting, range_name, vvp, osdi, parameters):
-    alone = master_alone(setting, range_name)
+    warm, guess, stored_cpu = stored_code(setting, range_name, parameters)
+    alone = master_alone(setting, range_name, warm)
     when = timing(range_name, parameters, alone["b1"])
+    when["warm"] = warm
     f_pass, f_stop = when["f_pass"], when["f_stop"]
     record, data, cpu, wall = run_range(setting, range_name, vvp, osdi, when)
     figures = {f"{range_name}_cpu_s": cpu, f"{range_name}_wall_s": wall,
+               f"{range_name}_stored_code_estimate": guess, f"{range_name}_stored_cpu_s": stored_cpu,
                f"{range_name}_step_bound_ns": when["bound"] * 1e9,
                **{f"{range_name}_master_alone_{name}_mhz": value / 1e6 for name, value in alone.items()}}
     state, switch, frequency = loop_state(range_name, record, when, setting.vdd, parameters["SKIP_PERIODS"], alone)
@@ -391,7 +441,8 @@ def measure(setting):
             figures.update(run.result())
     figures["reject_db"] = min(figures["reject_low_db"], figures["reject_high_db"])
     figures["master_dbc"] = max(figures["low_master_dbc"], figures["high_master_dbc"])
-    figures["cpu_s"] = figures["low_cpu_s"] + figures["high_cpu_s"]
+    # the transients and the stored code's search
+    figures["cpu_s"] = sum(figures[f"{name}_{part}_s"] for name in ("low", "high") for part in ("cpu", "stored_cpu"))
     return figures
 
 
