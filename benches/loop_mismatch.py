@@ -20,6 +20,11 @@ ROUNDS = 8
 # and 2.6 counts to 2.5 and 3.7 (0.25 and 0.35% of f_c at tt), against the record's 3% and the several
 # per cent it spreads
 PERIODS = 32
+# the filter's cutoff at every fourth code, then at every code within this many of where it meets the
+# target: about 70 operating points a temperature, not 128 (within 0.03% of the full sweep at tt, the
+# temperature record's tt run on ab532a5); the rule's picks, with master terms of ±15% and the trim's ±4%,
+# stay within eight codes of that crossing
+WINDOW = 12
 
 
 def sample(setting):
@@ -55,7 +60,7 @@ def measure(setting):
     fc, masters, references, core_draws, ac_cpu = {}, {}, {}, {}, 0.0
     core_difference = []
     for label, moved in settings.items():
-        fc[label], references[label], core_draws[label], cpu = static.cutoffs(moved, tune, core)
+        fc[label], references[label], core_draws[label], cpu = static.windowed_cutoffs(moved, tune, core, WINDOW)
         masters[label] = static.Master(moved, references[label], tune, PERIODS)
         ac_cpu += cpu
         # one sample holds one draw at every temperature: the whole tune part and the filter's first core

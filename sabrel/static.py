@@ -3,6 +3,7 @@ session, and the master alone at the codes the logic's rule reaches, in sessions
 prints the tune part's lines and the mismatch draw of its devices, so that the sessions of one condition are
 checked to hold one circuit and one draw."""
 import copy
+import math
 import re
 import resource
 import sys
@@ -131,6 +132,57 @@ def cutoffs(setting, tune, core):
         fall = response.first_fall(list(records.CODES), [fc[range_name][c] for c in records.CODES])
         if fall is not None:
             raise MeasureError(f"{range_name} range at {setting.temp:g} C: f_c does not rise with the code at {fall}")
+    record = Record(tune_lines(output, [filter_node(line) for line in LINES], CHECK_CODE),
+                    draws.read(output, FILTER_TUNE, tune))
+    return fc, record, draws.read(output, FILTER_CORE, core), cpu
+
+
+def windowed_cutoffs(setting, tune, core, window, coarse=4):
+    """cutoffs() at every coarse-th code and code 63, then at every code within window codes of where
+    f_c crosses the range's target, in one pipe-mode session; the same figures at the codes swept, the
+    codes outside the window left out (the mismatch record, whose master terms stay within a few codes)."""
+    vdd = setting.vdd
+    name = f"cutoffs_{setting.label}"
+    path = setting.folder / f"{name}.txt"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    fc = {}
+    with bench.Session(setting, name, f"cutoff about the target, {setting.temp:g} C",
+                       bench.fixture(setting, "low", 0)) as session:
+        output = session.do([bench.alter_code(CHECK_CODE, vdd), "op",
+                             *[f"print v({filter_node(line)})" for line in LINES],
+                             *draws.print_lines(FILTER_TUNE, tune), *draws.print_lines(FILTER_CORE, core)])
+        for range_name in ("low", "high"):
+            target = bench.TARGET_HZ[range_name]
+            session.do([f"alter vrange dc = {bench.RANGE_LEVEL[range_name] * vdd}"])
+
+            def sweep(codes):
+                path.unlink(missing_ok=True)
+                lines = ["set wr_vecnames", "set wr_singlescale", "set appendwrite"]
+                for code in codes:
+                    lines += [bench.alter_code(code, vdd), f"ac dec {AC_POINTS} {target / 100:g} {target * 10:g}",
+                              "let gain = vdb(voutp, voutn)", f"wrdata {path.name} gain", "destroy all"]
+                if "Transient op started" in session.do(lines):
+                    raise MeasureError(f"{name}: an operating point did not converge, see {name}.log")
+                blocks = wrdata.read_many(path)
+                if len(blocks) != len(codes):
+                    raise MeasureError(f"{name}: {len(blocks)} sweeps written, expected {len(codes)}")
+                return {code: response.cutoff(block["frequency"], block["gain"]) for code, block in zip(codes, blocks)}
+
+            found = sweep(sorted(set(range(0, records.CODES[-1] + 1, coarse)) | {records.CODES[-1]}))
+            # where f_c crosses the target, linear in log f between the two coarse codes about it
+            coarse_codes = sorted(found)
+            middle = next((a + (math.log(target / found[a]) / math.log(found[b] / found[a])) * (b - a)
+                           for a, b in zip(coarse_codes, coarse_codes[1:]) if found[a] <= target <= found[b]), None)
+            if middle is None:
+                raise MeasureError(f"{name}: the {range_name} range's cutoff does not cross {target / 1e6:g} MHz "
+                                   f"over codes {coarse_codes[0]} to {coarse_codes[-1]}")
+            found.update(sweep([c for c in records.CODES if abs(c - middle) <= window and c not in found]))
+            codes = sorted(found)
+            fall = response.first_fall(codes, [found[c] for c in codes])
+            if fall is not None:
+                raise MeasureError(f"{range_name} range at {setting.temp:g} C: f_c does not rise with the code at {fall}")
+            fc[range_name] = found
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     record = Record(tune_lines(output, [filter_node(line) for line in LINES], CHECK_CODE),
                     draws.read(output, FILTER_TUNE, tune))
     return fc, record, draws.read(output, FILTER_CORE, core), cpu
