@@ -119,8 +119,14 @@ def stored_code(setting, range_name, parameters):
         measured, short, _, used = static.master_codes(alone, codes, session, tune, count=STORED_PERIODS)
         cpu += used
         if short:
-            raise MeasureError(f"{range_name} range: the master alone's periods at codes {short} did not fit their "
-                               "window")
+            # a slower master's periods, in a window twice as long, as the long records measure them
+            again, still, _, used = static.master_codes(alone, short, f"{session}_longer", tune,
+                                                        stretch=static.RETRY_STRETCH, count=STORED_PERIODS)
+            cpu += used
+            if still:
+                raise MeasureError(f"{range_name} range: the master alone's periods at codes {still} did not fit "
+                                   f"a window {static.RETRY_STRETCH:g} times the usual")
+            measured.update(again)
         found.update(measured)
         d = static.counts(found, k, STORED_PERIODS)[0]
         guess = records.estimate(d, n)
@@ -253,7 +259,9 @@ def loop_state(range_name, record, when, vdd, skip_after, alone):
     """The code, threshold and locked flag through the recorded span, the threshold switch, and the
     master's frequency at each threshold; anything that spoils the records is a failure."""
     t = record["time"]
-    if not (t[0] <= when["start"] + when["step"] and t[-1] >= when["stop"] - when["step"]):
+    # the first and last points that ngspice keeps lie within one step of the records' bound of their ends
+    slack = max(when["step"], when["bound"]) * (1 + 1e-6)
+    if not (t[0] <= when["start"] + slack and t[-1] >= when["stop"] - slack):
         raise MeasureError(f"{range_name} range: the states span {t[0]:g} to {t[-1]:g} s, not the records' "
                            f"{when['start']:g} to {when['stop']:g} s")
     largest = float(np.max(np.diff(t)))
