@@ -58,7 +58,8 @@ TT_CODE = {"low": 16, "high": 32}
 # periods a threshold of the master alone in that search, as in the mismatch record: D to about 2.5 and
 # 3.7 counts at tt, against some 20 to 30 counts a code step
 STORED_PERIODS = 32
-STORED_ROUNDS = 4
+# as the long records allow (static.settle): an estimate far from tt extrapolates past the crossing at first
+STORED_ROUNDS = 8
 # the main bench's tones: f_c/10 and 5 f_c, 37.5 mV peak each side, antiphase, and its record: two
 # periods of the pass tone on 4096 points, at 40 steps a period of the stop tone
 TONE_PEAK = 0.0375

@@ -169,20 +169,7 @@ Proof runs at tt (work tree before d24798e): the rule picked the loop bench's co
 | Sample 1 | 0 | −2.22 / +0.63 / −1.05% | −0.43 / −4.28 / +5.81% | 2662 s |
 | Sample 2 | 15 | +0.43 / +0.72 / −0.88% | −3.94 / −9.28 / +0.31% | 3046 s |
 
-Without mismatch the high range lands at code 21 at −40 C with a master term of −5.37%, and at code 41 at 85 C with +4.11%, the code dependence of f_c/(Gm/C_M) that design review E4 expected and the loop bench found at slow. At trim 8 and 27 C the two samples' master terms were +3.49 and −3.94% (low) and +5.43 and −6.07% (high), far past the plan's 1.2 to 1.5% σ for the master against the filter; in sample 2 the master's T1 fell 18% while D fell 2.9%. Both trims went to an end of the range. The trim took the low range's master term from 5.3% to 0.44% (two samples) at 27 C, where it holds at the temperature ends, but the high range's only from 8.1% to 3.6%, because ±8 steps of 0.5% do not reach. The worst error with the trim was −2.22% low and −9.28% high (sample 2, −40 C: the reference's master term −5.37, the mismatch's share −6.51, the trim's move +2.90, quantization −0.30). `make loop_temps` on befcee5 (static sweeps, no mismatch, trim 8; stopped before the ff, 1.89 V, −40 C condition and the loop bench's transients at −40 and 85 C finished, so it wrote no doc/loop_records.md; figures from each condition's bench log) gave, as code and error at each condition, low range then high range:
-
-| Condition | Low range | High range |
-|---|---|---|
-| tt, −40 C | 10, −0.89% | 21, −6.74% |
-| tt, 0 C | 14, +0.22% | 28, −0.87% |
-| tt, 27 C | 16, −0.87% | 32, +0.38% |
-| tt, 55 C | 19, +0.69% | 36, +1.29% |
-| tt, 85 C | 21, −0.20% | 41, +3.54% |
-| slow (ss, 1.71 V, −40 C, passives high) | 14, −2.30% | 26, −5.73% |
-| ss, 1.71 V, 85 C, passives high | 27, −1.57% | 52, +6.18% |
-| fast (ff, 1.89 V, 85 C, passives low) | 15, +1.25% | 32, +0.79% |
-
-The low range holds within 2.3% at every condition run; the high range follows its master term (−5.37% at tt, −40 C, +4.11% at 85 C, +6.19% at the slow process hot), the code dependence of f_c/(Gm/C_M) that the high-range work on the cores' excess phase takes on. At slow the rule repeats the loop bench's codes and errors (14 and 26; 2.30 and 5.72%); at fast the rule picks 15 in the low range where the loop bench in CI held 14 (1.07%), the target lying near the middle of the two codes. Two samples are not the record: a sample costs about 45 CPU-minutes (three temperatures, the master at about 45 s a code, the filter's sweep about 4.4 minutes a temperature, most of it the operating point at each code), so the 30 samples take about 24 CPU-hours. The master's mismatch by part is in the next section.
+Without mismatch the high range lands at code 21 at −40 C with a master term of −5.37%, and at code 41 at 85 C with +4.11%, the code dependence of f_c/(Gm/C_M) that design review E4 expected and the loop bench found at slow. At trim 8 and 27 C the two samples' master terms were +3.49 and −3.94% (low) and +5.43 and −6.07% (high), far past the plan's 1.2 to 1.5% σ for the master against the filter; in sample 2 the master's T1 fell 18% while D fell 2.9%. Both trims went to an end of the range. The trim took the low range's master term from 5.3% to 0.44% (two samples) at 27 C, where it holds at the temperature ends, but the high range's only from 8.1% to 3.6%, because ±8 steps of 0.5% do not reach. The worst error with the trim was −2.22% low and −9.28% high (sample 2, −40 C: the reference's master term −5.37, the mismatch's share −6.51, the trim's move +2.90, quantization −0.30). `make loop_temps JOBS=3` on ab532a5 (static sweeps, no mismatch, trim 8; the circuit of befcee5; its table is doc/loop_records.md, which the script writes) ran all nine conditions and the loop bench's transients at tt at −40 and 85 C. The low range holds within 2.30% at every condition: −0.89 to +0.69% at tt from −40 to 85 C, −2.30% at slow, −1.57% at ss, 1.71 V, 85 C, +1.32% at ff, 1.89 V, −40 C (code 6) and +1.25% at fast. The high range misses at five of the nine: −6.74% at tt, −40 C, +3.54% at tt, 85 C, −5.73% at slow, +6.18% at ss, 1.71 V, 85 C and −8.29% at ff, 1.89 V, −40 C (code 16), each its master term (−5.37, +4.11, −4.93, +6.19 and −6.98%) with quantization, the code dependence of f_c/(Gm/C_M) that the high-range work on the cores' excess phase takes on. The rule and the logic picked the same code in all four of the loop bench's transients (10 and 21 at −40 C, 21 and 41 at 85 C, with the loop's errors −0.88, −6.73, −0.19 and +3.56%). At fast the rule picks 15 in the low range where the loop bench in CI held 14 (1.07%), the target lying near the middle of the two codes (decision margin 0.6 counts). The fast, cold condition's master took 2059 s of CPU for 8 codes, against about 50 s a code elsewhere: at ff and −40 C the master's transient keeps 1.6 times the time points of tt's (28,000 against 17,100 a code in the first session) and costs about three times the CPU a point (the loop bench there took 1525 and 1925 s a range in `make crossings` on ab532a5, against 310 to 501 s at the other four crossings).
 
 ### The master against the filter under mismatch, by part
 

@@ -141,4 +141,5 @@ Single benches alone at tt on commit 14162ef, against the CI of fd45ef7 (design 
 | work tree before d24798e | loop_temps, tt only, 16 periods a threshold | D 1038.7 / 1070.6, count noise 3.7 / 5.1 counts | 435 s | superseded: 64 periods |
 | work tree before d24798e | loop_temps, tt only | low code 16, −0.87%; high code 32, +0.38%; D 1040.9 / 1062.8 | 521 s | proof run; agrees with the loop bench |
 | work tree before d24798e | loop_mismatch, the reference without mismatch and 2 samples | reference high −6.74% at −40 C, +3.54% at 85 C; trims 0 and 15; worst with the trim low −2.22%, high −9.28% (sample 2, −40 C) | 2461 / 2662 / 3046 s | proof run of 2 of 30 samples; not the record |
-| befcee5 | `make loop_temps JOBS=2`, in a clean checkout | tt at −40 / 0 / 27 / 55 / 85 C: low codes 10 / 14 / 16 / 19 / 21 at −0.89 / +0.22 / −0.87 / +0.69 / −0.20%, high codes 21 / 28 / 32 / 36 / 41 at −6.74 / −0.87 / +0.38 / +1.29 / +3.54%; slow 14 / 26 at −2.30 / −5.73%; ss, 1.71 V, 85 C 27 / 52 at −1.57 / +6.18%; fast 15 / 32 at +1.25 / +0.79% (from each condition's bench log) | about 10 CPU-minutes a condition; the fast, cold condition's master sessions ran past 15 CPU-minutes and were stopped at the end of the stop | partial: the fast, cold condition and the loop bench's transients at tt at −40 and 85 C did not finish, so no doc/loop_records.md was written |
+| befcee5 | `make loop_temps JOBS=2`, in a clean checkout | tt at −40 / 0 / 27 / 55 / 85 C: low codes 10 / 14 / 16 / 19 / 21 at −0.89 / +0.22 / −0.87 / +0.69 / −0.20%, high codes 21 / 28 / 32 / 36 / 41 at −6.74 / −0.87 / +0.38 / +1.29 / +3.54%; slow 14 / 26 at −2.30 / −5.73%; ss, 1.71 V, 85 C 27 / 52 at −1.57 / +6.18%; fast 15 / 32 at +1.25 / +0.79% (from each condition's bench log) | about 10 CPU-minutes a condition; the fast, cold condition's master sessions ran past 15 CPU-minutes and were stopped at the end of the stop | partial, superseded by the run on ab532a5 |
+| ab532a5 (the circuit of befcee5) | `make loop_temps JOBS=3`, in a clean checkout, the mismatch record and the crossings beside it | all nine conditions (doc/loop_records.md): low range within 2.30% everywhere (ff, 1.89 V, −40 C: code 6, +1.32%); high range outside ±3% at tt, −40 C (−6.74%), tt, 85 C (+3.54%), slow (−5.73%), ss, 1.71 V, 85 C (+6.18%) and ff, 1.89 V, −40 C (−8.29%, code 16); the loop bench's transients at tt at −40 and 85 C pick the rule's codes in both ranges (10 / 21 and 21 / 41) | 131 CPU-minutes of ngspice for the static sweeps, 66 minutes of wall time; the fast, cold condition's master 2059 s | the record; the high range's misses stay with loop_cutoff_high (signoff/pending) |
