@@ -15,11 +15,10 @@ from sabrel.errors import MeasureError
 TEMPS = {"room": 27.0, "cold": -40.0, "hot": 85.0}
 RANGES = ("low", "high")
 ROUNDS = 8
-# periods averaged at each threshold: half the temperature record's 64, which halves the master's time, the
-# larger part of a sample's (about 45 CPU-minutes with 64); the count noise grows by sqrt(2), from about 1.8
-# and 2.6 counts to 2.5 and 3.7 (0.25 and 0.35% of f_c at tt), against the record's 3% and the several
-# per cent it spreads
-PERIODS = 32
+# periods averaged at each threshold, as in the temperature record: with 32 the single periods' scatter on
+# the 5 ns bound, 3 to 4 ns in a pattern that does not average down as one over the root of the count,
+# read two adjacent codes 1.6 counts apart where they fall some 25 (main_auto at fast, F42)
+PERIODS = static.PERIODS
 # the filter's cutoff at every fourth code, then at every code within this many of where it meets the
 # target: about 70 operating points a temperature, not 128 (within 0.03% of the full sweep at tt, the
 # temperature record's tt run on ab532a5); the rule's picks, with master terms of ±15% and the trim's ±4%,

@@ -35,6 +35,7 @@ sweeps/main_auto_control.toml, outside CI) the same deck runs in manual mode at 
 master off, and the same lines are read at the master's tt frequencies: what they read there is not the
 master's."""
 import copy
+import math
 import re
 import resource
 import shutil
@@ -55,11 +56,12 @@ from sabrel.errors import MeasureError
 MASTER_OFF = "--master-off" in sys.argv[1:]
 # where the search for the stored code starts: the codes the loop holds at tt (loop bench)
 TT_CODE = {"low": 16, "high": 32}
-# periods a threshold of the master alone in that search, as in the mismatch record: D to about 2.5 and
-# 3.7 counts at tt, against some 20 to 30 counts a code step
-STORED_PERIODS = 32
-# as the long records allow (static.settle): an estimate far from tt extrapolates past the crossing at first
-STORED_ROUNDS = 8
+# the search measures two codes SPAN apart with the long records' 64 periods a threshold: on the 5 ns step
+# bound single periods scatter by 3 to 4 ns in a pattern that the mean of 32 periods did not average down
+# (at fast, codes 16 and 17 read D 989.2 and 990.8 where they fall some 25 counts apart, F42), while D falls
+# some 60 to 90 counts over three codes
+SPAN = 3
+STORED_ROUNDS = 6
 # the main bench's tones: f_c/10 and 5 f_c, 37.5 mV peak each side, antiphase, and its record: two
 # periods of the pass tone on 4096 points, at 40 steps a period of the stop tone
 TONE_PEAK = 0.0375
@@ -106,39 +108,45 @@ def temperature(setting):
 
 
 def stored_code(setting, range_name, parameters):
-    """The code nearest where the master alone meets the range's target at trim 8, as the logic's walk
-    judges nearness (|D - N|, a tie to the lower code), from sessions of two codes about the estimate.
-    Returns the code, the fractional estimate and the sessions' cpu time."""
+    """The code nearest where the master alone meets the range's target at trim 8: D at two codes SPAN
+    apart, linear in log D between them, measured again about the estimate until it lies within a code of
+    them, then rounded. Returns the code, the fractional estimate and the sessions' cpu time."""
     k = parameters[f"K_{range_name.upper()}"]
     n = parameters[f"N_{range_name.upper()}"]
     alone = copy.copy(setting)
     alone.label, alone.temp = f"stored_{range_name}", temperature(setting)
     tune, _ = static.parts(alone)
     found, cpu = {}, 0.0
-    codes = [TT_CODE[range_name], TT_CODE[range_name] + 1]
+    low = TT_CODE[range_name]
     for session in range(STORED_ROUNDS):
-        measured, short, _, used = static.master_codes(alone, codes, session, tune, count=STORED_PERIODS)
-        cpu += used
-        if short:
-            # a slower master's periods, in a window twice as long, as the long records measure them
-            again, still, _, used = static.master_codes(alone, short, f"{session}_longer", tune,
-                                                        stretch=static.RETRY_STRETCH, count=STORED_PERIODS)
+        codes = [code for code in (low, low + SPAN) if code not in found]
+        if codes:
+            measured, short, _, used = static.master_codes(alone, codes, session, tune)
             cpu += used
-            if still:
-                raise MeasureError(f"{range_name} range: the master alone's periods at codes {still} did not fit "
-                                   f"a window {static.RETRY_STRETCH:g} times the usual")
-            measured.update(again)
-        found.update(measured)
-        d = static.counts(found, k, STORED_PERIODS)[0]
-        guess = records.estimate(d, n)
-        pair = records.first_codes(guess)
-        codes = [code for code in pair if code not in found]
-        if not codes:
-            code = min(pair, key=lambda c: (abs(d[c] - n), c))
+            if short:
+                # a slower master's periods, in a window twice as long, as the long records measure them
+                again, still, _, used = static.master_codes(alone, short, f"{session}_longer", tune,
+                                                            stretch=static.RETRY_STRETCH)
+                cpu += used
+                if still:
+                    raise MeasureError(f"{range_name} range: the master alone's periods at codes {still} did not "
+                                       f"fit a window {static.RETRY_STRETCH:g} times the usual")
+                measured.update(again)
+            found.update(measured)
+        d = static.counts(found, k)[0]
+        high = low + SPAN
+        if not d[high] < d[low]:
+            raise MeasureError(f"{range_name} range: D does not fall over codes {low} to {high}: {d[low]:.1f} and "
+                               f"{d[high]:.1f}")
+        guess = low + math.log(n / d[low]) / math.log(d[high] / d[low]) * SPAN
+        if low - 1 <= guess <= high + 1:
+            code = int(min(max(round(guess), records.CODES[0]), records.CODES[-1]))
             print(f"{range_name} range: stored code {code} (the master meets N = {n:g} at {guess:.2f}; D "
                   + ", ".join(f"{d[c]:.1f} at {c}" for c in sorted(d)) + ")", file=sys.stderr)
             return code, guess, cpu
-    raise MeasureError(f"{range_name} range: the master's target not bracketed in {STORED_ROUNDS} sessions")
+        low = int(min(max(round(guess) - 1, records.CODES[0]), records.CODES[-1] - SPAN))
+    raise MeasureError(f"{range_name} range: the master's target not within a code of two measured codes in "
+                       f"{STORED_ROUNDS} sessions")
 
 
 def master_alone(setting, range_name, warm):
@@ -266,7 +274,8 @@ def loop_state(range_name, record, when, vdd, skip_after, alone):
         raise MeasureError(f"{range_name} range: the states span {t[0]:g} to {t[-1]:g} s, not the records' "
                            f"{when['start']:g} to {when['stop']:g} s")
     largest = float(np.max(np.diff(t)))
-    if largest > when["bound"] * (1 + 1e-6):
+    # the times are printed to ten digits, about 1e-15 s at 25 us, some 2e-6 of a 0.5 ns step
+    if largest > when["bound"] * (1 + 1e-4):
         raise MeasureError(f"{range_name} range: a step of {largest * 1e9:.4g} ns in the records, above their "
                            f"bound of {when['bound'] * 1e9:.4g} ns")
     codes = np.rint(record["codev"]).astype(int)

@@ -242,8 +242,8 @@ def mismatch_section(out, samples):
     if len(periods) != 1:
         raise MeasureError(f"the runs averaged {sorted(periods)} periods a threshold, not one figure")
     lines += [f"D is K·(T2 − T1)·16 MHz with T1 and T2 the means of {periods.pop():.0f} periods at each threshold "
-              "(the temperature record takes 64; half as many halve the master's time, and its count noise, "
-              "count_noise in the samples' figures, grows by √2).", ""]
+              f"(the temperature record takes {static.PERIODS}); count_noise in the samples' figures is its "
+              "one-sigma scatter from the single periods' spread.", ""]
 
     def worst(key_of):
         entries = [(abs(f[key_of(temp)]), name, temp) for name, f in good.items() for temp in TEMPS]
