@@ -2,7 +2,7 @@
 
 Sabrel is a second-order gm-C channel-select low-pass filter for the baseband of a narrowband receiver on SKY130. It has a 2 MHz and a 10 MHz range, and a 6-bit tune code sets the cutoff within each range across the spread of the chip's resistors and capacitors. Four identical tunable transconductors form a fully differential Tow-Thomas biquad with a Q of 0.707. Each transconductor is a resistively degenerated PMOS pair feeding two unbalanced NMOS current mirrors, whose gain is set by a tune current through a resistor in the mirror's gate loop (structure "b" of Bonteanu, "On the Use of Controlled Gain Current Mirrors in the Implementation of Tuneable Transconductors", Bulletin of the Polytechnic Institute of Iași, 2017, sections 2 and 3). Every block is transistors and the kit's resistors and capacitors, with no ideal element inside the IP.
 
-This is the second cut of the transconductor, drawn, with its Verilog-A model and a master-slave tuning loop. One transconductor with its common-mode feedback (gm_core) is laid out by a short script, clean in DRC, matched in LVS, and every bench of the filter simulates it as extracted from its layout, the other blocks as schematics. Every row of the specification that a transistor bench judges is met at the three sign-off corners in manual mode, noise and offset included, and the model, fitted to the extracted core at each corner and code, agrees with the transistors' cutoff within 0.96%. In automatic mode a master built from the same drawn core, timed against a 16 MHz reference by synthesizable logic, sets the code that the filter shares, so the cutoff holds in use over temperature: the low range's cutoff lands within 2.3% of 2 MHz at the three corners, and the high range's within 0.8% at tt and fast but 5.7% off at slow, where the cores' excess phase binds. The whole filter runs in automatic mode with its master beside it and still rejects the main bench's stop tone by 27.8 dB or more at the three corners, with the master's largest line at the output 72 dB below the pass tone. The datasheet is [doc/datasheet.md](doc/datasheet.md). What is still open stands in `signoff/pending`: the high range's loop cutoff at slow, the loop's long records over temperature and mismatch (built, run in part: two mismatch samples show the master 4 to 6% from the filter before the trim, past the plan's 1.5%), the loop at the crossings, the logic's sign-off, the HD3 stretch goal at the fast, cold crossing (−43.3 dBc against −46), the dynamic range stretch goal (57.1 dB against 60, bound by the power row) and one common-mode figure at a crossing of the specification's ranges. The project needs the `signoff` sign-off tool, and only a sign-off run whose last line is `SIGNOFF PASS` is signed off. The gm_core configuration ends `SIGNOFF PASS`; the filter's ends `SIGNOFF OPEN`, because loop_cutoff_high misses at slow and is on the pending list, so the filter is not signed off.
+This is the second cut of the transconductor, drawn, with its Verilog-A model and a master-slave tuning loop. One transconductor with its common-mode feedback (gm_core) is laid out by a short script, clean in DRC, matched in LVS, and every bench of the filter simulates it as extracted from its layout, the other blocks as schematics. Every row of the specification that a transistor bench judges is met at the three sign-off corners in manual mode, noise and offset included, and the model, fitted to the extracted core at each corner and code, agrees with the transistors' cutoff within 0.96%. In automatic mode a master built from the same drawn core, timed against a 16 MHz reference by synthesizable logic, sets the code that the filter shares, so the cutoff holds in use over temperature: the low range's cutoff lands within 2.3% of 2 MHz at the three corners, and the high range's within 0.8% at tt and fast but 5.7% off at slow, where the cores' excess phase binds. The whole filter runs in automatic mode with its master beside it, warm-started from the code the loop keeps at the corner, and still rejects the main bench's stop tone by 28.8 dB or more at the three corners and by 28.4 dB or more at the five crossings of the specification's ranges, with the master's largest line at the output 72 dB below the pass tone. The datasheet is [doc/datasheet.md](doc/datasheet.md). What is still open stands in `signoff/pending`: the high range's loop cutoff at slow, at two crossings and over temperature (the loop's record over temperature, run in full, holds the low range within 2.30% at all nine conditions and misses the high range at five), the loop's mismatch record (built, not yet run in full: by part the master against the filter is 2.50 and 3.17% at one sigma, past the plan's 1.5% and the trim's ±4% at 3σ), main_auto at the crossings on its final warm-start search, the logic's sign-off, the HD3 stretch goal at the fast, cold crossing (−43.3 dBc against −46), the dynamic range stretch goal (57.1 dB against 60, bound by the power row) and one common-mode figure at a crossing of the specification's ranges. The project needs the `signoff` sign-off tool, and only a sign-off run whose last line is `SIGNOFF PASS` is signed off. The gm_core configuration ends `SIGNOFF PASS`; the filter's ends `SIGNOFF OPEN`, because loop_cutoff_high misses at slow and is on the pending list, so the filter is not signed off.
 
 ## Block diagram
 
@@ -20,7 +20,7 @@ This is the second cut of the transconductor, drawn, with its Verilog-A model an
 
 ## Results
 
-Each figure was made by `.ci/run` in a fresh clone of commit befcee5 with an empty HOME (26 minutes of wall time on 8 cores), whose `signoff run signoff/sabrel.toml` simulates gm_core extracted from its layout (Magic, capacitance only) and the bias, tune DAC, master, banks and trim as schematics, in ngspice with the kit's models at the three sign-off corners: tt (1.80 V, 27 C), slow (ss, 1.71 V, −40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). signoff's own table marks these rows "schematic", because part of each netlist is. The offset row is 30 fixed-seed mismatch samples at tt, as the sign-off runs it; adding the master to the netlist changed which draw each device takes, so its figure differs from the −16.8 / +18.1 mV of the netlist before the loop. tune_ratio of the drawn core alone comes from `signoff run signoff/gm_core.toml` in the same run, which signoff marks "layout" and which ends SIGNOFF PASS. The model rows come from the model bench in the same run: the transistor side is the filter with the extracted core, the model side the same filter with the Verilog-A model in place of the four cores. The filter's configuration ends SIGNOFF OPEN: every row is met but loop_cutoff_high, which misses at slow and is on the pending list, and all five planted faults were caught (the R_T fault by tune_ratio and model_tune_ratio at fast, 2.29, and by model_agreement; the CMFB fault by power_up; the master's chopper fault by master_oscillates). A figure marked with an asterisk is not met and is listed in `signoff/pending`.
+Each figure was made by `.ci/run` in a fresh clone of commit c0509e1 with an empty HOME (29 minutes 40 seconds of wall time on 8 cores, with one bench of the crossings running beside it at the lowest priority), whose circuit and layout are those of befcee5, whose `signoff run signoff/sabrel.toml` simulates gm_core extracted from its layout (Magic, capacitance only) and the bias, tune DAC, master, banks and trim as schematics, in ngspice with the kit's models at the three sign-off corners: tt (1.80 V, 27 C), slow (ss, 1.71 V, −40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). signoff's own table marks these rows "schematic", because part of each netlist is. The offset row is 30 fixed-seed mismatch samples at tt, as the sign-off runs it; adding the master to the netlist changed which draw each device takes, so its figure differs from the −16.8 / +18.1 mV of the netlist before the loop. tune_ratio of the drawn core alone comes from `signoff run signoff/gm_core.toml` in the same run, which signoff marks "layout" and which ends SIGNOFF PASS. The model rows come from the model bench in the same run: the transistor side is the filter with the extracted core, the model side the same filter with the Verilog-A model in place of the four cores. The filter's configuration ends SIGNOFF OPEN: every row is met but loop_cutoff_high, which misses at slow and is on the pending list, and all five planted faults were caught (the R_T fault by tune_ratio and model_tune_ratio at fast, 2.29, and by model_agreement; the CMFB fault by power_up; the master's chopper fault by master_oscillates). A figure marked with an asterisk is not met and is listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -42,19 +42,19 @@ Each figure was made by `.ci/run` in a fresh clone of commit befcee5 with an emp
 | Dynamic range, 300 mVpp full scale over the noise, low range (dynamic_range, stretch; model with the core's transistor noise) | ≥ 60 dB | 57.1 * | 57.4 * | 57.2 * |
 | The model's Gm at code 63 over code 0, from the relation fitted to the extracted core (model_tune_ratio; model) | ≥ 2.5 | 3.10 | 3.80 | 2.61 |
 
-The tuning loop's rows are the project's own, judged in automatic mode by the loop, main_auto, master and power_auto benches: the loop bench runs the transistor master, tune DAC and bias around the extracted core, with tune_logic.sv in Icarus through d_cosim, and main_auto the whole filter with its master and logic in one transient from a warm start at codes 16 and 32. Same run, commit befcee5.
+The tuning loop's rows are the project's own, judged in automatic mode by the loop, main_auto, master and power_auto benches: the loop bench runs the transistor master, tune DAC and bias around the extracted core, with tune_logic.sv in Icarus through d_cosim, and main_auto the whole filter with its master and logic in one transient from a warm start at codes 16 and 32. Same run, commit c0509e1; main_auto warm-starts from a stored code, the code nearest where the master alone at the corner meets its target (16 / 32 at tt, 14 / 26 at slow, 14 / 32 at fast).
 
 | Row (project's) | Limit | tt | slow | fast |
 |---|---|---|---|---|
 | Low range −3 dB error from 2.0 MHz at the code the loop holds (loop_cutoff_low) | ≤ 3 % | 0.86 (code 16) | 2.30 (code 14) | 1.07 (code 14) |
 | High range −3 dB error from 10 MHz at the code the loop holds (loop_cutoff_high) | ≤ 3 % | 0.38 (code 32) | 5.72 (code 26) * | 0.80 (code 32) |
 | The loop locks in both ranges (loop_locks), lock time low / high | 1 | 1 (641 / 659 µs) | 1 (639 / 501 µs) | 1 (469 / 487 µs) |
-| Rejection of 5 f_c against f_c/10 in automatic mode, warm codes, master running (function_auto) | ≥ 25 dB | 28.89 | 27.78 | 28.34 |
-| The master's largest line at the output, against the pass tone (main_auto; no row) | | −72.6 dBc | −72.5 dBc | −77.0 dBc |
+| Rejection of 5 f_c against f_c/10 in automatic mode, stored codes, master running (function_auto) | ≥ 25 dB | 28.89 | 28.83 | 29.10 |
+| The master's largest line at the output, against the pass tone (main_auto; no row) | | −72.6 dBc | −73.8 dBc | −77.4 dBc |
 | The master oscillates at both thresholds, code 16 (master_oscillates) | 1 | 1 | 1 | 1 |
 | Supply power, automatic mode, high range, master running (power_auto) | ≤ 4 mW | 2.70 (code 32) | — (set at tt only) | — (set at tt only) |
 
-The tune codes are the ones the cutoff search found. q_high spans 0.087 of its 0.10 window over the corners and the crossings, mostly with temperature; the design notes give how the drawn core moved it and how the capacitors were recentred. Noise and offset broken down by part, which ran on the schematic, and the attempts that led here are in doc/design_notes.md; the runs outside CI (the crossings of the specification's ranges, headroom, and the 300-sample and slow-corner offset runs of the schematic) are in doc/runs.md and doc/crossings.md.
+The tune codes are the ones the cutoff search found. q_high spans 0.087 of its 0.10 window over the corners and the crossings, mostly with temperature; the design notes give how the drawn core moved it and how the capacitors were recentred. Noise and offset broken down by part, which ran on the schematic, and the attempts that led here are in doc/design_notes.md; the runs outside CI (the crossings of the specification's ranges, the loop's long records, the master's mismatch by part, headroom, and the 300-sample and slow-corner offset runs of the schematic) are in doc/runs.md, doc/crossings.md and doc/loop_records.md.
 
 ## Layout
 

@@ -2,9 +2,7 @@
 
 # Crossings of the specification's ranges
 
-Ran on the commit befcee5, 2026-12-25 17:08 UTC, gm_core extracted from its layout and the other blocks schematic, without mismatch, loop, main_auto, main, hd3, noise, cutoff, headroom, cm_static, master, cmfb, tune, startup, power, power_auto at each crossing.
-
-Partial run: read back from the run folders of a run stopped before these finished: fast_cold power_auto, typical_low loop, typical_low main_auto, typical_low main, typical_low hd3, typical_low noise, typical_low cutoff, typical_low headroom, typical_low cm_static, typical_low master, typical_low cmfb, typical_low tune, typical_low startup, typical_low power, typical_low power_auto.
+Ran on the commit ab532a5, with main_auto from the stored-code bench: c0509e1 at slow_hot, fbec9c8 at typical_low and b769749 at the other three (doc/runs.md), 2026-12-25 22:12 UTC, gm_core extracted from its layout and the other blocks schematic, without mismatch, loop, main_auto, main, hd3, noise, cutoff, headroom, cm_static, master, cmfb, tune, startup, power, power_auto at each crossing.
 
 | Crossing | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -20,28 +18,28 @@ Each row of the specification and of the project whose figure these benches prin
 
 | Row | Figure | Limit | slow_hot | fast_low_supply | fast_cold | typical_high | typical_low |
 |---|---|---|---|---|---|---|---|
-| tune_rises | cutoff.rises | at least 1 | pass: 1 | pass: 1 | pass: 1 | pass: 1 | n/a: not run |
-| peaking_low | cutoff.low_peaking_db | at most 0.5 dB | pass: 0.001415 | pass: 0.006284 | pass: 0.00137 | pass: 0.001376 | n/a: not run |
-| peaking_high | cutoff.high_peaking_db | at most 0.5 dB | pass: 0 | pass: 0 | pass: 0 | pass: 0 | n/a: not run |
-| q_low | cutoff.low_q | 0.66 to 0.76 | pass: 0.7181 | pass: 0.7253 | pass: 0.7172 | pass: 0.7183 | n/a: not run |
-| q_high | cutoff.high_q | 0.66 to 0.76 | pass: 0.7446 | pass: 0.7563 | pass: 0.6713 | pass: 0.7079 | n/a: not run |
-| loop_cutoff_low | loop.low_error_pct | at most 3 % | pass: 1.566 | pass: 0.3106 | fail: bench did not run | pass: 0.8785 | n/a: not run |
-| loop_cutoff_high | loop.high_error_pct | at most 3 % | miss: 6.189 | pass: 2.22 | fail: bench did not run | pass: 1.393 | n/a: not run |
-| loop_locks | loop.locks | at least 1 | pass: 1 | pass: 1 | fail: bench did not run | pass: 1 | n/a: not run |
-| function_auto | main_auto.reject_db | at least 25 dB | fail: bench did not run | pass: 28.46 | fail: bench did not run | pass: 31.08 | n/a: not run |
+| tune_rises | cutoff.rises | at least 1 | pass: 1 | pass: 1 | pass: 1 | pass: 1 | pass: 1 |
+| peaking_low | cutoff.low_peaking_db | at most 0.5 dB | pass: 0.001415 | pass: 0.006284 | pass: 0.00137 | pass: 0.001376 | pass: 0.002694 |
+| peaking_high | cutoff.high_peaking_db | at most 0.5 dB | pass: 0 | pass: 0 | pass: 0 | pass: 0 | pass: 0 |
+| q_low | cutoff.low_q | 0.66 to 0.76 | pass: 0.7181 | pass: 0.7253 | pass: 0.7172 | pass: 0.7183 | pass: 0.72 |
+| q_high | cutoff.high_q | 0.66 to 0.76 | pass: 0.7446 | pass: 0.7563 | pass: 0.6713 | pass: 0.7079 | pass: 0.716 |
+| loop_cutoff_low | loop.low_error_pct | at most 3 % | pass: 1.566 | pass: 0.3106 | pass: 1.33 | pass: 0.8785 | pass: 1.662 |
+| loop_cutoff_high | loop.high_error_pct | at most 3 % | miss: 6.189 | pass: 2.22 | miss: 8.28 | pass: 1.393 | pass: 2.66 |
+| loop_locks | loop.locks | at least 1 | pass: 1 | pass: 1 | pass: 1 | pass: 1 | pass: 1 |
+| function_auto | main_auto.reject_db | at least 25 dB | pass: 28.97 | pass: 28.83 | pass: 28.45 | pass: 28.92 | pass: 29.01 |
 | power_auto | power_auto.power_mw | at most 4 mW | n/a: row holds at tt only | n/a: row holds at tt only | n/a: row holds at tt only | n/a: row holds at tt only | n/a: row holds at tt only |
-| master_oscillates | master.oscillates | at least 1 | pass: 1 | pass: 1 | pass: 1 | pass: 1 | n/a: not run |
+| master_oscillates | master.oscillates | at least 1 | pass: 1 | pass: 1 | pass: 1 | pass: 1 | pass: 1 |
 | function_typical | main.reject_db | at least 25 dB | n/a: row holds at tt only | n/a: row holds at tt only | n/a: row holds at tt only | n/a: row holds at tt only | n/a: row holds at tt only |
-| function | main.reject_db | at least 25 dB | pass: 28.66 | pass: 28.83 | pass: 28.46 | pass: 28.92 | n/a: not run |
-| cutoff_low | cutoff.low_error_pct | at most 3 % | pass: 0.282 | pass: 0.3106 | pass: 1.33 | pass: 0.8785 | n/a: not run |
-| cutoff_high | cutoff.high_error_pct | at most 3 % | pass: 0.1989 | pass: 0.0206 | pass: 1.238 | pass: 1.04 | n/a: not run |
-| hd3 | hd3.hd3_dbc | at most -40 dBc | pass: -55.89 | pass: -50.41 | pass: -43.29 | pass: -52.85 | n/a: not run |
-| hd3_stretch | hd3.hd3_dbc | at most -46 dBc | pass (stretch): -55.89 | pass (stretch): -50.41 | miss (stretch): -43.29 | pass (stretch): -52.85 | n/a: not run |
-| noise | noise.noise_uvrms | at most 250 uVrms | pass: 177.3 | pass: 148.1 | pass: 119.8 | pass: 164.4 | n/a: not run |
-| cmfb_pm | cmfb.pm_deg | at least 55 deg | pass: 65.63 | pass: 62.53 | pass: 61.92 | pass: 66.1 | n/a: not run |
-| tune_ratio | tune.gm_ratio | at least 2.5 | pass: 2.919 | pass: 2.584 | pass: 3.321 | pass: 3.367 | n/a: not run |
+| function | main.reject_db | at least 25 dB | pass: 28.66 | pass: 28.83 | pass: 28.46 | pass: 28.92 | pass: 28.57 |
+| cutoff_low | cutoff.low_error_pct | at most 3 % | pass: 0.282 | pass: 0.3106 | pass: 1.33 | pass: 0.8785 | pass: 1.036 |
+| cutoff_high | cutoff.high_error_pct | at most 3 % | pass: 0.1989 | pass: 0.0206 | pass: 1.238 | pass: 1.04 | pass: 0.04274 |
+| hd3 | hd3.hd3_dbc | at most -40 dBc | pass: -55.89 | pass: -50.41 | pass: -43.29 | pass: -52.85 | pass: -46.55 |
+| hd3_stretch | hd3.hd3_dbc | at most -46 dBc | pass (stretch): -55.89 | pass (stretch): -50.41 | miss (stretch): -43.29 | pass (stretch): -52.85 | pass (stretch): -46.55 |
+| noise | noise.noise_uvrms | at most 250 uVrms | pass: 177.3 | pass: 148.1 | pass: 119.8 | pass: 164.4 | pass: 132.9 |
+| cmfb_pm | cmfb.pm_deg | at least 55 deg | pass: 65.63 | pass: 62.53 | pass: 61.92 | pass: 66.1 | pass: 61.25 |
+| tune_ratio | tune.gm_ratio | at least 2.5 | pass: 2.919 | pass: 2.584 | pass: 3.321 | pass: 3.367 | pass: 2.817 |
 | power | power.power_mw | at most 4 mW | n/a: row holds at tt only | n/a: row holds at tt only | n/a: row holds at tt only | n/a: row holds at tt only | n/a: row holds at tt only |
-| power_up | startup.cm_error_mv | at most 50 mV | pass: 12.8 | pass: 1.946 | pass: 3.835 | pass: 4.755 | n/a: not run |
+| power_up | startup.cm_error_mv | at most 50 mV | pass: 12.8 | pass: 1.946 | pass: 3.835 | pass: 4.755 | pass: 4.951 |
 
 ## Other figures
 
@@ -49,287 +47,295 @@ Printed by the same runs, with no row of their own.
 
 | loop | slow_hot | fast_low_supply | fast_cold | typical_high | typical_low |
 |---|---|---|---|---|---|
-| cpu_s | 752.8 | 636.9 |  | 795.3 |  |
-| high_best_error_pct | 3.274 | 0.0206 |  | 1.04 |  |
-| high_code | 52 | 33 |  | 38 |  |
-| high_count_error_pct | 0.1618 | -0.3498 |  | 0.4793 |  |
-| high_count_resolution_pct | 0.188 | 0.188 |  | 0.188 |  |
-| high_counts | 1066 | 1060 |  | 1069 |  |
-| high_cpu_s | 399.4 | 337 |  | 420 |  |
-| high_fc_mhz | 10.62 | 10.22 |  | 10.14 |  |
-| high_load_vbp_pf | 9.598 | 9.57 |  | 9.811 |  |
-| high_load_vcm_pf | 0.01702 | 0.02174 |  | 0.0161 |  |
-| high_load_vcn_pf | 0.1418 | 0.1454 |  | 0.1423 |  |
-| high_load_vcns_pf | 0.5046 | 0.5153 |  | 0.5067 |  |
-| high_load_vcp_pf | 0.8028 | 0.8134 |  | 0.7995 |  |
-| high_load_vtn_pf | 1.54 | 1.547 |  | 1.552 |  |
-| high_load_vtp_pf | 4.697 | 4.722 |  | 4.722 |  |
-| high_lock_us | 518.1 | 498.6 |  | 498.6 |  |
-| high_locked | 1 | 1 |  | 1 |  |
-| high_master_code | 52.18 | 32.78 |  | 38.36 |  |
-| high_master_error_pct | 6.443 | 1.722 |  | 2.268 |  |
-| high_quantization_pct | -0.2541 | 0.498 |  | -0.875 |  |
-| high_signed_error_pct | 6.189 | 2.22 |  | 1.393 |  |
-| high_target_counts | 1064 | 1064 |  | 1064 |  |
-| low_best_error_pct | 0.282 | 0.3106 |  | 0.8785 |  |
-| low_code | 27 | 15 |  | 21 |  |
-| low_count_error_pct | 0.7943 | -0.7041 |  | 0.8168 |  |
-| low_count_resolution_pct | 0.1936 | 0.1936 |  | 0.1936 |  |
-| low_counts | 1041 | 1026 |  | 1041 |  |
-| low_cpu_s | 353.4 | 299.9 |  | 375.2 |  |
-| low_fc_mhz | 1.969 | 2.006 |  | 1.982 |  |
-| low_filter_code | 27.85 | 14.87 |  | 21.37 |  |
-| low_filter_counts | 1026 | 1029 |  | 1033 |  |
-| low_load_vbp_pf | 9.598 | 9.57 |  | 9.811 |  |
-| low_load_vcm_pf | 0.01702 | 0.02174 |  | 0.0161 |  |
-| low_load_vcn_pf | 0.1418 | 0.1454 |  | 0.1423 |  |
-| low_load_vcns_pf | 0.5046 | 0.5153 |  | 0.5067 |  |
-| low_load_vcp_pf | 0.8028 | 0.8134 |  | 0.7995 |  |
-| low_load_vtn_pf | 1.54 | 1.547 |  | 1.552 |  |
-| low_load_vtp_pf | 4.697 | 4.722 |  | 4.722 |  |
-| low_lock_us | 494.5 | 479.1 |  | 473.4 |  |
-| low_locked | 1 | 1 |  | 1 |  |
-| low_master_code | 27.45 | 14.66 |  | 21.37 |  |
-| low_master_error_pct | -0.7355 | -0.4682 |  | 0.0004307 |  |
-| low_quantization_pct | -0.8308 | 0.7788 |  | -0.8789 |  |
-| low_signed_error_pct | -1.566 | 0.3106 |  | -0.8785 |  |
-| low_target_counts | 1033 | 1033 |  | 1033 |  |
+| cpu_s | 660.6 | 732.8 | 3450 | 736.5 | 926.6 |
+| high_best_error_pct | 3.274 | 0.0206 | 1.238 | 1.04 | 0.04274 |
+| high_code | 52 | 33 | 16 | 38 | 25 |
+| high_count_error_pct | 0.1618 | -0.3498 | 0.9443 | 0.4793 | 0.2492 |
+| high_count_resolution_pct | 0.188 | 0.188 | 0.188 | 0.188 | 0.188 |
+| high_counts | 1066 | 1060 | 1074 | 1069 | 1067 |
+| high_cpu_s | 350.7 | 379.4 | 1925 | 393.8 | 501.1 |
+| high_fc_mhz | 10.62 | 10.22 | 9.172 | 10.14 | 9.734 |
+| high_filter_code |  |  |  |  | 25.98 |
+| high_filter_counts |  |  |  |  | 1041 |
+| high_load_vbp_pf | 9.598 | 9.57 | 10.07 | 9.811 | 9.811 |
+| high_load_vcm_pf | 0.01702 | 0.02174 | 0.01546 | 0.0161 | 0.0161 |
+| high_load_vcn_pf | 0.1418 | 0.1454 | 0.144 | 0.1423 | 0.1425 |
+| high_load_vcns_pf | 0.5046 | 0.5153 | 0.5202 | 0.5067 | 0.5092 |
+| high_load_vcp_pf | 0.8028 | 0.8134 | 0.8213 | 0.7995 | 0.8239 |
+| high_load_vtn_pf | 1.54 | 1.547 | 1.569 | 1.552 | 1.552 |
+| high_load_vtp_pf | 4.697 | 4.722 | 4.75 | 4.722 | 4.72 |
+| high_lock_us | 518.1 | 498.6 | 474.9 | 498.6 | 492.7 |
+| high_locked | 1 | 1 | 1 | 1 | 1 |
+| high_master_code | 52.18 | 32.78 | 16.37 | 38.36 | 25.1 |
+| high_master_error_pct | 6.443 | 1.722 | -7.002 | 2.268 | -2.392 |
+| high_quantization_pct | -0.2541 | 0.498 | -1.278 | -0.875 | -0.2676 |
+| high_signed_error_pct | 6.189 | 2.22 | -8.28 | 1.393 | -2.66 |
+| high_target_counts | 1064 | 1064 | 1064 | 1064 | 1064 |
+| low_best_error_pct | 0.282 | 0.3106 | 1.33 | 0.8785 | 1.036 |
+| low_code | 27 | 15 | 6 | 21 | 10 |
+| low_count_error_pct | 0.7943 | -0.7041 | -1.269 | 0.8168 | 0.8232 |
+| low_count_resolution_pct | 0.1936 | 0.1936 | 0.1936 | 0.1936 | 0.1936 |
+| low_counts | 1041 | 1026 | 1020 | 1041 | 1042 |
+| low_cpu_s | 310 | 353.4 | 1525 | 342.7 | 425.5 |
+| low_fc_mhz | 1.969 | 2.006 | 2.027 | 1.982 | 1.967 |
+| low_filter_code | 27.85 | 14.87 | 5.631 | 21.37 | 10.62 |
+| low_filter_counts | 1026 | 1029 | 1032 | 1033 | 1027 |
+| low_load_vbp_pf | 9.598 | 9.57 | 10.07 | 9.811 | 9.811 |
+| low_load_vcm_pf | 0.01702 | 0.02174 | 0.01545 | 0.0161 | 0.0161 |
+| low_load_vcn_pf | 0.1418 | 0.1454 | 0.144 | 0.1423 | 0.1425 |
+| low_load_vcns_pf | 0.5046 | 0.5153 | 0.5202 | 0.5067 | 0.5092 |
+| low_load_vcp_pf | 0.8028 | 0.8134 | 0.8213 | 0.7995 | 0.8239 |
+| low_load_vtn_pf | 1.54 | 1.547 | 1.569 | 1.552 | 1.552 |
+| low_load_vtp_pf | 4.697 | 4.722 | 4.75 | 4.722 | 4.72 |
+| low_lock_us | 494.5 | 479.1 | 452.3 | 473.4 | 463.2 |
+| low_locked | 1 | 1 | 1 | 1 | 1 |
+| low_master_code | 27.45 | 14.66 | 5.605 | 21.37 | 10.36 |
+| low_master_error_pct | -0.7355 | -0.4682 | -0.0925 | 0.0004307 | -0.6932 |
+| low_quantization_pct | -0.8308 | 0.7788 | 1.423 | -0.8789 | -0.9691 |
+| low_signed_error_pct | -1.566 | 0.3106 | 1.33 | -0.8785 | -1.662 |
+| low_target_counts | 1033 | 1033 | 1033 | 1033 | 1033 |
 
 | main_auto | slow_hot | fast_low_supply | fast_cold | typical_high | typical_low |
 |---|---|---|---|---|---|
-| cpu_s |  | 543.1 |  | 649 |  |
-| high_b1_record_start_us |  | 23.38 |  | 23.38 |  |
-| high_b1_stop_step_db |  | -4.835e-05 |  | -0.0008538 |  |
-| high_code_end |  | 32 |  | 32 |  |
-| high_code_start |  | 32 |  | 32 |  |
-| high_cpu_s |  | 171.2 |  | 213.8 |  |
-| high_floor_b1_dbc |  | -132.8 |  | -135 |  |
-| high_largest_step_ns |  | 0.5 |  | 0.5 |  |
-| high_locked_end |  | 0 |  | 0 |  |
-| high_locked_start |  | 0 |  | 0 |  |
-| high_master_b1_dbc |  | -98.32 |  | -87.55 |  |
-| high_master_b1_harmonic |  | 3 |  | 2 |  |
-| high_master_b1_left_out |  | 36 |  | 30 |  |
-| high_master_b1_line_mhz |  | 14.34 |  | 7.388 |  |
-| high_master_b1_mhz |  | 4.447 |  | 4.194 |  |
-| high_master_b1_own_dbc |  | -109.2 |  | -90.4 |  |
-| high_master_b1_own_harmonic |  | 3 |  | 2 |  |
-| high_master_b1_pass_mix |  | 1 |  | -1 |  |
-| high_master_b1_periods |  | 8 |  | 7 |  |
-| high_master_b1_stop_mix |  | 0 |  | 0 |  |
-| high_master_dbc |  | -98.32 |  | -87.55 |  |
-| high_step_bound_ns |  | 0.5 |  | 0.5 |  |
-| high_wall_s |  | 173.1 |  | 218.5 |  |
-| high_warm_code |  | 32 |  | 32 |  |
-| low_b1_record_start_us |  | 57.01 |  | 62.64 |  |
-| low_b1_stop_step_db |  | -8.091e-05 |  | -9.636e-05 |  |
-| low_b2_record_start_us |  | 67.01 |  | 72.64 |  |
-| low_b2_stop_step_db |  | -4.003e-05 |  | -0.0005202 |  |
-| low_code_end |  | 16 |  | 16 |  |
-| low_code_start |  | 16 |  | 16 |  |
-| low_cpu_s |  | 371.8 |  | 435.2 |  |
-| low_floor_b1_dbc |  | -117.4 |  | -121.3 |  |
-| low_floor_b2_dbc |  | -121.7 |  | -118.3 |  |
-| low_largest_step_ns |  | 2.5 |  | 2.5 |  |
-| low_locked_end |  | 0 |  | 0 |  |
-| low_locked_start |  | 0 |  | 0 |  |
-| low_master_b1_dbc |  | -85.79 |  | -83.57 |  |
-| low_master_b1_harmonic |  | 2 |  | 1 |  |
-| low_master_b1_left_out |  | 5 |  | 8 |  |
-| low_master_b1_line_in_b2_dbc |  | -95.71 |  | -111.7 |  |
-| low_master_b1_line_mhz |  | 2.725 |  | 3.43 |  |
-| low_master_b1_mhz |  | 3.637 |  | 3.23 |  |
-| low_master_b1_own_dbc |  | -107.1 |  | -93.46 |  |
-| low_master_b1_own_harmonic |  | 1 |  | 1 |  |
-| low_master_b1_pass_mix |  | 0 |  | 1 |  |
-| low_master_b1_periods |  | 158 |  | 158 |  |
-| low_master_b1_stop_mix |  | -1 |  | 0 |  |
-| low_master_b2_dbc |  | -86.02 |  | -82.08 |  |
-| low_master_b2_harmonic |  | 2 |  | 6 |  |
-| low_master_b2_left_out |  | 18 |  | 22 |  |
-| low_master_b2_line_in_b1_dbc |  | -118.9 |  | -122.9 |  |
-| low_master_b2_line_mhz |  | 7.001 |  | 2.179 |  |
-| low_master_b2_mhz |  | 1.499 |  | 1.304 |  |
-| low_master_b2_own_dbc |  | -102.6 |  | -112.7 |  |
-| low_master_b2_own_harmonic |  | 1 |  | 2 |  |
-| low_master_b2_pass_mix |  | 0 |  | 0 |  |
-| low_master_b2_periods |  | 21 |  | 11 |  |
-| low_master_b2_stop_mix |  | -1 |  | -1 |  |
-| low_master_dbc |  | -85.79 |  | -82.08 |  |
-| low_step_bound_ns |  | 2.5 |  | 2.5 |  |
-| low_switch_offset_us |  | -0.5127 |  | 5.112 |  |
-| low_switch_record_start_us |  | 62.01 |  | 67.64 |  |
-| low_switch_stop_step_db |  | -0.002095 |  | -0.0003196 |  |
-| low_switch_us |  | 67.01 |  | 72.64 |  |
-| low_wall_s |  | 376.4 |  | 454.2 |  |
-| low_warm_code |  | 16 |  | 16 |  |
-| master_dbc |  | -85.79 |  | -82.08 |  |
-| pass_high_b1_db |  | -0.1044 |  | -0.1089 |  |
-| pass_high_db |  | -0.1044 |  | -0.1089 |  |
-| pass_low_b1_db |  | -0.1048 |  | -0.09456 |  |
-| pass_low_b2_db |  | -0.1049 |  | -0.09464 |  |
-| pass_low_db |  | -0.1049 |  | -0.09464 |  |
-| pass_low_switch_db |  | -0.1049 |  | -0.09463 |  |
-| reject_high_b1_db |  | 38.06 |  | 39.07 |  |
-| reject_high_db |  | 38.06 |  | 39.07 |  |
-| reject_low_b1_db |  | 28.46 |  | 31.08 |  |
-| reject_low_b2_db |  | 28.46 |  | 31.08 |  |
-| reject_low_db |  | 28.46 |  | 31.08 |  |
-| reject_low_switch_db |  | 28.46 |  | 31.08 |  |
+| cpu_s | 1024 | 1064 | 4692 | 1164 | 1004 |
+| high_b1_record_start_us | 23.38 | 23.38 | 23.38 | 23.38 | 23.38 |
+| high_b1_stop_step_db | 0.001519 | -0.0002932 | 0.001011 | 0.0001938 | -0.0007596 |
+| high_code_end | 52 | 33 | 16 | 38 | 25 |
+| high_code_start | 52 | 33 | 16 | 38 | 25 |
+| high_cpu_s | 155.2 | 255.4 | 728.3 | 248.2 | 211.2 |
+| high_floor_b1_dbc | -130.8 | -129.9 | -129 | -129.5 | -128.9 |
+| high_largest_step_ns | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 |
+| high_locked_end | 0 | 0 | 0 | 0 | 0 |
+| high_locked_start | 0 | 0 | 0 | 0 | 0 |
+| high_master_alone_b1_mhz | 4.369 | 4.569 | 4.814 | 4.598 | 4.705 |
+| high_master_b1_dbc | -89.58 | -96.92 | -82.08 | -89.79 | -83.42 |
+| high_master_b1_harmonic | 2 | 2 | 2 | 2 | 2 |
+| high_master_b1_left_out | 34 | 31 | 28 | 32 | 33 |
+| high_master_b1_line_mhz | 7.548 | 9.984 | 8.584 | 8.028 | 10.23 |
+| high_master_b1_mhz | 4.274 | 4.492 | 4.792 | 4.514 | 4.616 |
+| high_master_b1_own_dbc | -93.08 | -102.6 | -93.26 | -91.42 | -93.74 |
+| high_master_b1_own_harmonic | 2 | 3 | 2 | 2 | 2 |
+| high_master_b1_pass_mix | -1 | 1 | -1 | -1 | 1 |
+| high_master_b1_periods | 7 | 8 | 8 | 8 | 8 |
+| high_master_b1_stop_mix | 0 | 0 | 0 | 0 | 0 |
+| high_master_dbc | -89.58 | -96.92 | -82.08 | -89.79 | -83.42 |
+| high_step_bound_ns | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 |
+| high_stored_code_estimate | 52.45 | 32.82 | 16.35 | 38.37 | 24.98 |
+| high_stored_cpu_s | 267.6 | 114 | 1348 | 220.3 | 178.2 |
+| high_wall_s | 157 | 476.6 | 740.8 | 394.2 | 213.6 |
+| high_warm_code | 52 | 33 | 16 | 38 | 25 |
+| low_b1_record_start_us | 60.33 | 57.76 | 55.01 | 57.89 | 57.33 |
+| low_b1_stop_step_db | -2.115e-05 | -9.417e-05 | -0.0002694 | -0.0001952 | 0.0007859 |
+| low_b2_record_start_us | 70.33 | 67.76 | 65.01 | 67.89 | 67.33 |
+| low_b2_stop_step_db | 3.245e-06 | 0.001022 | -0.00068 | -0.0001768 | 0.001005 |
+| low_code_end | 27 | 15 | 6 | 21 | 10 |
+| low_code_start | 27 | 15 | 6 | 21 | 10 |
+| low_cpu_s | 287.3 | 489.4 | 1743 | 490.6 | 456.1 |
+| low_floor_b1_dbc | -116.9 | -118.9 | -116.5 | -115.2 | -117.4 |
+| low_floor_b2_dbc | -124.2 | -125.6 | -119.3 | -122.1 | -123.8 |
+| low_largest_step_ns | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 |
+| low_locked_end | 0 | 0 | 0 | 0 | 0 |
+| low_locked_start | 0 | 0 | 0 | 0 | 0 |
+| low_master_alone_b1_mhz | 3.401 | 3.592 | 3.814 | 3.591 | 3.631 |
+| low_master_b1_dbc | -82.98 | -88.78 | -66.14 | -75.62 | -70.04 |
+| low_master_b1_harmonic | 1 | 2 | 2 | 2 | 2 |
+| low_master_b1_left_out | 13 | 5 | 3 | 5 | 6 |
+| low_master_b1_line_in_b2_dbc | -104.7 | -95.92 | -106.2 | -104.7 | -92.42 |
+| low_master_b1_line_mhz | 3.186 | 2.815 | 2.389 | 2.852 | 2.753 |
+| low_master_b1_mhz | 3.386 | 3.592 | 3.806 | 3.574 | 3.623 |
+| low_master_b1_own_dbc | -91.31 | -105 | -108.2 | -107.9 | -108.4 |
+| low_master_b1_own_harmonic | 1 | 5 | 2 | 1 | 1 |
+| low_master_b1_pass_mix | -1 | 0 | 0 | 0 | 0 |
+| low_master_b1_periods | 158 | 158 | 157 | 158 | 158 |
+| low_master_b1_stop_mix | 0 | -1 | -1 | -1 | -1 |
+| low_master_b2_dbc | -82.48 | -86.13 | -79.09 | -81.04 | -75.32 |
+| low_master_b2_harmonic | 1 | 2 | 4 | 1 | 1 |
+| low_master_b2_left_out | 15 | 17 | 18 | 12 | 15 |
+| low_master_b2_line_in_b1_dbc | -102.1 | -126.1 | -104.9 | -97.47 | -105.5 |
+| low_master_b2_line_mhz | 1.429 | 7.065 | 3.943 | 1.256 | 1.262 |
+| low_master_b2_mhz | 1.429 | 1.468 | 1.514 | 1.456 | 1.462 |
+| low_master_b2_own_dbc | -82.48 | -102.6 | -108.3 | -99.7 | -92.6 |
+| low_master_b2_own_harmonic | 1 | 1 | 1 | 1 | 1 |
+| low_master_b2_pass_mix | 0 | 0 | 0 | -1 | -1 |
+| low_master_b2_periods | 20 | 20 | 20 | 19 | 20 |
+| low_master_b2_stop_mix | 0 | -1 | -1 | 0 | 0 |
+| low_master_dbc | -82.48 | -86.13 | -66.14 | -75.62 | -70.04 |
+| low_step_bound_ns | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 |
+| low_stored_code_estimate | 27.25 | 14.96 | 5.624 | 21.38 | 10.31 |
+| low_stored_cpu_s | 314.1 | 205.2 | 872 | 205.1 | 158.5 |
+| low_switch_offset_us | 0.02536 | 0.0038 | -0.09588 | 0.1262 | 0.05512 |
+| low_switch_record_start_us | 65.33 | 62.76 | 60.01 | 62.89 | 62.33 |
+| low_switch_stop_step_db | -0.001398 | -0.002155 | -0.001804 | -0.001006 | -0.002591 |
+| low_switch_us | 70.32 | 67.76 | 65.01 | 67.89 | 67.32 |
+| low_wall_s | 290.8 | 636.8 | 3087 | 651.3 | 461.1 |
+| low_warm_code | 27 | 15 | 6 | 21 | 10 |
+| master_dbc | -82.48 | -86.13 | -66.14 | -75.62 | -70.04 |
+| pass_high_b1_db | -0.08407 | -0.1024 | -0.1834 | -0.09159 | -0.1409 |
+| pass_high_db | -0.08407 | -0.1024 | -0.1834 | -0.09159 | -0.1409 |
+| pass_low_b1_db | -0.06615 | -0.1071 | -0.2059 | -0.07938 | -0.1555 |
+| pass_low_b2_db | -0.06616 | -0.1071 | -0.2059 | -0.07944 | -0.1555 |
+| pass_low_db | -0.06616 | -0.1071 | -0.2059 | -0.07944 | -0.1555 |
+| pass_low_switch_db | -0.06615 | -0.1071 | -0.2059 | -0.07941 | -0.1555 |
+| reject_high_b1_db | 38.2 | 37.79 | 35.64 | 37.28 | 36.74 |
+| reject_high_db | 38.2 | 37.79 | 35.64 | 37.28 | 36.74 |
+| reject_low_b1_db | 28.97 | 28.83 | 28.45 | 28.92 | 29.01 |
+| reject_low_b2_db | 28.97 | 28.83 | 28.45 | 28.92 | 29.01 |
+| reject_low_db | 28.97 | 28.83 | 28.45 | 28.92 | 29.01 |
+| reject_low_switch_db | 28.97 | 28.83 | 28.45 | 28.92 | 29.01 |
 
 | main | slow_hot | fast_low_supply | fast_cold | typical_high | typical_low |
 |---|---|---|---|---|---|
-| high_code | 48 | 32 | 18 | 37 |  |
-| low_code | 28 | 15 | 6 | 21 |  |
-| pass_high_db | -0.08881 | -0.1046 | -0.1734 | -0.09404 |  |
-| pass_low_db | -0.06425 | -0.1071 | -0.2059 | -0.07942 |  |
-| reject_high_db | 38.83 | 38.06 | 34.66 | 37.56 |  |
-| reject_low_db | 28.66 | 28.83 | 28.46 | 28.92 |  |
+| high_code | 48 | 32 | 18 | 37 | 26 |
+| low_code | 28 | 15 | 6 | 21 | 11 |
+| pass_high_db | -0.08881 | -0.1046 | -0.1734 | -0.09404 | -0.1377 |
+| pass_low_db | -0.06425 | -0.1071 | -0.2059 | -0.07942 | -0.1525 |
+| reject_high_db | 38.83 | 38.06 | 34.66 | 37.56 | 36.39 |
+| reject_low_db | 28.66 | 28.83 | 28.46 | 28.92 | 28.57 |
 
 | hd3 | slow_hot | fast_low_supply | fast_cold | typical_high | typical_low |
 |---|---|---|---|---|---|
-| fundamental_mvpp | 299.3 | 298.9 | 298.6 | 299.3 |  |
-| hd3_code | 28 | 15 | 6 | 21 |  |
+| fundamental_mvpp | 299.3 | 298.9 | 298.6 | 299.3 | 298.8 |
+| hd3_code | 28 | 15 | 6 | 21 | 11 |
 
 | noise | slow_hot | fast_low_supply | fast_cold | typical_high | typical_low |
 |---|---|---|---|---|---|
-| group1_flicker_uvrms | 43.86 | 32.09 | 28.43 | 40.67 |  |
-| group1_uvrms | 177.3 | 148.1 | 119.8 | 164.4 |  |
-| group1_white_uvrms | 171.8 | 144.6 | 116.4 | 159.3 |  |
-| group2_flicker_uvrms | 6.533e-08 | 3.64e-08 | 1.883e-09 | 4.408e-09 |  |
-| group2_uvrms | 2.13 | 1.737 | 0.9144 | 1.561 |  |
-| group2_white_uvrms | 2.13 | 1.737 | 0.9144 | 1.561 |  |
-| group3_flicker_uvrms | 1.65e-09 | 1.07e-09 | 3.584e-11 | 1.084e-10 |  |
-| group3_uvrms | 0.3361 | 0.4335 | 0.1134 | 0.2339 |  |
-| group3_white_uvrms | 0.3361 | 0.4335 | 0.1134 | 0.2339 |  |
-| noise_code | 28 | 15 | 6 | 21 |  |
-| noise_flicker_uvrms | 43.86 | 32.09 | 28.43 | 40.67 |  |
-| noise_white_uvrms | 171.8 | 144.6 | 116.4 | 159.3 |  |
-| poly_res_uvrms | 96.58 | 76.85 | 67.75 | 93.04 |  |
-| top1_uvrms | 32.76 | 25.02 | 22.43 | 31.77 |  |
-| top2_uvrms | 32.76 | 25.02 | 22.43 | 31.77 |  |
-| top3_uvrms | 30.65 | 23.3 | 20.94 | 29.71 |  |
-| top4_uvrms | 30.65 | 23.3 | 20.94 | 29.71 |  |
-| top5_uvrms | 30.65 | 23.3 | 20.94 | 29.71 |  |
+| group1_flicker_uvrms | 43.86 | 32.09 | 28.43 | 40.67 | 30.1 |
+| group1_uvrms | 177.3 | 148.1 | 119.8 | 164.4 | 132.9 |
+| group1_white_uvrms | 171.8 | 144.6 | 116.4 | 159.3 | 129.5 |
+| group2_flicker_uvrms | 6.533e-08 | 3.64e-08 | 1.883e-09 | 4.408e-09 | 4.313e-09 |
+| group2_uvrms | 2.13 | 1.737 | 0.9144 | 1.561 | 1.529 |
+| group2_white_uvrms | 2.13 | 1.737 | 0.9144 | 1.561 | 1.529 |
+| group3_flicker_uvrms | 1.65e-09 | 1.07e-09 | 3.584e-11 | 1.084e-10 | 1.063e-10 |
+| group3_uvrms | 0.3361 | 0.4335 | 0.1134 | 0.2339 | 0.2304 |
+| group3_white_uvrms | 0.3361 | 0.4335 | 0.1134 | 0.2339 | 0.2304 |
+| noise_code | 28 | 15 | 6 | 21 | 11 |
+| noise_flicker_uvrms | 43.86 | 32.09 | 28.43 | 40.67 | 30.1 |
+| noise_white_uvrms | 171.8 | 144.6 | 116.4 | 159.3 | 129.5 |
+| poly_res_uvrms | 96.58 | 76.85 | 67.75 | 93.04 | 71.14 |
+| top1_uvrms | 32.76 | 25.02 | 22.43 | 31.77 | 23.24 |
+| top2_uvrms | 32.76 | 25.02 | 22.43 | 31.77 | 23.24 |
+| top3_uvrms | 30.65 | 23.3 | 20.94 | 29.71 | 21.67 |
+| top4_uvrms | 30.65 | 23.3 | 20.94 | 29.71 | 21.67 |
+| top5_uvrms | 30.65 | 23.3 | 20.94 | 29.71 | 21.67 |
 
 | cutoff | slow_hot | fast_low_supply | fast_cold | typical_high | typical_low |
 |---|---|---|---|---|---|
-| high_code | 48 | 32 | 18 | 37 |  |
-| high_fc_code0_mhz | 2.55 | 3.833 | 4.597 | 2.687 |  |
-| high_fc_code63_mhz | 11.74 | 15.31 | 25.8 | 15.46 |  |
-| high_fc_mhz | 10.02 | 10 | 9.876 | 9.896 |  |
-| high_largest_step_pct | 4.711 | 4.159 | 5.048 | 5.396 |  |
-| high_rises | 1 | 1 | 1 | 1 |  |
-| high_signed_error_pct | 0.1989 | 0.0206 | -1.238 | -1.04 |  |
-| high_step_pct | 1.584 | 2.201 | 3.672 | 2.459 |  |
-| low_code | 28 | 15 | 6 | 21 |  |
-| low_fc_code0_mhz | 0.9265 | 1.328 | 1.608 | 0.9863 |  |
-| low_fc_code63_mhz | 2.977 | 3.812 | 6.276 | 3.748 |  |
-| low_fc_mhz | 2.006 | 2.006 | 2.027 | 1.982 |  |
-| low_largest_step_pct | 4.204 | 3.425 | 4.189 | 4.549 |  |
-| low_rises | 1 | 1 | 1 | 1 |  |
-| low_signed_error_pct | 0.2819 | 0.3106 | 1.33 | -0.8785 |  |
-| low_step_pct | 1.843 | 2.288 | 3.559 | 2.442 |  |
+| high_code | 48 | 32 | 18 | 37 | 26 |
+| high_fc_code0_mhz | 2.55 | 3.833 | 4.597 | 2.687 | 4.144 |
+| high_fc_code63_mhz | 11.74 | 15.31 | 25.8 | 15.46 | 18.95 |
+| high_fc_mhz | 10.02 | 10 | 9.876 | 9.896 | 10 |
+| high_largest_step_pct | 4.711 | 4.159 | 5.048 | 5.396 | 4.28 |
+| high_rises | 1 | 1 | 1 | 1 | 1 |
+| high_signed_error_pct | 0.1989 | 0.0206 | -1.238 | -1.04 | 0.04274 |
+| high_step_pct | 1.584 | 2.201 | 3.672 | 2.459 | 2.72 |
+| low_code | 28 | 15 | 6 | 21 | 11 |
+| low_fc_code0_mhz | 0.9265 | 1.328 | 1.608 | 0.9863 | 1.441 |
+| low_fc_code63_mhz | 2.977 | 3.812 | 6.276 | 3.748 | 4.606 |
+| low_fc_mhz | 2.006 | 2.006 | 2.027 | 1.982 | 2.021 |
+| low_largest_step_pct | 4.204 | 3.425 | 4.189 | 4.549 | 3.541 |
+| low_rises | 1 | 1 | 1 | 1 | 1 |
+| low_signed_error_pct | 0.2819 | 0.3106 | 1.33 | -0.8785 | 1.036 |
+| low_step_pct | 1.843 | 2.288 | 3.559 | 2.442 | 2.672 |
 
 | headroom | slow_hot | fast_low_supply | fast_cold | typical_high | typical_low |
 |---|---|---|---|---|---|
-| headroom_code | 28 | 15 | 6 | 21 |  |
-| min_margin_code63_mv | 46.46 | 34.47 | 45.41 | 49.58 |  |
-| min_margin_mv | 110.1 | 58.63 | 87.94 | 125.6 |  |
-| under_40mv_code63_count | 0 | 32 | 0 | 0 |  |
-| under_40mv_count | 0 | 0 | 0 | 0 |  |
+| headroom_code | 28 | 15 | 6 | 21 | 11 |
+| min_margin_code63_mv | 46.46 | 34.47 | 45.41 | 49.58 | 40.9 |
+| min_margin_mv | 110.1 | 58.63 | 87.94 | 125.6 | 68.16 |
+| under_40mv_code63_count | 0 | 32 | 0 | 0 | 0 |
+| under_40mv_count | 0 | 0 | 0 | 0 | 0 |
 
 | cm_static | slow_hot | fast_low_supply | fast_cold | typical_high | typical_low |
 |---|---|---|---|---|---|
-| cm_static_code | 0 | 63 | 63 | 0 |  |
-| cm_static_high_max_mv | 15.86 | 3.47 | 5.518 | 7.619 |  |
-| cm_static_low_max_mv | 15.86 | 3.47 | 5.518 | 7.619 |  |
-| cm_static_max_mv | 15.86 | 3.47 | 5.518 | 7.619 |  |
-| cm_static_range | 1 | 0 | 1 | 0 |  |
+| cm_static_code | 0 | 63 | 63 | 0 | 0 |
+| cm_static_high_max_mv | 15.86 | 3.47 | 5.518 | 7.619 | 7.133 |
+| cm_static_low_max_mv | 15.86 | 3.47 | 5.518 | 7.619 | 7.133 |
+| cm_static_max_mv | 15.86 | 3.47 | 5.518 | 7.619 | 7.133 |
+| cm_static_range | 1 | 0 | 1 | 0 | 0 |
 
 | master | slow_hot | fast_low_supply | fast_cold | typical_high | typical_low |
 |---|---|---|---|---|---|
-| difference_ns | 505.6 | 395.6 | 300.2 | 461.9 |  |
-| period1_ns | 353.3 | 272.9 | 207.4 | 305.2 |  |
-| period2_ns | 858.8 | 668.4 | 507.6 | 767 |  |
-| t1a | 5.227e-06 | 5.16e-06 | 5.045e-06 | 5.036e-06 |  |
-| t1b | 8.053e-06 | 7.343e-06 | 6.704e-06 | 7.477e-06 |  |
-| t2a | 1.843e-05 | 1.846e-05 | 1.847e-05 | 1.84e-05 |  |
-| t2b | 2.53e-05 | 2.381e-05 | 2.253e-05 | 2.453e-05 |  |
+| difference_ns | 505.6 | 395.6 | 300.2 | 461.9 | 353.1 |
+| period1_ns | 353.3 | 272.9 | 207.4 | 305.2 | 243.8 |
+| period2_ns | 858.8 | 668.4 | 507.6 | 767 | 596.9 |
+| t1a | 5.227e-06 | 5.16e-06 | 5.045e-06 | 5.036e-06 | 5.205e-06 |
+| t1b | 8.053e-06 | 7.343e-06 | 6.704e-06 | 7.477e-06 | 7.155e-06 |
+| t2a | 1.843e-05 | 1.846e-05 | 1.847e-05 | 1.84e-05 | 1.834e-05 |
+| t2b | 2.53e-05 | 2.381e-05 | 2.253e-05 | 2.453e-05 | 2.311e-05 |
 
 | cmfb | slow_hot | fast_low_supply | fast_cold | typical_high | typical_low |
 |---|---|---|---|---|---|
-| cm_error_max_mv | 15.86 | 3.47 | 5.518 | 7.619 |  |
-| fu_a_high_c0_mhz | 11.12 | 12.41 | 17.12 | 12.26 |  |
-| fu_a_high_c32_mhz | 11.4 | 12.67 | 17.58 | 12.56 |  |
-| fu_a_high_c63_mhz | 11.37 | 12.62 | 17.52 | 12.53 |  |
-| fu_a_low_c0_mhz | 10.78 | 11.81 | 16.49 | 11.88 |  |
-| fu_a_low_c32_mhz | 11.05 | 12.05 | 16.93 | 12.17 |  |
-| fu_a_low_c63_mhz | 11.02 | 12 | 16.87 | 12.14 |  |
-| fu_b_high_c0_mhz | 8.685 | 8.433 | 11.97 | 9.607 |  |
-| fu_b_high_c32_mhz | 8.874 | 8.564 | 12.2 | 9.81 |  |
-| fu_b_high_c63_mhz | 8.887 | 8.572 | 12.23 | 9.826 |  |
-| fu_b_low_c0_mhz | 8.102 | 7.659 | 11.1 | 8.943 |  |
-| fu_b_low_c32_mhz | 8.273 | 7.771 | 11.31 | 9.126 |  |
-| fu_b_low_c63_mhz | 8.287 | 7.78 | 11.34 | 9.146 |  |
-| fu_min_mhz | 8.102 | 7.659 | 11.1 | 8.943 |  |
-| gain_a_high_c0_db | 65.69 | 64.69 | 66.88 | 66.68 |  |
-| gain_a_high_c32_db | 54.84 | 54.52 | 56.2 | 55.57 |  |
-| gain_a_high_c63_db | 40.66 | 41.2 | 42.89 | 41.2 |  |
-| gain_a_low_c0_db | 65.68 | 64.68 | 66.88 | 66.67 |  |
-| gain_a_low_c32_db | 54.84 | 54.52 | 56.2 | 55.57 |  |
-| gain_a_low_c63_db | 40.66 | 41.2 | 42.89 | 41.2 |  |
-| gain_b_high_c0_db | 65.45 | 64.53 | 66.75 | 66.49 |  |
-| gain_b_high_c32_db | 54.8 | 54.49 | 56.18 | 55.54 |  |
-| gain_b_high_c63_db | 40.65 | 41.2 | 42.88 | 41.2 |  |
-| gain_b_low_c0_db | 65.44 | 64.52 | 66.74 | 66.48 |  |
-| gain_b_low_c32_db | 54.8 | 54.49 | 56.17 | 55.53 |  |
-| gain_b_low_c63_db | 40.65 | 41.2 | 42.88 | 41.2 |  |
-| gain_min_db | 40.65 | 41.2 | 42.88 | 41.2 |  |
-| pm_a_high_c0 | 65.63 | 62.53 | 61.92 | 66.1 |  |
-| pm_a_high_c32 | 75.16 | 71.67 | 72.69 | 76.04 |  |
-| pm_a_high_c63 | 78.34 | 75.28 | 75.91 | 79.03 |  |
-| pm_a_low_c0 | 66.3 | 63.72 | 62.88 | 66.81 |  |
-| pm_a_low_c32 | 75.57 | 72.44 | 73.3 | 76.45 |  |
-| pm_a_low_c63 | 78.68 | 75.92 | 76.42 | 79.37 |  |
-| pm_b_high_c0 | 70.52 | 70.11 | 69.39 | 70.81 |  |
-| pm_b_high_c32 | 78.05 | 76.47 | 77.15 | 78.69 |  |
-| pm_b_high_c63 | 80.74 | 79.18 | 79.69 | 81.25 |  |
-| pm_b_low_c0 | 71.67 | 71.44 | 70.63 | 72 |  |
-| pm_b_low_c32 | 78.72 | 77.25 | 77.87 | 79.36 |  |
-| pm_b_low_c63 | 81.28 | 79.79 | 80.27 | 81.79 |  |
+| cm_error_max_mv | 15.86 | 3.47 | 5.518 | 7.619 | 7.133 |
+| fu_a_high_c0_mhz | 11.12 | 12.41 | 17.12 | 12.26 | 14.67 |
+| fu_a_high_c32_mhz | 11.4 | 12.67 | 17.58 | 12.56 | 15.06 |
+| fu_a_high_c63_mhz | 11.37 | 12.62 | 17.52 | 12.53 | 15.02 |
+| fu_a_low_c0_mhz | 10.78 | 11.81 | 16.49 | 11.88 | 14.13 |
+| fu_a_low_c32_mhz | 11.05 | 12.05 | 16.93 | 12.17 | 14.49 |
+| fu_a_low_c63_mhz | 11.02 | 12 | 16.87 | 12.14 | 14.46 |
+| fu_b_high_c0_mhz | 8.685 | 8.433 | 11.97 | 9.607 | 10.19 |
+| fu_b_high_c32_mhz | 8.874 | 8.564 | 12.2 | 9.81 | 10.39 |
+| fu_b_high_c63_mhz | 8.887 | 8.572 | 12.23 | 9.826 | 10.41 |
+| fu_b_low_c0_mhz | 8.102 | 7.659 | 11.1 | 8.943 | 9.45 |
+| fu_b_low_c32_mhz | 8.273 | 7.771 | 11.31 | 9.126 | 9.627 |
+| fu_b_low_c63_mhz | 8.287 | 7.78 | 11.34 | 9.146 | 9.655 |
+| fu_min_mhz | 8.102 | 7.659 | 11.1 | 8.943 | 9.45 |
+| gain_a_high_c0_db | 65.69 | 64.69 | 66.88 | 66.68 | 66.63 |
+| gain_a_high_c32_db | 54.84 | 54.52 | 56.2 | 55.57 | 56.52 |
+| gain_a_high_c63_db | 40.66 | 41.2 | 42.89 | 41.2 | 43.5 |
+| gain_a_low_c0_db | 65.68 | 64.68 | 66.88 | 66.67 | 66.63 |
+| gain_a_low_c32_db | 54.84 | 54.52 | 56.2 | 55.57 | 56.52 |
+| gain_a_low_c63_db | 40.66 | 41.2 | 42.89 | 41.2 | 43.5 |
+| gain_b_high_c0_db | 65.45 | 64.53 | 66.75 | 66.49 | 66.44 |
+| gain_b_high_c32_db | 54.8 | 54.49 | 56.18 | 55.54 | 56.48 |
+| gain_b_high_c63_db | 40.65 | 41.2 | 42.88 | 41.2 | 43.5 |
+| gain_b_low_c0_db | 65.44 | 64.52 | 66.74 | 66.48 | 66.44 |
+| gain_b_low_c32_db | 54.8 | 54.49 | 56.17 | 55.53 | 56.48 |
+| gain_b_low_c63_db | 40.65 | 41.2 | 42.88 | 41.2 | 43.5 |
+| gain_min_db | 40.65 | 41.2 | 42.88 | 41.2 | 43.5 |
+| pm_a_high_c0 | 65.63 | 62.53 | 61.92 | 66.1 | 61.25 |
+| pm_a_high_c32 | 75.16 | 71.67 | 72.69 | 76.04 | 71.41 |
+| pm_a_high_c63 | 78.34 | 75.28 | 75.91 | 79.03 | 74.91 |
+| pm_a_low_c0 | 66.3 | 63.72 | 62.88 | 66.81 | 62.23 |
+| pm_a_low_c32 | 75.57 | 72.44 | 73.3 | 76.45 | 72.04 |
+| pm_a_low_c63 | 78.68 | 75.92 | 76.42 | 79.37 | 75.43 |
+| pm_b_high_c0 | 70.52 | 70.11 | 69.39 | 70.81 | 68.9 |
+| pm_b_high_c32 | 78.05 | 76.47 | 77.15 | 78.69 | 76.14 |
+| pm_b_high_c63 | 80.74 | 79.18 | 79.69 | 81.25 | 78.8 |
+| pm_b_low_c0 | 71.67 | 71.44 | 70.63 | 72 | 70.12 |
+| pm_b_low_c32 | 78.72 | 77.25 | 77.87 | 79.36 | 76.87 |
+| pm_b_low_c63 | 81.28 | 79.79 | 80.27 | 81.79 | 79.38 |
 
 | tune | slow_hot | fast_low_supply | fast_cold | typical_high | typical_low |
 |---|---|---|---|---|---|
-| gm0_us | 53.14 | 58.55 | 69.71 | 55.83 |  |
-| gm63_us | 155.1 | 151.3 | 231.5 | 188 |  |
+| gm0_us | 53.14 | 58.55 | 69.71 | 55.83 | 63.61 |
+| gm63_us | 155.1 | 151.3 | 231.5 | 188 | 179.2 |
 
 | startup | slow_hot | fast_low_supply | fast_cold | typical_high | typical_low |
 |---|---|---|---|---|---|
-| error_a | 0.0128 | -0.001946 | -0.003835 | 0.004755 |  |
-| error_b | 0.0128 | -0.001946 | -0.003835 | 0.004755 |  |
-| node_a_cm_mv | 12.8 | -1.946 | -3.835 | 4.755 |  |
-| node_b_cm_mv | 12.8 | -1.946 | -3.835 | 4.755 |  |
+| error_a | 0.0128 | -0.001946 | -0.003835 | 0.004755 | 0.004951 |
+| error_b | 0.0128 | -0.001946 | -0.003835 | 0.004755 | 0.004951 |
+| node_a_cm_mv | 12.8 | -1.946 | -3.835 | 4.755 | 4.95 |
+| node_b_cm_mv | 12.8 | -1.946 | -3.835 | 4.755 | 4.951 |
 
 | power | slow_hot | fast_low_supply | fast_cold | typical_high | typical_low |
 |---|---|---|---|---|---|
-| supply_current | -0.001833 | -0.001574 | -0.001873 | -0.00203 |  |
+| supply_current | -0.001833 | -0.001574 | -0.001873 | -0.00203 | -0.00165 |
 
 | power_auto | slow_hot | fast_low_supply | fast_cold | typical_high | typical_low |
 |---|---|---|---|---|---|
-| code_held | 32 | 32 |  | 32 |  |
-| enable | 1.71 | 1.71 |  | 1.8 |  |
-| first_edge | 3.022e-05 | 3.017e-05 |  | 3.009e-05 |  |
-| master_running | 1 | 1 |  | 1 |  |
-| supply_current | -0.001502 | -0.001404 |  | -0.00158 |  |
-| tenth_edge | 3.267e-05 | 3.216e-05 |  | 3.22e-05 |  |
+| code_held | 32 | 32 | 32 | 32 | 32 |
+| enable | 1.71 | 1.71 | 1.89 | 1.8 | 1.8 |
+| first_edge | 3.022e-05 | 3.017e-05 | 3.014e-05 | 3.009e-05 | 3.012e-05 |
+| master_running | 1 | 1 | 1 | 1 | 1 |
+| supply_current | -0.001502 | -0.001404 | -0.001524 | -0.00158 | -0.001426 |
+| tenth_edge | 3.267e-05 | 3.216e-05 | 3.158e-05 | 3.22e-05 | 3.187e-05 |
 
 ## Runs
 
 | Crossing | Bench | Result | Time (s) |
 |---|---|---|---|
 | slow_hot | loop | ran (48 figures) | — |
-| slow_hot | main_auto | failed: the command of bench main_auto exited with 1: bench failed: low range: the master ran 1 periods at threshold 2 in the records; see build/crossings/slow_hot/main_auto/run/spec/main_auto/slow_hot/command.log | — |
+| slow_hot | main_auto | ran (86 figures) | — |
 | slow_hot | main | ran (7 figures) | — |
 | slow_hot | hd3 | ran (3 figures) | — |
 | slow_hot | noise | ran (19 figures) | — |
@@ -343,7 +349,7 @@ Printed by the same runs, with no row of their own.
 | slow_hot | power | ran (2 figures) | — |
 | slow_hot | power_auto | ran (7 figures) | — |
 | fast_low_supply | loop | ran (48 figures) | — |
-| fast_low_supply | main_auto | ran (80 figures) | — |
+| fast_low_supply | main_auto | ran (86 figures) | — |
 | fast_low_supply | main | ran (7 figures) | — |
 | fast_low_supply | hd3 | ran (3 figures) | — |
 | fast_low_supply | noise | ran (19 figures) | — |
@@ -356,8 +362,8 @@ Printed by the same runs, with no row of their own.
 | fast_low_supply | startup | ran (5 figures) | — |
 | fast_low_supply | power | ran (2 figures) | — |
 | fast_low_supply | power_auto | ran (7 figures) | — |
-| fast_cold | loop | failed: the command of bench loop exited with 1: bench failed: loop_low: ngspice ran past 1500 s; see build/crossings/fast_cold/loop/run/spec/loop/fast_cold/command.log | — |
-| fast_cold | main_auto | failed: the command of bench main_auto exited with 1: bench failed: auto_low: ngspice ran past 1500 s; see build/crossings/fast_cold/main_auto/run/spec/main_auto/fast_cold/command.log | — |
+| fast_cold | loop | ran (48 figures) | — |
+| fast_cold | main_auto | ran (86 figures) | — |
 | fast_cold | main | ran (7 figures) | — |
 | fast_cold | hd3 | ran (3 figures) | — |
 | fast_cold | noise | ran (19 figures) | — |
@@ -369,8 +375,9 @@ Printed by the same runs, with no row of their own.
 | fast_cold | tune | ran (3 figures) | — |
 | fast_cold | startup | ran (5 figures) | — |
 | fast_cold | power | ran (2 figures) | — |
+| fast_cold | power_auto | ran (7 figures) | — |
 | typical_high | loop | ran (48 figures) | — |
-| typical_high | main_auto | ran (80 figures) | — |
+| typical_high | main_auto | ran (86 figures) | — |
 | typical_high | main | ran (7 figures) | — |
 | typical_high | hd3 | ran (3 figures) | — |
 | typical_high | noise | ran (19 figures) | — |
@@ -383,5 +390,19 @@ Printed by the same runs, with no row of their own.
 | typical_high | startup | ran (5 figures) | — |
 | typical_high | power | ran (2 figures) | — |
 | typical_high | power_auto | ran (7 figures) | — |
+| typical_low | loop | ran (50 figures) | — |
+| typical_low | main_auto | ran (86 figures) | — |
+| typical_low | main | ran (7 figures) | — |
+| typical_low | hd3 | ran (3 figures) | — |
+| typical_low | noise | ran (19 figures) | — |
+| typical_low | cutoff | ran (23 figures) | — |
+| typical_low | headroom | ran (5 figures) | — |
+| typical_low | cm_static | ran (5 figures) | — |
+| typical_low | master | ran (8 figures) | — |
+| typical_low | cmfb | ran (40 figures) | — |
+| typical_low | tune | ran (3 figures) | — |
+| typical_low | startup | ran (5 figures) | — |
+| typical_low | power | ran (2 figures) | — |
+| typical_low | power_auto | ran (7 figures) | — |
 
-Rows: 66 pass, 1 miss, 5 not measured; runs: 52 ran, 3 failed.
+Rows: 88 pass, 2 miss, 0 not measured; runs: 70 ran, 0 failed.

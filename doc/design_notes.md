@@ -151,11 +151,11 @@ power_auto, the supply power in automatic mode in the high range with the master
 
 ### The whole filter in automatic mode
 
-The main_auto bench runs the top cell, the filter with its master and tune_logic.sv in Icarus, in one transient from a warm start at the codes the loop holds at tt (16 low, 32 high), with the main bench's two tones (f_c/10 and 5 f_c, 37.5 mV peak a side) and the main bench's record (two periods of the pass tone on 4096 points, read on exact bins). The logic waits 20 µs after the reset's release, then measures the master at the warm code: K periods at the first threshold, the switch, K periods at the second, then its first decision. In the low range the transient runs past the threshold switch and three records are read, one ending at the switch, one centred on it and one starting at it; in the high range one record lies early in the measurement, at the first threshold, because records around its switch took 536 s of CPU at tt. The switch is placed from the master's frequency at the warm code, simulated first on the tune part alone at the corner (F41). Neither range reaches the logic's first decision, about 175 µs after the release, which would cost 800 to 1100 s of CPU a range (4.5 to 5.5 s a microsecond outside the records); at a warm code that decision measures a neighbour first in any case. A code move, an unexpected threshold change, a stopped master, a step above the records' bound or a record that drifts by more than 0.1 dB fails the bench rather than giving a figure.
+The main_auto bench runs the top cell, the filter with its master and tune_logic.sv in Icarus, in one transient from a warm start at a stored code, the code the loop would keep at its lock at the corner: the code nearest where the master alone at the corner meets its target at trim 8, from two codes three apart at 64 periods a threshold (F42). Until c0509e1 the warm start was the codes the loop holds at tt (16 low, 32 high), which left the filter ten codes from its own at the fast, cold crossing, where the records, which end before the logic's first decision, read 23.28 dB (`make crossings` on ab532a5). The bench runs with the main bench's two tones (f_c/10 and 5 f_c, 37.5 mV peak a side) and the main bench's record (two periods of the pass tone on 4096 points, read on exact bins). The logic waits 20 µs after the reset's release, then measures the master at the warm code: K periods at the first threshold, the switch, K periods at the second, then its first decision. In the low range the transient runs past the threshold switch and three records are read, one ending at the switch, one centred on it and one starting at it; in the high range one record lies early in the measurement, at the first threshold, because records around its switch took 536 s of CPU at tt. The switch is placed from the master's frequency at the warm code, simulated first on the tune part alone at the corner (F41). Neither range reaches the logic's first decision, about 175 µs after the release, which would cost 800 to 1100 s of CPU a range (4.5 to 5.5 s a microsecond outside the records); at a warm code that decision measures a neighbour first in any case. A code move, an unexpected threshold change, a stopped master, a step above the records' bound or a record that drifts by more than 0.1 dB fails the bench rather than giving a figure.
 
 The main bench's bound of 40 steps a period of the stop tone holds only inside the records, through a Verilog-A device whose $bound_step tightens the step there (benches/step_bound.va); outside them the loop's 5 ns bound holds, the stop tone starts 2 µs before the first record, and the bench runs on KLU, about 1.25 times faster than the default solver here. Every step inside the records is checked against the bound. With the master off (sweeps/main_auto_control.toml, manual mode) the same deck gives 28.8952 and 36.7908 dB, the main bench's figures to four decimals.
 
-function_auto, the lowest rejection of a range's records, was 28.89, 27.78 and 28.34 dB at tt, slow and fast, set by the low range, and the rejection moved by 0.002 dB across the threshold switch (`signoff sim signoff/sabrel.toml main_auto --corner C`, the circuit of fd45ef7; CI repeats it). It is below the main bench's 28.30 at slow and 29.09 at fast because main_auto holds the tt code 16 there, where the main bench's search finds 15 and 14 and the loop holds 14 and 15. The master's largest line at the output is the stop tone mixed with its second harmonic, f_stop − 2f0, in the passband at −72.6, −72.5 and −77.0 dBc against the pass tone (low range, first threshold), and −87 to −92 dBc in the high range; the master's own harmonics are at −92 to −106 dBc over a floor of −116 to −131 dBc. The line follows the master's frequency across the corners (2.5363 MHz at slow against 2.5333 predicted, 2.5064 at fast against 2.5074) and falls to −94 to −106 dBc at the same frequency in the record at the second threshold, and with the master off it reads −136.5 dBc there. Whether part of it is numerical, tied to the master's switching, would need a run with a halved step bound, which was not made.
+function_auto, the lowest rejection of a range's records, was 28.89, 27.78 and 28.34 dB at tt, slow and fast with the warm start at tt's codes, set by the low range, and the rejection moved by 0.002 dB across the threshold switch (`signoff sim signoff/sabrel.toml main_auto --corner C`, the circuit of fd45ef7). With the stored code it is 28.89, 28.83 and 29.10 dB (codes 16 / 32, 14 / 26 and 14 / 32; `.ci/run` of c0509e1), the main bench's 28.90, 28.30 and 29.10 within 0.53 dB, and at the crossings 28.45 dB at the fast, cold one (codes 6 / 16), 28.83, 28.92 and 29.01 dB at the fast, 1.71 V one and the two typical ones (main_auto on b769749 and fbec9c8, whose 32-period search for the stored code found the same codes as the rule in `make loop_temps` where both ran; doc/crossings.md). The stored code's search costs 150 to 300 s of CPU a range in CI. The master's largest line at the output is the stop tone mixed with its second harmonic, f_stop − 2f0, in the passband at −72.6, −72.5 and −77.0 dBc against the pass tone at the tt code (low range, first threshold; −72.6, −73.8 and −77.4 dBc at the stored codes in CI of c0509e1), and −87 to −92 dBc in the high range; the master's own harmonics are at −92 to −106 dBc over a floor of −116 to −131 dBc. The line follows the master's frequency across the corners (2.5363 MHz at slow against 2.5333 predicted, 2.5064 at fast against 2.5074) and falls to −94 to −106 dBc at the same frequency in the record at the second threshold, and with the master off it reads −136.5 dBc there. Whether part of it is numerical, tied to the master's switching, would need a run with a halved step bound, which was not made.
 
 ### The long records
 
@@ -321,7 +321,7 @@ The 30-sample row at tt measured σ = 6.67 mV against the breakdown's 7.03 mV; t
 
 The runs that CI does not make are recorded in doc/runs.md with their commands and commits, superseded runs included; the crossings' table is doc/crossings.md.
 
-- `make crossings` on commit befcee5, every transistor bench, stopped before typical_low and fast_cold's power_auto finished (doc/crossings.md): 66 row figures pass and one misses, loop_cutoff_high at 6.19% at the slow, hot crossing (code 52); the loop and main_auto ran past the 1500 s wall-time limit of one ngspice run at fast_cold with eight runs on eight cores, and main_auto failed at slow_hot because it placed its records by a master frequency typed in from tt (since mended, F41, 32.96 dB there in a single run); HD3 misses its stretch goal at fast_cold (−43.3 dBc, F40). The bench plumbing's run limit is in seconds of wall time, which the load moves; a limit by steps is open (signoff/pending).
+- `make crossings` on commit ab532a5 (the circuit of befcee5), every transistor bench at the five crossings, in full (doc/crossings.md): every row figure passes but loop_cutoff_high at the slow, hot crossing (6.19%, code 52) and the fast, cold one (8.28%, code 16), HD3's stretch goal at the fast, cold one (−43.29 dBc, F40), and function_auto at the fast, cold one with the warm start at tt's codes (23.28 dB), which the stored code mends (F42, 28.45 dB there). The loop and main_auto at the fast, cold crossing, past the 1500 s wall-time limit on befcee5, ran to the end under the limit by count of time points that replaced it (ab532a5): 1525 and 1925 s of CPU a range for the loop, 2691 s for main_auto. The run on befcee5, stopped before typical_low finished, is superseded.
 - `make crossings` on commit b3289cc (the circuit and layout of 2887567), gm_core extracted: all 50 row figures pass at the five crossings; q_high is 0.671 to 0.756, cmfb_pm at least 61.9°, tune_ratio at least 2.58 (fast, 1.71 V, 85 C), power_up at most 12.8 mV. The straight slaves are 34.6 mV from triode at code 63 at the fast, 1.71 V crossing (F31), and the static common-mode error is 15.9 mV at the slow, hot crossing (F23).
 - `make headroom` on commit 2887567, gm_core extracted: at slow every device is at least 133.4 mV out of triode at the code in use (15) and 50.5 mV at code 63.
 - On commit 69a2b10, schematic, not yet repeated on the drawn core: `make offset300` gave −21.30 / +21.13 mV (mean −0.08, σ 7.07 mV) over 300 samples at tt, and `make offset_slow` (slow corner, its own codes 15 to 18) −24.77 / +21.55 mV, σ 7.72 mV, both met. On the drawn core the offset figure is CI's, 30 samples at tt: −16.8 / +18.1 mV (commit 2887567).
@@ -397,6 +397,7 @@ The runs that CI does not make are recorded in doc/runs.md with their commands a
 | F39 | The first bench on a pipe-mode session hung after its first batch of commands | Into a pipe, ngspice holds its output back until it reads later input, so the marker echoed at the end of a batch never arrived | ngspice's output goes to a pseudo-terminal, where it is line-buffered; a batch's end is then seen as soon as it is written |
 | F40 | HD3 is −43.3 dBc at the fast, cold crossing at its code in use, 6, against the −46 dBc stretch goal; the −40 dBc row is met (`signoff sim sweeps/crossings.toml hd3 --corner fast_cold`, circuit of fd45ef7) | The input pair compresses by 1.49% at full scale (0.59 I_B peak, R_S 15% low and cold), and at code 6 the unbalanced mirrors' expansion, which grows with R_T·I_T, cancels only 0.26 pp of it; the CMFB split adds 0.41 pp | Open, listed in signoff/pending; candidates in "HD3 at low tune codes" |
 | F41 | main_auto failed at the slow, hot crossing: one period of the master at the second threshold in its records (`make crossings` on befcee5) | The bench placed the logic's threshold switch from the master's frequency typed in from tt, with 12% of spread for a slower master; at code 16 at slow_hot the master runs at 2.84 MHz against 3.61 at tt, 21% slower, so the switch came after the records | The bench first runs the tune part alone at the warm code at the corner (the long records' master deck, 64 periods, about 18 s) and places the switch from that frequency: the switch then comes 0.18 µs (tt) and 0.15 µs (slow_hot) after the prediction, and function_auto is 28.89 dB at tt, unchanged, and 32.96 dB at slow_hot (`signoff sim signoff/sabrel.toml main_auto --corner tt`, `signoff sim sweeps/crossings.toml main_auto --corner slow_hot`, work tree of 5e2866d) |
+| F42 | main_auto's first search for its stored code (32 periods a threshold, codes one apart) stopped `.ci/run` of 5d8fc32 at fast: D read 989.2 at code 16 and 990.8 at 17, where they fall some 25 counts apart | On the 5 ns step bound the single periods scatter by 3 to 4 ns in a pattern set by where the steps fall, and the mean of 32 did not average it down as one over √32: T1 at code 17 read 258.4 ns where the trend of its neighbours puts it near 262.7. The same code also reads D up to 12 counts (1.1%) apart in two sessions of 64 periods (1061.8 in `make loop_temps` on ab532a5, 1073.7 in the stored-code search, ff, 1.89 V, 85 C, code 32), well past the count_noise of about 2.5 counts that the records print from the single periods' spread | The stored code comes from two codes three apart at 64 periods, about 60 to 90 counts apart, rounded from the fit in log D: 16 / 32 at tt, 14 / 26 at slow and 14 / 33 at fast (scratch runs of the search on c0509e1's bench against CI's netlists), within a code of the loop bench's 16 / 32, 14 / 26 and 14 / 32. The mismatch record, started at 32 periods to halve its time, was stopped before a sample finished and returned to 64 |
 
 ## Open items
 

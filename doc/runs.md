@@ -25,11 +25,12 @@ The tune sinks' change to nfet_01v8_lvt moved the mismatch draws of the whole ci
 
 ## Crossings of the specification's ranges
 
-`make crossings JOBS=3` (`python3 sweeps/crossings.py -j 3`): from commit befcee5 every transistor bench but the offset bench's mismatch samples (loop, main_auto, main, hd3, noise, cutoff, headroom, cm_static, master, cmfb, tune, startup, power, power_auto; before it, each block's shortest bench: cutoff, tune, cmfb, startup, headroom) at the five crossings in sweeps/crossings.toml, without mismatch. The table of the last run is doc/crossings.md, which the script writes.
+`make crossings JOBS=4` (`python3 sweeps/crossings.py -j 4`): from commit befcee5 every transistor bench but the offset bench's mismatch samples (loop, main_auto, main, hd3, noise, cutoff, headroom, cm_static, master, cmfb, tune, startup, power, power_auto; before it, each block's shortest bench: cutoff, tune, cmfb, startup, headroom) at the five crossings in sweeps/crossings.toml, without mismatch. The table of the last run is doc/crossings.md, which the script writes.
 
 | Commit | Netlists | Rows | Other findings | Status |
 |---|---|---|---|---|
-| befcee5 | gm_core extracted; every transistor bench | 66 pass, 1 miss, 5 not measured: loop_cutoff_high 6.19% at slow_hot (code 52); the loop and main_auto past the 1500 s run limit at fast_cold and main_auto's records misplaced at slow_hot (no figure); HD3's stretch −43.3 dBc at fast_cold; loop_cutoff_low 1.57 / 0.31 / 0.88% at slow_hot / fast_low_supply / typical_high; function_auto 28.46 / 31.08 dB at fast_low_supply / typical_high | stopped at the end of the stop: fast_cold's power_auto and the whole typical_low crossing did not finish; the table was written from the finished runs' folders by the script's own table writer, and says so | partial, kept: doc/crossings.md |
+| ab532a5 (the circuit of befcee5); main_auto from c0509e1 (slow_hot), fbec9c8 (typical_low) and b769749 (the other three) | gm_core extracted; every transistor bench, in full | 88 pass, 2 miss: loop_cutoff_high 6.19% at slow_hot (code 52) and 8.28% at fast_cold (code 16); HD3's stretch −43.29 dBc at fast_cold; loop_cutoff_low 1.57 / 0.31 / 1.33 / 0.88 / 1.66%; function_auto with the stored code 28.97 / 28.83 / 28.45 / 28.92 / 29.01 dB (slow_hot / fast_low_supply / fast_cold / typical_high / typical_low) | with the warm start at tt's codes, on ab532a5, function_auto missed at fast_cold (23.28 dB at code 16, where the loop keeps 6); its folders are kept as main_auto_tt_codes beside the table's; at fast_cold the loop took 1525 / 1925 s of CPU a range and main_auto 2691 s, under the limit by count of time points | kept: doc/crossings.md, written from the run folders by the script's own writer |
+| befcee5 | gm_core extracted; every transistor bench | 66 pass, 1 miss, 5 not measured: loop_cutoff_high 6.19% at slow_hot (code 52); the loop and main_auto past the 1500 s run limit at fast_cold and main_auto's records misplaced at slow_hot (no figure); HD3's stretch −43.3 dBc at fast_cold; loop_cutoff_low 1.57 / 0.31 / 0.88% at slow_hot / fast_low_supply / typical_high; function_auto 28.46 / 31.08 dB at fast_low_supply / typical_high | stopped at the end of the stop: fast_cold's power_auto and the whole typical_low crossing did not finish | partial, superseded by the run on ab532a5 |
 | b3289cc (circuit and layout of 2887567) | gm_core extracted | 50 pass, 0 miss; q_high 0.671 to 0.756 | the straight slaves 34.6 mV from triode at code 63 at the fast, 1.71 V crossing (F31); tune_ratio 2.58 there; static common-mode error 15.9 mV at the slow, hot crossing (F23) | kept: doc/crossings.md |
 | 96926a0 | gm_core extracted | 50 pass, 0 miss; q_high 0.672 to 0.757 | the straight slaves 34.8 mV from triode at code 63 at the fast, 1.71 V crossing; static common-mode error 15.9 mV at the slow, hot crossing | superseded by the masters' 8 µm fingers |
 | 69a2b10 | schematic | 50 pass, 0 miss | every device at least 40.0 mV out of triode at code 63 (least at fast, 1.71 V, 85 C) and 65.5 mV at the code in use; the static common-mode error is 15.7 mV at the slow, hot crossing (code 0), against the 15 mV aimed for (F23, in signoff/pending) | superseded by the drawn core |
@@ -107,6 +108,10 @@ Before its three entries went into the configuration, the patch tests/faults/rt_
 | tt, master off | 28.8952 dB | 36.7908 dB | −136.5 dBc at f_stop − 2f0 | | equals the main bench |
 | tt, the switch placed from the master simulated alone at the corner (work tree of 5e2866d) | 28.892 dB | 36.789 dB | −72.6 dBc | 340 s low | met, unchanged; switch 0.18 µs after the prediction |
 | slow_hot crossing, the same (`signoff sim sweeps/crossings.toml main_auto --corner slow_hot`) | 32.96 dB (the lowest record) | 42.49 dB | −85.1 dBc | 317 s low | met; it had failed in make crossings on befcee5 (F41) |
+| `.ci/run` of c0509e1 at tt / slow / fast, the stored code (16 / 32, 14 / 26, 14 / 32; F42) | function_auto, the lowest record: 28.892 / 28.827 / 29.098 dB | | −72.6 / −73.8 / −77.4 dBc | 1014 / 1193 / 1038 s in all, the stored code's search 316 / 532 / 379 s of it | met |
+| slow_hot crossing, stored code 27 / 52 (`python3 sweeps/crossings.py --bench main_auto --crossing slow_hot`, c0509e1) | 28.97 dB | | −82.5 dBc | | met |
+| the other four crossings, stored code from the 32-period search (b769749; typical_low on fbec9c8) | 28.45 (fast_cold, 6 / 16), 28.83 (fast_low_supply, 15 / 33), 28.92 (typical_high, 21 / 38), 29.01 dB (typical_low, 10 / 25) | | | fast_cold 4692 s in all | met; the search since replaced (F42) |
+| `.ci/run` of 5d8fc32, the 32-period search | failed at fast: D 989.2 at code 16 and 990.8 at 17 (F42) | | | | failed; mended in c0509e1 |
 
 ## HD3 at low tune codes
 
