@@ -171,6 +171,8 @@ Proof runs at tt (work tree before d24798e): the rule picked the loop bench's co
 
 Without mismatch the high range lands at code 21 at −40 C with a master term of −5.37%, and at code 41 at 85 C with +4.11%, the code dependence of f_c/(Gm/C_M) that design review E4 expected and the loop bench found at slow. At trim 8 and 27 C the two samples' master terms were +3.49 and −3.94% (low) and +5.43 and −6.07% (high), far past the plan's 1.2 to 1.5% σ for the master against the filter; in sample 2 the master's T1 fell 18% while D fell 2.9%. Both trims went to an end of the range. The trim took the low range's master term from 5.3% to 0.44% (two samples) at 27 C, where it holds at the temperature ends, but the high range's only from 8.1% to 3.6%, because ±8 steps of 0.5% do not reach. The worst error with the trim was −2.22% low and −9.28% high (sample 2, −40 C: the reference's master term −5.37, the mismatch's share −6.51, the trim's move +2.90, quantization −0.30). `make loop_temps JOBS=3` on ab532a5 (static sweeps, no mismatch, trim 8; the circuit of befcee5; its table is doc/loop_records.md, which the script writes) ran all nine conditions and the loop bench's transients at tt at −40 and 85 C. The low range holds within 2.30% at every condition: −0.89 to +0.69% at tt from −40 to 85 C, −2.30% at slow, −1.57% at ss, 1.71 V, 85 C, +1.32% at ff, 1.89 V, −40 C (code 6) and +1.25% at fast. The high range misses at five of the nine: −6.74% at tt, −40 C, +3.54% at tt, 85 C, −5.73% at slow, +6.18% at ss, 1.71 V, 85 C and −8.29% at ff, 1.89 V, −40 C (code 16), each its master term (−5.37, +4.11, −4.93, +6.19 and −6.98%) with quantization, the code dependence of f_c/(Gm/C_M) that the high-range work on the cores' excess phase takes on. The rule and the logic picked the same code in all four of the loop bench's transients (10 and 21 at −40 C, 21 and 41 at 85 C, with the loop's errors −0.88, −6.73, −0.19 and +3.56%). At fast the rule picks 15 in the low range where the loop bench in CI held 14 (1.07%), the target lying near the middle of the two codes (decision margin 0.6 counts). The fast, cold condition's master took 2059 s of CPU for 8 codes, against about 50 s a code elsewhere: at ff and −40 C the master's transient keeps 1.6 times the time points of tt's (28,000 against 17,100 a code in the first session) and costs about three times the CPU a point (the loop bench there took 1525 and 1925 s a range in `make crossings` on ab532a5, against 310 to 501 s at the other four crossings).
 
+Two samples are not the mismatch record. A sample cost about 45 CPU-minutes in the proof runs (three temperatures, the master at about 45 s a code, the filter's sweep of all 128 codes about 4.4 minutes a temperature, most of it the operating point at each code). Since c700a22 the record sweeps the filter's cutoff at every fourth code and then at every code within twelve of where it meets the target, in one pipe-mode session a temperature, about 70 operating points instead of 128 and within 0.03% of the full sweep at tt (against the temperature record's tt run on ab532a5), which puts the 30 samples and the reference at about 13 CPU-hours by the proof runs' master time; a try at 32 periods a threshold, to halve the master's share, was stopped before a sample finished (F42). The 30-sample run has not been made.
+
 ### The master against the filter under mismatch, by part
 
 The loop sets the code where D meets its target, and D = K·(T2 − T1)·f_clk with T2 − T1 = 2·C_M·(R2 + R4)/(Gm·R3): the chopper drives the core with the voltage across R3, the string's middle segment, and the thresholds add R2 and R4 at β2 (cell tune_master). So, to first order, mismatch moves the filter's cutoff at the loop's code by ln((R2 + R4)/R3) + ln C_M − ln Gm_master − Σ_k w_k ln Gm_k, with w_k = d ln f_c / d ln Gm_k of the filter's four cores. The master_shares bench (`make master_shares`, commit af448f3, nominal circuit at tt, gm_core extracted) measures one core's Gm at 1 kHz in the core bench's fixture with each of its 138 kit MOSFETs moved by +1σ of its threshold draw and each of its 10 poly resistors' head and body moved by +1σ of the kit's mismatch terms (sw_mm 0.0206/√(w·l) for the body and 0.063/√w for the head), and the filter's weights from the R_S head moved in each core in turn; the string and C_M come from the kit's coefficients and the equation above, not from a simulation of each part. It is linear and first-order: the DAC and bias, which the master shares with the filter, and the filter's own capacitors are not moved.
@@ -403,4 +405,4 @@ The runs that CI does not make are recorded in doc/runs.md with their commands a
 
 Every row that a transistor bench judges is met at the three corners and at the five crossings with gm_core drawn and extracted, noise and offset included. The Verilog-A model meets model_agreement within 0.96% at the three corners, and the planted R_T fault is caught by tune_ratio, model_agreement and model_tune_ratio. Open, and listed in signoff/pending: the static common-mode error at the slow, hot crossing (F23; 15.9 mV against the 15 mV aimed for, with no row missed), and the dynamic range stretch row, 57.1 dB at tt against 60, bound by the power row ("The model"). Margins to watch: q_high 0.670 at slow and 0.757 at fast against 0.66 to 0.76, the spread of 0.087 being nearly the window; tune_ratio 2.58 at the fast, 1.71 V crossing against 2.5; the straight slaves 34.6 mV from triode at code 63 at the same crossing (F31); HD3 −48.9 dBc against the −46 dBc stretch goal. The offset runs of 300 samples and at the slow corner have not been repeated on the drawn core. The tune devices are not segmented (rule 3); the noise row does not need it.
 
-The tuning loop is closed in ngspice on the transistor master, tune DAC and bias with the logic in Icarus: loop_cutoff_low is met at the three corners (0.86%, 2.30% and 1.26%), the loop locks at each, and power_auto is 2.70 mW at tt. loop_cutoff_high misses at slow (5.72%) and is pending with its bound, the cores' excess phase. The whole filter runs in automatic mode with its master and logic, and function_auto is met at the three corners with the master's largest line at the output 72 dB below the pass tone. HD3 at the fast, cold crossing, −43.3 dBc at its code 6, misses the −46 dBc stretch goal (F40, "HD3 at low tune codes"), and typical_low is 0.55 dB inside it. The long records are built and proven at tt; their two mismatch samples show the master against the filter 4 to 6% apart before the trim, past the plan's 1.5%, the trim at the ends of its range, and the high range 9.28% off at −40 C in one sample, while the reference without mismatch puts the high range at −6.74% at −40 C at tt: the full records and the master's mismatch by part are open, with the logic's sign-off (signoff/pending). The low range's 2.30% at slow leaves 0.7% for the crossings.
+The tuning loop is closed in ngspice on the transistor master, tune DAC and bias with the logic in Icarus: loop_cutoff_low is met at the three corners (0.86%, 2.30% and 1.07%, `.ci/run` of c0509e1), at the five crossings (0.31 to 1.66%, `make crossings` on ab532a5) and at the nine conditions of the record over temperature (within 2.30%, `make loop_temps` on ab532a5), the loop locks at each, and power_auto is 2.70 mW at tt. loop_cutoff_high misses at slow (5.72%), at the slow, hot and fast, cold crossings (6.19 and 8.28%) and at five of the nine conditions over temperature (up to −8.29%), and is pending with its bound, the cores' excess phase. The whole filter runs in automatic mode with its master and logic from the code the loop keeps at its lock, and function_auto is met at the three corners (28.83 dB or more) and the five crossings (28.45 dB or more) with the master's largest line at the output 72 dB below the pass tone. HD3 at the fast, cold crossing, −43.3 dBc at its code 6, misses the −46 dBc stretch goal (F40, "HD3 at low tune codes"), and typical_low is 0.55 dB inside it. The mismatch record is built but not run in full: by part the master against the filter is 2.50% (low) and 3.17% (high) at one sigma (master_shares, af448f3), against the plan's 1.2 to 1.5% and beyond the trim's ±4% at 3σ, so the record is expected to show trims at the ends of their range and high-range errors past 3%; the master's string, R_S and a trim range that covers 3σ are the levers. The logic's sign-off is open (signoff/pending).
