@@ -2,7 +2,7 @@
 
 # Crossings of the specification's ranges
 
-Ran on the commit ab532a5, with main_auto from the stored-code bench: c0509e1 at slow_hot, fbec9c8 at typical_low and b769749 at the other three (doc/runs.md), 2026-12-25 22:12 UTC, gm_core extracted from its layout and the other blocks schematic, without mismatch, loop, main_auto, main, hd3, noise, cutoff, headroom, cm_static, master, cmfb, tune, startup, power, power_auto at each crossing.
+Ran on the commit ab532a5, with main_auto from the stored-code bench: c0509e1 at four crossings and b769749 at fast_cold (doc/runs.md), 2026-12-25 22:25 UTC, gm_core extracted from its layout and the other blocks schematic, without mismatch, loop, main_auto, main, hd3, noise, cutoff, headroom, cm_static, master, cmfb, tune, startup, power, power_auto at each crossing.
 
 | Crossing | Process | Supply (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
@@ -26,7 +26,7 @@ Each row of the specification and of the project whose figure these benches prin
 | loop_cutoff_low | loop.low_error_pct | at most 3 % | pass: 1.566 | pass: 0.3106 | pass: 1.33 | pass: 0.8785 | pass: 1.662 |
 | loop_cutoff_high | loop.high_error_pct | at most 3 % | miss: 6.189 | pass: 2.22 | miss: 8.28 | pass: 1.393 | pass: 2.66 |
 | loop_locks | loop.locks | at least 1 | pass: 1 | pass: 1 | pass: 1 | pass: 1 | pass: 1 |
-| function_auto | main_auto.reject_db | at least 25 dB | pass: 28.97 | pass: 28.83 | pass: 28.45 | pass: 28.92 | pass: 29.01 |
+| function_auto | main_auto.reject_db | at least 25 dB | pass: 28.97 | pass: 28.46 | pass: 28.45 | pass: 28.52 | pass: 28.56 |
 | power_auto | power_auto.power_mw | at most 4 mW | n/a: row holds at tt only | n/a: row holds at tt only | n/a: row holds at tt only | n/a: row holds at tt only | n/a: row holds at tt only |
 | master_oscillates | master.oscillates | at least 1 | pass: 1 | pass: 1 | pass: 1 | pass: 1 | pass: 1 |
 | function_typical | main.reject_db | at least 25 dB | n/a: row holds at tt only | n/a: row holds at tt only | n/a: row holds at tt only | n/a: row holds at tt only | n/a: row holds at tt only |
@@ -97,12 +97,12 @@ Printed by the same runs, with no row of their own.
 
 | main_auto | slow_hot | fast_low_supply | fast_cold | typical_high | typical_low |
 |---|---|---|---|---|---|
-| cpu_s | 1024 | 1064 | 4692 | 1164 | 1004 |
+| cpu_s | 1024 | 616.3 | 4692 | 786.4 | 779.7 |
 | high_b1_record_start_us | 23.38 | 23.38 | 23.38 | 23.38 | 23.38 |
 | high_b1_stop_step_db | 0.001519 | -0.0002932 | 0.001011 | 0.0001938 | -0.0007596 |
 | high_code_end | 52 | 33 | 16 | 38 | 25 |
 | high_code_start | 52 | 33 | 16 | 38 | 25 |
-| high_cpu_s | 155.2 | 255.4 | 728.3 | 248.2 | 211.2 |
+| high_cpu_s | 155.2 | 142.3 | 728.3 | 151.1 | 145.5 |
 | high_floor_b1_dbc | -130.8 | -129.9 | -129 | -129.5 | -128.9 |
 | high_largest_step_ns | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 |
 | high_locked_end | 0 | 0 | 0 | 0 | 0 |
@@ -120,68 +120,68 @@ Printed by the same runs, with no row of their own.
 | high_master_b1_stop_mix | 0 | 0 | 0 | 0 | 0 |
 | high_master_dbc | -89.58 | -96.92 | -82.08 | -89.79 | -83.42 |
 | high_step_bound_ns | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 |
-| high_stored_code_estimate | 52.45 | 32.82 | 16.35 | 38.37 | 24.98 |
-| high_stored_cpu_s | 267.6 | 114 | 1348 | 220.3 | 178.2 |
-| high_wall_s | 157 | 476.6 | 740.8 | 394.2 | 213.6 |
+| high_stored_code_estimate | 52.45 | 32.74 | 16.35 | 38.38 | 24.91 |
+| high_stored_cpu_s | 267.6 | 85.29 | 1348 | 162.7 | 170.7 |
+| high_wall_s | 157 | 143.8 | 740.8 | 152.8 | 147.1 |
 | high_warm_code | 52 | 33 | 16 | 38 | 25 |
-| low_b1_record_start_us | 60.33 | 57.76 | 55.01 | 57.89 | 57.33 |
-| low_b1_stop_step_db | -2.115e-05 | -9.417e-05 | -0.0002694 | -0.0001952 | 0.0007859 |
-| low_b2_record_start_us | 70.33 | 67.76 | 65.01 | 67.89 | 67.33 |
-| low_b2_stop_step_db | 3.245e-06 | 0.001022 | -0.00068 | -0.0001768 | 0.001005 |
-| low_code_end | 27 | 15 | 6 | 21 | 10 |
-| low_code_start | 27 | 15 | 6 | 21 | 10 |
-| low_cpu_s | 287.3 | 489.4 | 1743 | 490.6 | 456.1 |
-| low_floor_b1_dbc | -116.9 | -118.9 | -116.5 | -115.2 | -117.4 |
-| low_floor_b2_dbc | -124.2 | -125.6 | -119.3 | -122.1 | -123.8 |
+| low_b1_record_start_us | 60.33 | 57.01 | 55.01 | 57.01 | 56.26 |
+| low_b1_stop_step_db | -2.115e-05 | -8.091e-05 | -0.0002694 | 0.0008081 | -0.0002815 |
+| low_b2_record_start_us | 70.33 | 67.01 | 65.01 | 67.01 | 66.26 |
+| low_b2_stop_step_db | 3.245e-06 | -4.003e-05 | -0.00068 | 0.0003898 | 0.0004963 |
+| low_code_end | 27 | 16 | 6 | 22 | 11 |
+| low_code_start | 27 | 16 | 6 | 22 | 11 |
+| low_cpu_s | 287.3 | 309.3 | 1743 | 321.9 | 309.6 |
+| low_floor_b1_dbc | -116.9 | -117.4 | -116.5 | -116.8 | -116.2 |
+| low_floor_b2_dbc | -124.2 | -121.6 | -119.3 | -118.6 | -120.9 |
 | low_largest_step_ns | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 |
 | low_locked_end | 0 | 0 | 0 | 0 | 0 |
 | low_locked_start | 0 | 0 | 0 | 0 | 0 |
-| low_master_alone_b1_mhz | 3.401 | 3.592 | 3.814 | 3.591 | 3.631 |
-| low_master_b1_dbc | -82.98 | -88.78 | -66.14 | -75.62 | -70.04 |
+| low_master_alone_b1_mhz | 3.401 | 3.687 | 3.814 | 3.652 | 3.703 |
+| low_master_b1_dbc | -82.98 | -85.79 | -66.14 | -75.53 | -69.6 |
 | low_master_b1_harmonic | 1 | 2 | 2 | 2 | 2 |
-| low_master_b1_left_out | 13 | 5 | 3 | 5 | 6 |
-| low_master_b1_line_in_b2_dbc | -104.7 | -95.92 | -106.2 | -104.7 | -92.42 |
-| low_master_b1_line_mhz | 3.186 | 2.815 | 2.389 | 2.852 | 2.753 |
-| low_master_b1_mhz | 3.386 | 3.592 | 3.806 | 3.574 | 3.623 |
-| low_master_b1_own_dbc | -91.31 | -105 | -108.2 | -107.9 | -108.4 |
-| low_master_b1_own_harmonic | 1 | 5 | 2 | 1 | 1 |
+| low_master_b1_left_out | 13 | 5 | 3 | 5 | 5 |
+| low_master_b1_line_in_b2_dbc | -104.7 | -95.71 | -106.2 | -98.83 | -98.72 |
+| low_master_b1_line_mhz | 3.186 | 2.725 | 2.389 | 2.713 | 2.601 |
+| low_master_b1_mhz | 3.386 | 3.637 | 3.806 | 3.643 | 3.699 |
+| low_master_b1_own_dbc | -91.31 | -107.1 | -108.2 | -110.2 | -106.2 |
+| low_master_b1_own_harmonic | 1 | 1 | 2 | 6 | 2 |
 | low_master_b1_pass_mix | -1 | 0 | 0 | 0 | 0 |
-| low_master_b1_periods | 158 | 158 | 157 | 158 | 158 |
+| low_master_b1_periods | 158 | 158 | 157 | 158 | 157 |
 | low_master_b1_stop_mix | 0 | -1 | -1 | -1 | -1 |
-| low_master_b2_dbc | -82.48 | -86.13 | -79.09 | -81.04 | -75.32 |
-| low_master_b2_harmonic | 1 | 2 | 4 | 1 | 1 |
-| low_master_b2_left_out | 15 | 17 | 18 | 12 | 15 |
-| low_master_b2_line_in_b1_dbc | -102.1 | -126.1 | -104.9 | -97.47 | -105.5 |
-| low_master_b2_line_mhz | 1.429 | 7.065 | 3.943 | 1.256 | 1.262 |
-| low_master_b2_mhz | 1.429 | 1.468 | 1.514 | 1.456 | 1.462 |
-| low_master_b2_own_dbc | -82.48 | -102.6 | -108.3 | -99.7 | -92.6 |
+| low_master_b2_dbc | -82.48 | -86.02 | -79.09 | -85.89 | -81.18 |
+| low_master_b2_harmonic | 1 | 2 | 4 | 4 | 4 |
+| low_master_b2_left_out | 15 | 18 | 18 | 19 | 18 |
+| low_master_b2_line_in_b1_dbc | -102.1 | -118.8 | -104.9 | -122.7 | -108.3 |
+| low_master_b2_line_mhz | 1.429 | 7.002 | 3.943 | 4.055 | 4.031 |
+| low_master_b2_mhz | 1.429 | 1.499 | 1.514 | 1.486 | 1.492 |
+| low_master_b2_own_dbc | -82.48 | -102.6 | -108.3 | -105.2 | -101.2 |
 | low_master_b2_own_harmonic | 1 | 1 | 1 | 1 | 1 |
-| low_master_b2_pass_mix | 0 | 0 | 0 | -1 | -1 |
-| low_master_b2_periods | 20 | 20 | 20 | 19 | 20 |
-| low_master_b2_stop_mix | 0 | -1 | -1 | 0 | 0 |
-| low_master_dbc | -82.48 | -86.13 | -66.14 | -75.62 | -70.04 |
+| low_master_b2_pass_mix | 0 | 0 | 0 | 0 | 0 |
+| low_master_b2_periods | 20 | 20 | 20 | 20 | 20 |
+| low_master_b2_stop_mix | 0 | -1 | -1 | -1 | -1 |
+| low_master_dbc | -82.48 | -85.79 | -66.14 | -75.53 | -69.6 |
 | low_step_bound_ns | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 |
-| low_stored_code_estimate | 27.25 | 14.96 | 5.624 | 21.38 | 10.31 |
-| low_stored_cpu_s | 314.1 | 205.2 | 872 | 205.1 | 158.5 |
-| low_switch_offset_us | 0.02536 | 0.0038 | -0.09588 | 0.1262 | 0.05512 |
-| low_switch_record_start_us | 65.33 | 62.76 | 60.01 | 62.89 | 62.33 |
-| low_switch_stop_step_db | -0.001398 | -0.002155 | -0.001804 | -0.001006 | -0.002591 |
-| low_switch_us | 70.32 | 67.76 | 65.01 | 67.89 | 67.32 |
-| low_wall_s | 290.8 | 636.8 | 3087 | 651.3 | 461.1 |
-| low_warm_code | 27 | 15 | 6 | 21 | 10 |
-| master_dbc | -82.48 | -86.13 | -66.14 | -75.62 | -70.04 |
+| low_stored_code_estimate | 27.25 | 15.51 | 5.624 | 21.53 | 10.52 |
+| low_stored_cpu_s | 314.1 | 79.43 | 872 | 150.6 | 153.9 |
+| low_switch_offset_us | 0.02536 | 0.4245 | -0.09588 | 8.03e-05 | -0.1306 |
+| low_switch_record_start_us | 65.33 | 62.01 | 60.01 | 62.01 | 61.26 |
+| low_switch_stop_step_db | -0.001398 | -0.002095 | -0.001804 | -0.001755 | -0.001661 |
+| low_switch_us | 70.32 | 67.01 | 65.01 | 67.01 | 66.26 |
+| low_wall_s | 290.8 | 312.5 | 3087 | 325.6 | 313.2 |
+| low_warm_code | 27 | 16 | 6 | 22 | 11 |
+| master_dbc | -82.48 | -85.79 | -66.14 | -75.53 | -69.6 |
 | pass_high_b1_db | -0.08407 | -0.1024 | -0.1834 | -0.09159 | -0.1409 |
 | pass_high_db | -0.08407 | -0.1024 | -0.1834 | -0.09159 | -0.1409 |
-| pass_low_b1_db | -0.06615 | -0.1071 | -0.2059 | -0.07938 | -0.1555 |
-| pass_low_b2_db | -0.06616 | -0.1071 | -0.2059 | -0.07944 | -0.1555 |
-| pass_low_db | -0.06616 | -0.1071 | -0.2059 | -0.07944 | -0.1555 |
-| pass_low_switch_db | -0.06615 | -0.1071 | -0.2059 | -0.07941 | -0.1555 |
+| pass_low_b1_db | -0.06615 | -0.1048 | -0.2059 | -0.07672 | -0.1525 |
+| pass_low_b2_db | -0.06616 | -0.1049 | -0.2059 | -0.07669 | -0.1525 |
+| pass_low_db | -0.06616 | -0.1049 | -0.2059 | -0.07672 | -0.1525 |
+| pass_low_switch_db | -0.06615 | -0.1049 | -0.2059 | -0.07668 | -0.1525 |
 | reject_high_b1_db | 38.2 | 37.79 | 35.64 | 37.28 | 36.74 |
 | reject_high_db | 38.2 | 37.79 | 35.64 | 37.28 | 36.74 |
-| reject_low_b1_db | 28.97 | 28.83 | 28.45 | 28.92 | 29.01 |
-| reject_low_b2_db | 28.97 | 28.83 | 28.45 | 28.92 | 29.01 |
-| reject_low_db | 28.97 | 28.83 | 28.45 | 28.92 | 29.01 |
-| reject_low_switch_db | 28.97 | 28.83 | 28.45 | 28.92 | 29.01 |
+| reject_low_b1_db | 28.97 | 28.46 | 28.45 | 28.52 | 28.56 |
+| reject_low_b2_db | 28.97 | 28.46 | 28.45 | 28.52 | 28.56 |
+| reject_low_db | 28.97 | 28.46 | 28.45 | 28.52 | 28.56 |
+| reject_low_switch_db | 28.97 | 28.46 | 28.45 | 28.52 | 28.56 |
 
 | main | slow_hot | fast_low_supply | fast_cold | typical_high | typical_low |
 |---|---|---|---|---|---|

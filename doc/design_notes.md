@@ -155,7 +155,7 @@ The main_auto bench runs the top cell, the filter with its master and tune_logic
 
 The main bench's bound of 40 steps a period of the stop tone holds only inside the records, through a Verilog-A device whose $bound_step tightens the step there (benches/step_bound.va); outside them the loop's 5 ns bound holds, the stop tone starts 2 µs before the first record, and the bench runs on KLU, about 1.25 times faster than the default solver here. Every step inside the records is checked against the bound. With the master off (sweeps/main_auto_control.toml, manual mode) the same deck gives 28.8952 and 36.7908 dB, the main bench's figures to four decimals.
 
-function_auto, the lowest rejection of a range's records, was 28.89, 27.78 and 28.34 dB at tt, slow and fast with the warm start at tt's codes, set by the low range, and the rejection moved by 0.002 dB across the threshold switch (`signoff sim signoff/sabrel.toml main_auto --corner C`, the circuit of fd45ef7). With the stored code it is 28.89, 28.83 and 29.10 dB (codes 16 / 32, 14 / 26 and 14 / 32; `.ci/run` of c0509e1), the main bench's 28.90, 28.30 and 29.10 within 0.53 dB, and at the crossings 28.45 dB at the fast, cold one (codes 6 / 16), 28.83, 28.92 and 29.01 dB at the fast, 1.71 V one and the two typical ones (main_auto on b769749 and fbec9c8, whose 32-period search for the stored code found the same codes as the rule in `make loop_temps` where both ran; doc/crossings.md). The stored code's search costs 150 to 300 s of CPU a range in CI. The master's largest line at the output is the stop tone mixed with its second harmonic, f_stop − 2f0, in the passband at −72.6, −72.5 and −77.0 dBc against the pass tone at the tt code (low range, first threshold; −72.6, −73.8 and −77.4 dBc at the stored codes in CI of c0509e1), and −87 to −92 dBc in the high range; the master's own harmonics are at −92 to −106 dBc over a floor of −116 to −131 dBc. The line follows the master's frequency across the corners (2.5363 MHz at slow against 2.5333 predicted, 2.5064 at fast against 2.5074) and falls to −94 to −106 dBc at the same frequency in the record at the second threshold, and with the master off it reads −136.5 dBc there. Whether part of it is numerical, tied to the master's switching, would need a run with a halved step bound, which was not made.
+function_auto, the lowest rejection of a range's records, was 28.89, 27.78 and 28.34 dB at tt, slow and fast with the warm start at tt's codes, set by the low range, and the rejection moved by 0.002 dB across the threshold switch (`signoff sim signoff/sabrel.toml main_auto --corner C`, the circuit of fd45ef7). With the stored code it is 28.89, 28.83 and 29.10 dB (codes 16 / 32, 14 / 26 and 14 / 32; `.ci/run` of c0509e1), the main bench's 28.90, 28.30 and 29.10 within 0.53 dB, and at the crossings 28.97, 28.46, 28.52 and 28.56 dB at the slow, hot, the fast, 1.71 V and the two typical ones (codes 27 / 52, 16 / 33, 22 / 38 and 11 / 25, on c0509e1) and 28.45 dB at the fast, cold one (codes 6 / 16, on b769749, whose 32-period search found the rule's codes of `make loop_temps` there; doc/crossings.md). The 32-period search had found 15 / 33, 21 / 38 and 10 / 25 at the three crossings where the two differ by a code, with 28.83, 28.92 and 29.01 dB. The stored code's search costs 150 to 300 s of CPU a range in CI. The master's largest line at the output is the stop tone mixed with its second harmonic, f_stop − 2f0, in the passband at −72.6, −72.5 and −77.0 dBc against the pass tone at the tt code (low range, first threshold; −72.6, −73.8 and −77.4 dBc at the stored codes in CI of c0509e1), and −87 to −92 dBc in the high range; the master's own harmonics are at −92 to −106 dBc over a floor of −116 to −131 dBc. The line follows the master's frequency across the corners (2.5363 MHz at slow against 2.5333 predicted, 2.5064 at fast against 2.5074) and falls to −94 to −106 dBc at the same frequency in the record at the second threshold, and with the master off it reads −136.5 dBc there. Whether part of it is numerical, tied to the master's switching, would need a run with a halved step bound, which was not made.
 
 ### The long records
 

@@ -29,7 +29,7 @@ The tune sinks' change to nfet_01v8_lvt moved the mismatch draws of the whole ci
 
 | Commit | Netlists | Rows | Other findings | Status |
 |---|---|---|---|---|
-| ab532a5 (the circuit of befcee5); main_auto from c0509e1 (slow_hot), fbec9c8 (typical_low) and b769749 (the other three) | gm_core extracted; every transistor bench, in full | 88 pass, 2 miss: loop_cutoff_high 6.19% at slow_hot (code 52) and 8.28% at fast_cold (code 16); HD3's stretch −43.29 dBc at fast_cold; loop_cutoff_low 1.57 / 0.31 / 1.33 / 0.88 / 1.66%; function_auto with the stored code 28.97 / 28.83 / 28.45 / 28.92 / 29.01 dB (slow_hot / fast_low_supply / fast_cold / typical_high / typical_low) | with the warm start at tt's codes, on ab532a5, function_auto missed at fast_cold (23.28 dB at code 16, where the loop keeps 6); its folders are kept as main_auto_tt_codes beside the table's; at fast_cold the loop took 1525 / 1925 s of CPU a range and main_auto 2691 s, under the limit by count of time points | kept: doc/crossings.md, written from the run folders by the script's own writer |
+| ab532a5 (the circuit of befcee5); main_auto from c0509e1 (four crossings) and b769749 (fast_cold) | gm_core extracted; every transistor bench, in full | 88 pass, 2 miss: loop_cutoff_high 6.19% at slow_hot (code 52) and 8.28% at fast_cold (code 16); HD3's stretch −43.29 dBc at fast_cold; loop_cutoff_low 1.57 / 0.31 / 1.33 / 0.88 / 1.66%; function_auto with the stored code 28.97 / 28.46 / 28.45 / 28.52 / 28.56 dB (slow_hot / fast_low_supply / fast_cold / typical_high / typical_low) | with the warm start at tt's codes, on ab532a5, function_auto missed at fast_cold (23.28 dB at code 16, where the loop keeps 6); its folders are kept as main_auto_tt_codes beside the table's, and the 32-period search's as main_auto_32_periods; at fast_cold the loop took 1525 / 1925 s of CPU a range and main_auto 2691 s, under the limit by count of time points | kept: doc/crossings.md, written from the run folders by the script's own writer |
 | befcee5 | gm_core extracted; every transistor bench | 66 pass, 1 miss, 5 not measured: loop_cutoff_high 6.19% at slow_hot (code 52); the loop and main_auto past the 1500 s run limit at fast_cold and main_auto's records misplaced at slow_hot (no figure); HD3's stretch −43.3 dBc at fast_cold; loop_cutoff_low 1.57 / 0.31 / 0.88% at slow_hot / fast_low_supply / typical_high; function_auto 28.46 / 31.08 dB at fast_low_supply / typical_high | stopped at the end of the stop: fast_cold's power_auto and the whole typical_low crossing did not finish | partial, superseded by the run on ab532a5 |
 | b3289cc (circuit and layout of 2887567) | gm_core extracted | 50 pass, 0 miss; q_high 0.671 to 0.756 | the straight slaves 34.6 mV from triode at code 63 at the fast, 1.71 V crossing (F31); tune_ratio 2.58 there; static common-mode error 15.9 mV at the slow, hot crossing (F23) | kept: doc/crossings.md |
 | 96926a0 | gm_core extracted | 50 pass, 0 miss; q_high 0.672 to 0.757 | the straight slaves 34.8 mV from triode at code 63 at the fast, 1.71 V crossing; static common-mode error 15.9 mV at the slow, hot crossing | superseded by the masters' 8 µm fingers |
@@ -110,7 +110,8 @@ Before its three entries went into the configuration, the patch tests/faults/rt_
 | slow_hot crossing, the same (`signoff sim sweeps/crossings.toml main_auto --corner slow_hot`) | 32.96 dB (the lowest record) | 42.49 dB | −85.1 dBc | 317 s low | met; it had failed in make crossings on befcee5 (F41) |
 | `.ci/run` of c0509e1 at tt / slow / fast, the stored code (16 / 32, 14 / 26, 14 / 32; F42) | function_auto, the lowest record: 28.892 / 28.827 / 29.098 dB | | −72.6 / −73.8 / −77.4 dBc | 1014 / 1193 / 1038 s in all, the stored code's search 316 / 532 / 379 s of it | met |
 | slow_hot crossing, stored code 27 / 52 (`python3 sweeps/crossings.py --bench main_auto --crossing slow_hot`, c0509e1) | 28.97 dB | | −82.5 dBc | | met |
-| the other four crossings, stored code from the 32-period search (b769749; typical_low on fbec9c8) | 28.45 (fast_cold, 6 / 16), 28.83 (fast_low_supply, 15 / 33), 28.92 (typical_high, 21 / 38), 29.01 dB (typical_low, 10 / 25) | | | fast_cold 4692 s in all | met; the search since replaced (F42) |
+| the other four crossings, stored code from the 32-period search (b769749; typical_low on fbec9c8) | 28.45 (fast_cold, 6 / 16), 28.83 (fast_low_supply, 15 / 33), 28.92 (typical_high, 21 / 38), 29.01 dB (typical_low, 10 / 25) | | | fast_cold 4692 s in all | met; the search since replaced (F42); fast_cold's stands in doc/crossings.md |
+| fast_low_supply, typical_high, typical_low, stored code on c0509e1 (`python3 sweeps/crossings.py --bench main_auto --crossing C`) | 28.46 (16 / 33), 28.52 (22 / 38), 28.56 dB (11 / 25) | | −85.8, −75.5, −69.6 dBc | 616, 786, 780 s in all | met; in doc/crossings.md |
 | `.ci/run` of 5d8fc32, the 32-period search | failed at fast: D 989.2 at code 16 and 990.8 at 17 (F42) | | | | failed; mended in c0509e1 |
 
 ## HD3 at low tune codes
