@@ -24,10 +24,10 @@ LOAD_FARADS = 0.2e-12
 # machine's load does not move. The longest run, the loop bench's 1.5 ms at its 5 ns step bound, needs
 # about 300,000 points with the clock's; its lock at tt took about 140,000 (CI of 17218a3)
 POINT_LIMIT = 1_000_000
-# what ngspice prints when that limit is reached; a "stop when" of a bench prints its own condition
 # an error, an abort, a singular matrix, a step too small, a failed convergence, or a stop that could not be set
 BAD_OUTPUT = re.compile(r"\berror\b|\baborted\b|singular matrix|timestep too small|no convergence|"
                         r"stopping is not possible", re.IGNORECASE)
+# what ngspice prints when that limit is reached; a "stop when" of a bench prints its own condition
 LIMIT_MET = re.compile(r"condition met: stop\s+after\s+\d+", re.IGNORECASE)
 
 # Manual mode as the loop logic sets it: the code pins pass to the tune DAC and the master is off. The
