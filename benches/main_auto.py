@@ -42,7 +42,7 @@ import shutil
 import subprocess
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -110,7 +110,8 @@ def temperature(setting):
 def stored_code(setting, range_name, parameters):
     """The code nearest where the master alone meets the range's target at trim 8: D at two codes SPAN
     apart, linear in log D between them, measured again about the estimate until it lies within a code of
-    them, then rounded. Returns the code, the fractional estimate and the sessions' cpu time."""
+    them, then rounded. Returns the code, the fractional estimate, the sessions' cpu time and the periods
+    of every code measured."""
     k = parameters[f"K_{range_name.upper()}"]
     n = parameters[f"N_{range_name.upper()}"]
     alone = copy.copy(setting)
@@ -118,21 +119,30 @@ def stored_code(setting, range_name, parameters):
     tune, _ = static.parts(alone)
     found, cpu = {}, 0.0
     low = TT_CODE[range_name]
+
+    def one_code(session, code):
+        """One code in a session of its own, and its cpu time; short periods again in a window twice as
+        long, as the long records measure a slower master."""
+        measured, short, _, used = static.master_codes(alone, [code], f"{session}_{code}", tune)
+        if short:
+            again, still, _, more = static.master_codes(alone, short, f"{session}_{code}_longer", tune,
+                                                        stretch=static.RETRY_STRETCH)
+            used += more
+            if still:
+                raise MeasureError(f"{range_name} range: the master alone's periods at code {code} did not "
+                                   f"fit a window {static.RETRY_STRETCH:g} times the usual")
+            measured.update(again)
+        return measured, used
+
     for session in range(STORED_ROUNDS):
         codes = [code for code in (low, low + SPAN) if code not in found]
         if codes:
-            measured, short, _, used = static.master_codes(alone, codes, session, tune)
-            cpu += used
-            if short:
-                # a slower master's periods, in a window twice as long, as the long records measure them
-                again, still, _, used = static.master_codes(alone, short, f"{session}_longer", tune,
-                                                            stretch=static.RETRY_STRETCH)
-                cpu += used
-                if still:
-                    raise MeasureError(f"{range_name} range: the master alone's periods at codes {still} did not "
-                                       f"fit a window {static.RETRY_STRETCH:g} times the usual")
-                measured.update(again)
-            found.update(measured)
+            # the round's codes side by side, each ngspice on one thread: this search lies on the bench's
+            # longest chain (stored code, then the low range's transient)
+            with ThreadPoolExecutor(max_workers=len(codes)) as pool:
+                for measured, used in pool.map(lambda code: one_code(session, code), codes):
+                    found.update(measured)
+                    cpu += used
         d = static.counts(found, k)[0]
         high = low + SPAN
         if not d[high] < d[low]:
@@ -143,17 +153,23 @@ def stored_code(setting, range_name, parameters):
             code = int(min(max(round(guess), records.CODES[0]), records.CODES[-1]))
             print(f"{range_name} range: stored code {code} (the master meets N = {n:g} at {guess:.2f}; D "
                   + ", ".join(f"{d[c]:.1f} at {c}" for c in sorted(d)) + ")", file=sys.stderr)
-            return code, guess, cpu
+            return code, guess, cpu, found
         low = int(min(max(round(guess) - 1, records.CODES[0]), records.CODES[-1] - SPAN))
     raise MeasureError(f"{range_name} range: the master's target not within a code of two measured codes in "
                        f"{STORED_ROUNDS} sessions")
 
 
-def master_alone(setting, range_name, warm):
+def master_alone(setting, range_name, warm, measured=None):
     """The master's frequency at the warm code at this corner: the tune part alone, as the long records
     measure it (static.master_deck), the mean of static.PERIODS periods after it has settled, in a window
     twice as long where a slower master's periods do not fit. At the first threshold only, which places
-    the switch; at the second too with the master off, whose lines are read at both."""
+    the switch; at the second too with the master off, whose lines are read at both.
+
+    Where the stored code's search measured the warm code (measured, its periods), those are the same
+    deck's periods over the same windows, so they are taken and nothing is run again."""
+    if measured is not None:
+        print(f"{range_name} range: the master alone at code {warm} from the stored code's search", file=sys.stderr)
+        return {"b1": 1 / measured["t1"], "b2": 1 / measured["t2"]} if MASTER_OFF else {"b1": 1 / measured["t1"]}
     vdd = setting.vdd
     data = setting.folder / f"master_{range_name}.txt"
     for stretch in (1.0, static.RETRY_STRETCH):
@@ -387,8 +403,8 @@ def line_elsewhere(grid, v, f, products, pass_amplitude):
 
 
 def measure_range(setting, range_name, vvp, osdi, parameters):
-    warm, guess, stored_cpu = stored_code(setting, range_name, parameters)
-    alone = master_alone(setting, range_name, warm)
+    warm, guess, stored_cpu, measured = stored_code(setting, range_name, parameters)
+    alone = master_alone(setting, range_name, warm, measured.get(warm))
     when = timing(range_name, parameters, alone["b1"])
     when["warm"] = warm
     f_pass, f_stop = when["f_pass"], when["f_stop"]

@@ -47,19 +47,21 @@ xdut vinp vinn voutp voutn vcm range code5 code4 code3 code2 code1 code0 clk aut
 set num_threads=1
 save vdd#branch xdut.osc xdut.master_en xdut.tc5 xdut.tc4 xdut.tc3 xdut.tc2 xdut.tc1 xdut.tc0
 set xtrtol=7
-tran 5n 50u
+tran 5n 32u
 
-* the master runs from the reset's release; the logic waits 20 us before its first count, so the
-* window lies within the first measurement, at code 32
-meas tran supply_current avg i(vdd) from=30u to=50u
+* the master runs from the reset's release at 2 us; the window starts when the logic's own wait for the
+* master and the tune lines to settle (START_CYCLES, 20 us) ends, and holds ten periods of the tone, all
+* at code 32 since the logic's first decision comes some 150 us later (a window at 30 to 50 us read
+* the same power, 2.70 mW at tt, in a transient 18 us longer)
+meas tran supply_current avg i(vdd) from=22u to=32u
 let power_mw = -supply_current * @vdd[dc] * 1000
-meas tran enable find v(xdut.master_en) at=30u
+meas tran enable find v(xdut.master_en) at=22u
 * a master that does not run finds no edge and keeps these late defaults
 let first_edge = 1
 let tenth_edge = 1
-meas tran first_edge when v(xdut.osc)=0.9 rise=1 from=30u
-meas tran tenth_edge when v(xdut.osc)=0.9 rise=10 from=30u
-let running = (enable gt 0.9) * (tenth_edge gt first_edge) * (tenth_edge lt 50e-6)
+meas tran first_edge when v(xdut.osc)=0.9 rise=1 from=22u
+meas tran tenth_edge when v(xdut.osc)=0.9 rise=10 from=22u
+let running = (enable gt 0.9) * (tenth_edge gt first_edge) * (tenth_edge lt 32e-6)
 let code_held = (32*v(xdut.tc5)[length(time)-1] + 16*v(xdut.tc4)[length(time)-1] + 8*v(xdut.tc3)[length(time)-1] + 4*v(xdut.tc2)[length(time)-1] + 2*v(xdut.tc1)[length(time)-1] + v(xdut.tc0)[length(time)-1]) / @vdd[dc]
 if running gt 0
   echo "power_mw = $&power_mw"

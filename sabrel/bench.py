@@ -6,6 +6,7 @@ import select
 import shutil
 import subprocess
 import sys
+import tempfile
 import time
 from pathlib import Path
 
@@ -240,19 +241,31 @@ def run(setting, name, text):
     """Run one deck in the run folder; any ngspice error or abort is a failure, as is an analysis past
     POINT_LIMIT time points (deck() sets it). No limit in seconds: signoff's own time-out of the bench
     stands over a run that hangs."""
+    return run_timed(setting, name, text)[0]
+
+
+def run_timed(setting, name, text):
+    """run(), and the ngspice process's own user cpu time, read from its exit (wait4), so that runs side by
+    side in one bench's threads each count their own."""
     path = setting.folder / f"{name}.sp"
     log = setting.folder / f"{name}.log"
     path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=setting.folder, capture_output=True, text=True)
-    output = done.stdout + done.stderr
+    with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=setting.folder, stdin=subprocess.DEVNULL,
+                                   stdout=out, stderr=err)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        out.seek(0)
+        err.seek(0)
+        output = out.read() + err.read()
     log.write_text(output)
-    if done.returncode != 0:
-        raise MeasureError(f"{name}: ngspice exited {done.returncode}, see {log}")
+    if process.returncode != 0:
+        raise MeasureError(f"{name}: ngspice exited {process.returncode}, see {log}")
     past_limit(name, output, log)
     bad = [line for line in output.splitlines() if BAD_OUTPUT.search(line)]
     if bad:
         raise MeasureError(f"{name}: ngspice reported '{bad[0].strip()}', see {log}")
-    return output
+    return output, usage.ru_utime
 
 
 PROMPT = re.compile(r"^ngspice \d+ -> ")

@@ -70,10 +70,8 @@ def parts(setting):
 
 
 def timed(setting, name, text):
-    """bench.run with the ngspice run's cpu time."""
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    output = bench.run(setting, name, text)
-    return output, resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    """bench.run with the ngspice run's own cpu time."""
+    return bench.run_timed(setting, name, text)
 
 
 def filter_node(line):
