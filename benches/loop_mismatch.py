@@ -106,9 +106,13 @@ def measure(setting):
             if trimmed:
                 figures[f"{label}_{name}_filter_code"] = records.filter_code(fc[label][name], bench.TARGET_HZ[name])
                 figures[f"{label}_{name}_count_noise"] = max(noise.values())
+                # the master's codes are both ranges' codes; the filter's cutoff was swept about each
+                # range's own target only (WINDOW), so a code outside that window has none
                 for c in sorted(d):
-                    print(f"{label}, {name} range: code {c}: D {d[c]:.2f} (noise {noise[c]:.2f}), "
-                          f"f_c {fc[label][name][c] / 1e6:.4f} MHz", file=sys.stderr)
+                    swept = fc[label][name].get(c)
+                    cutoff = f"f_c {swept / 1e6:.4f} MHz" if swept is not None else "f_c not swept"
+                    print(f"{label}, {name} range: code {c}: D {d[c]:.2f} (noise {noise[c]:.2f}), {cutoff}",
+                          file=sys.stderr)
         print(f"{label}: codes measured on the master: {sorted(master.periods)}", file=sys.stderr)
 
     for name in RANGES:
