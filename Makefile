@@ -26,7 +26,15 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 	touch $@
 
-test: setup pytest signoff
+# pytest beside the sign-off runs, its output kept and printed when they end: CI's wall time is the
+# filter's sign-off, and pytest's ten seconds need not come before it
+test: setup layout model rtl
+	@mkdir -p build
+	@$(PYTHON) -m pytest -q tests > build/pytest.log 2>&1 & tests=$$!; \
+	$(MAKE) --no-print-directory signoff; status=$$?; \
+	wait $$tests; tested=$$?; \
+	echo; echo "pytest:"; cat build/pytest.log; \
+	[ $$status -eq 0 ] && [ $$tested -eq 0 ]
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -50,9 +58,17 @@ build/rtl/tune_logic.vvp: rtl/tune_logic.sv rtl/tune_logic_cosim.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
+# every configuration at once: the filter's in the foreground, the others (gm_core's, about 20 s) beside it,
+# their output kept and printed after it
 signoff: layout model rtl
-	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-		signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build
+	@status=0; others=""; pids=""; \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$' | grep -v '^$(CONFIG)$$'); do \
+		log=build/$$(basename $$config .toml).signoff.txt; others="$$others $$log"; \
+		signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; done; \
+	signoff run $(CONFIG) || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for log in $$others; do echo; cat $$log; done; exit $$status
 
 headroom: setup layout
 	signoff sim $(CONFIG) headroom --corner slow --out build/signoff/headroom

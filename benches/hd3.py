@@ -10,7 +10,10 @@ PEAK = 0.075  # per side, 150 mV differential
 SETTLE_PERIODS = 3
 PERIODS = 4
 POINTS = 4096
-MAX_STEP = 2e-9
+# the step bounded by the record's own spacing, 4.88 ns (1024 points a period of the tone): against a
+# 2 ns bound the model bench's tone read HD3 within 0.0002 dB and its swing within 4 ppm, in 54% of the
+# cpu (tt, F43)
+MAX_STEP = PERIODS / F0 / POINTS
 
 
 def code_in_use(setting):

@@ -42,7 +42,7 @@ import shutil
 import subprocess
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -120,29 +120,24 @@ def stored_code(setting, range_name, parameters):
     found, cpu = {}, 0.0
     low = TT_CODE[range_name]
 
-    def one_code(session, code):
-        """One code in a session of its own, and its cpu time; short periods again in a window twice as
-        long, as the long records measure a slower master."""
-        measured, short, _, used = static.master_codes(alone, [code], f"{session}_{code}", tune)
-        if short:
-            again, still, _, more = static.master_codes(alone, short, f"{session}_{code}_longer", tune,
-                                                        stretch=static.RETRY_STRETCH)
-            used += more
-            if still:
-                raise MeasureError(f"{range_name} range: the master alone's periods at code {code} did not "
-                                   f"fit a window {static.RETRY_STRETCH:g} times the usual")
-            measured.update(again)
-        return measured, used
-
     for session in range(STORED_ROUNDS):
         codes = [code for code in (low, low + SPAN) if code not in found]
         if codes:
-            # the round's codes side by side, each ngspice on one thread: this search lies on the bench's
-            # longest chain (stored code, then the low range's transient)
-            with ThreadPoolExecutor(max_workers=len(codes)) as pool:
-                for measured, used in pool.map(lambda code: one_code(session, code), codes):
-                    found.update(measured)
-                    cpu += used
+            # the round's codes in one session: in CI the bench's two ranges already run side by side
+            # beside the loop bench's, and a session a code, side by side, made more processes than cores
+            # and cost more cpu for the same work (F43)
+            measured, short, _, used = static.master_codes(alone, codes, session, tune)
+            cpu += used
+            if short:
+                # a slower master's periods, in a window twice as long, as the long records measure them
+                again, still, _, used = static.master_codes(alone, short, f"{session}_longer", tune,
+                                                            stretch=static.RETRY_STRETCH)
+                cpu += used
+                if still:
+                    raise MeasureError(f"{range_name} range: the master alone's periods at codes {still} did not "
+                                       f"fit a window {static.RETRY_STRETCH:g} times the usual")
+                measured.update(again)
+            found.update(measured)
         d = static.counts(found, k)[0]
         high = low + SPAN
         if not d[high] < d[low]:

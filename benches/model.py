@@ -27,7 +27,8 @@ PEAK = 0.075
 SETTLE_PERIODS = 3
 PERIODS = 4
 SAMPLES = 4096
-MAX_STEP = 2e-9
+# the record's own spacing, as the hd3 bench bounds its step (F43)
+MAX_STEP = PERIODS / F_TONE / SAMPLES
 
 
 def tune_drops(setting):

@@ -400,6 +400,8 @@ The runs that CI does not make are recorded in doc/runs.md with their commands a
 | F40 | HD3 is −43.3 dBc at the fast, cold crossing at its code in use, 6, against the −46 dBc stretch goal; the −40 dBc row is met (`signoff sim sweeps/crossings.toml hd3 --corner fast_cold`, circuit of fd45ef7) | The input pair compresses by 1.49% at full scale (0.59 I_B peak, R_S 15% low and cold), and at code 6 the unbalanced mirrors' expansion, which grows with R_T·I_T, cancels only 0.26 pp of it; the CMFB split adds 0.41 pp | Open, listed in signoff/pending; candidates in "HD3 at low tune codes" |
 | F41 | main_auto failed at the slow, hot crossing: one period of the master at the second threshold in its records (`make crossings` on befcee5) | The bench placed the logic's threshold switch from the master's frequency typed in from tt, with 12% of spread for a slower master; at code 16 at slow_hot the master runs at 2.84 MHz against 3.61 at tt, 21% slower, so the switch came after the records | The bench first runs the tune part alone at the warm code at the corner (the long records' master deck, 64 periods, about 18 s) and places the switch from that frequency: the switch then comes 0.18 µs (tt) and 0.15 µs (slow_hot) after the prediction, and function_auto is 28.89 dB at tt, unchanged, and 32.96 dB at slow_hot (`signoff sim signoff/sabrel.toml main_auto --corner tt`, `signoff sim sweeps/crossings.toml main_auto --corner slow_hot`, work tree of 5e2866d) |
 | F42 | main_auto's first search for its stored code (32 periods a threshold, codes one apart) stopped `.ci/run` of 5d8fc32 at fast: D read 989.2 at code 16 and 990.8 at 17, where they fall some 25 counts apart | On the 5 ns step bound the single periods scatter by 3 to 4 ns in a pattern set by where the steps fall, and the mean of 32 did not average it down as one over √32: T1 at code 17 read 258.4 ns where the trend of its neighbours puts it near 262.7. The same code also reads D up to 12 counts (1.1%) apart in two sessions of 64 periods (1061.8 in `make loop_temps` on ab532a5, 1073.7 in the stored-code search, ff, 1.89 V, 85 C, code 32), well past the count_noise of about 2.5 counts that the records print from the single periods' spread | The stored code comes from two codes three apart at 64 periods, about 60 to 90 counts apart, rounded from the fit in log D: 16 / 32 at tt, 14 / 26 at slow and 14 / 33 at fast (scratch runs of the search on c0509e1's bench against CI's netlists), within a code of the loop bench's 16 / 32, 14 / 26 and 14 / 32. The mismatch record, started at 32 periods to halve its time, was stopped before a sample finished and returned to 64 |
+| F43 | CI_TIME_PLACEHOLDER |
+| F44 | The first 30-sample run of `make loop_mismatch` (JOBS=8, in a clean clone of 39019a0) stopped: all eight samples of its first wave ended with a KeyError after about 35 minutes each, once their master sessions at 27 C were done | The bench prints each master code with its D and the filter's cutoff there; the master's codes are both ranges' (14 to 19 and 30 to 35 in sample 1), and since c700a22 the filter's cutoff is swept only at every fourth code and within twelve codes of each range's own target, so the low range had no cutoff at code 30. The proof runs swept all 64 codes, and the windowed sweep had not run a whole sample | The line prints "f_c not swept" for such a code (a1b3534); the figures never used those codes. The run was stopped and started again on a1b3534 |
 
 ## Open items
 

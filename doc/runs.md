@@ -94,6 +94,7 @@ Before its three entries went into the configuration, the patch tests/faults/rt_
 | loop_targets, tt | F37 fixed | | N 1032.8 / 1063.5, trim steps 4.6 / 3.5 counts | targets set to 1033 / 1064, trim steps 5 / 3 |
 | power_auto, tt | first master | | 2.706 mW at code 32 | met; superseded |
 | power_auto, tt | F37 fixed | | 2.702 mW at code 32 | met |
+| power_auto, tt, its window at 22 to 32 µs after the logic's settling wait, in a 32 µs transient (63687e3) | F37 fixed | | 2.70178 mW at code 32, against 2.70177 at 30 to 50 µs in CI of 39019a0; 4.4 minutes of wall time beside the first mismatch run | met |
 | loop, tt (after the bench plumbing moved to sabrel/bench.py) | F37 fixed | 1033 / 1064 | low 0.861% (code 16), high 0.380% (code 32), unchanged; lock 641 / 659 µs (the search ends on 15 and walks 15, 16, 17 on full counts); CPU 470 / 540 s | met |
 
 ## The whole filter in automatic mode
@@ -112,6 +113,7 @@ Before its three entries went into the configuration, the patch tests/faults/rt_
 | slow_hot crossing, stored code 27 / 52 (`python3 sweeps/crossings.py --bench main_auto --crossing slow_hot`, c0509e1) | 28.97 dB | | −82.5 dBc | | met |
 | the other four crossings, stored code from the 32-period search (b769749; typical_low on fbec9c8) | 28.45 (fast_cold, 6 / 16), 28.83 (fast_low_supply, 15 / 33), 28.92 (typical_high, 21 / 38), 29.01 dB (typical_low, 10 / 25) | | | fast_cold 4692 s in all | met; the search since replaced (F42); fast_cold's stands in doc/crossings.md |
 | fast_low_supply, typical_high, typical_low, stored code on c0509e1 (`python3 sweeps/crossings.py --bench main_auto --crossing C`) | 28.46 (16 / 33), 28.52 (22 / 38), 28.56 dB (11 / 25) | | −85.8, −75.5, −69.6 dBc | 616, 786, 780 s in all | met; in doc/crossings.md |
+| tt, the stored code's two codes each in an ngspice of its own side by side and the master alone taken from that search (`signoff sim signoff/sabrel.toml main_auto --corner tt`, 63687e3, beside the first mismatch run) | 28.892 dB, stored codes 16 / 32 from the same D (1040.9 / 972.8 and 1062.8 / 1012.8) | 36.789 dB | −72.6 dBc | 1080 s in all, the search 125 / 133 s; about 12.5 minutes of wall time against 15.9 in CI of 39019a0 | met, the figures of c0509e1 to every printed digit |
 | `.ci/run` of 5d8fc32, the 32-period search | failed at fast: D 989.2 at code 16 and 990.8 at 17 (F42) | | | | failed; mended in c0509e1 |
 
 ## HD3 at low tune codes
@@ -149,3 +151,4 @@ Single benches alone at tt on commit 14162ef, against the CI of fd45ef7 (design 
 | work tree before d24798e | loop_mismatch, the reference without mismatch and 2 samples | reference high −6.74% at −40 C, +3.54% at 85 C; trims 0 and 15; worst with the trim low −2.22%, high −9.28% (sample 2, −40 C) | 2461 / 2662 / 3046 s | proof run of 2 of 30 samples; not the record |
 | befcee5 | `make loop_temps JOBS=2`, in a clean checkout | tt at −40 / 0 / 27 / 55 / 85 C: low codes 10 / 14 / 16 / 19 / 21 at −0.89 / +0.22 / −0.87 / +0.69 / −0.20%, high codes 21 / 28 / 32 / 36 / 41 at −6.74 / −0.87 / +0.38 / +1.29 / +3.54%; slow 14 / 26 at −2.30 / −5.73%; ss, 1.71 V, 85 C 27 / 52 at −1.57 / +6.18%; fast 15 / 32 at +1.25 / +0.79% (from each condition's bench log) | about 10 CPU-minutes a condition; the fast, cold condition's master sessions ran past 15 CPU-minutes and were stopped at the end of the stop | partial, superseded by the run on ab532a5 |
 | ab532a5 (the circuit of befcee5) | `make loop_temps JOBS=3`, in a clean checkout, the mismatch record and the crossings beside it | all nine conditions (doc/loop_records.md): low range within 2.30% everywhere (ff, 1.89 V, −40 C: code 6, +1.32%); high range outside ±3% at tt, −40 C (−6.74%), tt, 85 C (+3.54%), slow (−5.73%), ss, 1.71 V, 85 C (+6.18%) and ff, 1.89 V, −40 C (−8.29%, code 16); the loop bench's transients at tt at −40 and 85 C pick the rule's codes in both ranges (10 / 21 and 21 / 41) | 131 CPU-minutes of ngspice for the static sweeps, 66 minutes of wall time; the fast, cold condition's master 2059 s | the record; the high range's misses stay with loop_cutoff_high (signoff/pending) |
+| 39019a0 | `make loop_mismatch JOBS=8`, in a clean clone | stopped: the eight samples of the first wave each ended with a KeyError after their master sessions at 27 C (F44), and no figure was kept | about 35 minutes of wall time a sample, beside single benches and two crossings runs | failed; mended in a1b3534 |
