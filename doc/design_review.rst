@@ -54,7 +54,7 @@ The plan was reviewed before design by reading it against the specification and 
      - a search can settle on a wrong code
      - The cutoff bench sweeps all 64 codes in one ngspice session and takes the nearest, and its row tune_rises holds f_c rising with every code at every corner and crossing. The other benches bisect, for CI's time (design notes F38), and fail where the codes they ask do not rise, or, where the circuit is broken, take the nearest of every eighth code; a bisection can miss a fall between the codes it asks, so a run whose other benches bisect a falling f_c is one whose tune_rises fails at that corner
      - cutoff bench (row tune_rises, largest step printed); pytest cases of a falling f_c, and of the bisection against the full sweep
-     - Covered; tune_rises is met at all three corners (``.ci/run`` of c0509e1) and at all five crossings (``make crossings`` on ab532a5)
+     - Covered; tune_rises is met at all three corners (``.ci/run`` of ebb8c79) and at all five crossings (``make crossings`` on ab532a5)
    * - R8
      - An input common mode of ±50 mV left the tail 0.185 V at slow, and the output stack needs 0.60 V at code 63.
      - headroom breaks at slow
@@ -156,7 +156,7 @@ The plan was reviewed before design by reading it against the specification and 
      - loop_cutoff_low fails at slow and at a crossing
      - V_R 50 mV; K = 160 and 224 periods for about 1000 counts (0.19% resolution); the search ends by walking to the nearer code about the target; every term printed by the loop bench at the code in use
      - loop bench at three corners; the loop at the crossings
-     - Covered at the three corners and the crossings: loop_cutoff_low 0.86, 2.30 and 1.07% in ``.ci/run`` of c0509e1 (design notes, "The tuning loop"); 1.57, 0.31, 1.33, 0.88 and 1.66% at the five crossings (``make crossings`` on ab532a5, the fast, cold one under the limit by count of time points); ``make loop_temps`` on ab532a5 holds the low range within 2.30% at all nine conditions (doc/loop_records.md)
+     - Covered at the three corners and the crossings: loop_cutoff_low 0.86, 2.30 and 1.07% in ``.ci/run`` of ebb8c79 (design notes, "The tuning loop"); 1.57, 0.31, 1.33, 0.88 and 1.66% at the five crossings (``make crossings`` on ab532a5, the fast, cold one under the limit by count of time points); ``make loop_temps`` on ab532a5 holds the low range within 2.30% at all nine conditions (doc/loop_records.md)
    * - E2
      - A fixed hold band of one tt step is narrower than half a step where steps are larger, so the code would toggle between two codes that straddle the target.
      - loop_locks fails, the filter's cutoff dithers
@@ -168,13 +168,13 @@ The plan was reviewed before design by reading it against the specification and 
      - CI time; the whole circuit not shown doing its job with its logic
      - Long records from static sweeps with the logic's decision rule applied, outside CI; main_auto runs the whole filter, master and logic in one transient
      - ``make loop_mismatch``, ``make loop_temps``; main_auto with function_auto at every corner
-     - main_auto covered: function_auto 28.89, 28.83 and 29.10 dB at tt, slow and fast from the stored code (F42), the low range's records across the logic's threshold switch, the master's largest line at the output −72.6 to −77.4 dBc (main_auto bench; CI of c0509e1), and 28.45 to 28.97 dB at the crossings (``make crossings`` on ab532a5 with main_auto on c0509e1 at four crossings and an earlier version of its search at the fast, cold one; signoff/pending, loop_crossings). ``make loop_temps`` ran in full on ab532a5 (doc/loop_records.md), and the logic picked the rule's code in all four of its loop transients. ``make loop_mismatch`` is open (signoff/pending): its 30-sample run has not been made; by part the master against the filter is 2.50 and 3.17% at one sigma (master_shares, af448f3), past the plan's 1.2 to 1.5%
+     - main_auto covered: function_auto 28.89, 28.83 and 29.10 dB at tt, slow and fast from the stored code (F42), the low range's records across the logic's threshold switch, the master's largest line at the output −72.6 to −77.4 dBc (main_auto bench; CI of ebb8c79), and 28.45 to 28.97 dB at the crossings (``make crossings`` on ab532a5 with main_auto on c0509e1 at four crossings and an earlier version of its search at the fast, cold one; signoff/pending, loop_crossings). ``make loop_temps`` ran in full on ab532a5 (doc/loop_records.md), and the logic picked the rule's code in all four of its loop transients. ``make loop_mismatch`` is open (signoff/pending): its 30-sample run has not been made; by part the master against the filter is 2.50 and 3.17% at one sigma (master_shares, af448f3), past the plan's 1.2 to 1.5%
    * - E4
      - The high range's drift comes mostly from the code dependence of f_c/(Gm/C_M), not from the fixed-code f0 shift, so a Gm/C master misses the high range at cold corners.
      - loop_cutoff_high fails
      - A breakdown into f0/(Gm/C_M) and f_c/f0 at the loop's code under each condition, then a lag that tracks
      - loop bench in the high range at the corners and crossings
-     - Open: loop_cutoff_high is 5.72% at slow, where the master term is −5.00% (loop bench in ``.ci/run`` of c0509e1; −5.28% with the unrounded targets); met at tt (0.38%) and fast (0.80%); 6.19% at the slow, hot crossing and 8.28% at the fast, cold one (``make crossings`` on ab532a5), and outside ±3% at five of the nine conditions of ``make loop_temps`` on ab532a5. Pending with its bound; the high range's excess-phase work takes it on
+     - Open: loop_cutoff_high is 5.72% at slow, where the master term is −5.00% (loop bench in ``.ci/run`` of ebb8c79; −5.28% with the unrounded targets); met at tt (0.38%) and fast (0.80%); 6.19% at the slow, hot crossing and 8.28% at the fast, cold one (``make crossings`` on ab532a5), and outside ±3% at five of the nine conditions of ``make loop_temps`` on ab532a5. Pending with its bound; the high range's excess-phase work takes it on
    * - E5
      - An excess-phase aim of 8° by mirror area does not fit the offset row: halving the mirrors' length doubles their share of the output σ.
      - offset fails, or the aim fails

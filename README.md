@@ -20,7 +20,7 @@ This is the second cut of the transconductor, drawn, with its Verilog-A model an
 
 ## Results
 
-Each figure was made by `.ci/run` in a fresh clone of commit c0509e1 with an empty HOME (29 minutes 40 seconds of wall time on 8 cores, with one bench of the crossings running beside it at the lowest priority), whose circuit and layout are those of befcee5, whose `signoff run signoff/sabrel.toml` simulates gm_core extracted from its layout (Magic, capacitance only) and the bias, tune DAC, master, banks and trim as schematics, in ngspice with the kit's models at the three sign-off corners: tt (1.80 V, 27 C), slow (ss, 1.71 V, −40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). signoff's own table marks these rows "schematic", because part of each netlist is. The offset row is 30 fixed-seed mismatch samples at tt, as the sign-off runs it; adding the master to the netlist changed which draw each device takes, so its figure differs from the −16.8 / +18.1 mV of the netlist before the loop. tune_ratio of the drawn core alone comes from `signoff run signoff/gm_core.toml` in the same run, which signoff marks "layout" and which ends SIGNOFF PASS. The model rows come from the model bench in the same run: the transistor side is the filter with the extracted core, the model side the same filter with the Verilog-A model in place of the four cores. The filter's configuration ends SIGNOFF OPEN: every row is met but loop_cutoff_high, which misses at slow and is on the pending list, and all five planted faults were caught (the R_T fault by tune_ratio and model_tune_ratio at fast, 2.29, and by model_agreement; the CMFB fault by power_up; the master's chopper fault by master_oscillates). A figure marked with an asterisk is not met and is listed in `signoff/pending`.
+Each figure was made by `.ci/run` in a fresh clone of commit ebb8c79 with an empty HOME (27 minutes 51 seconds of wall time on 8 cores, 188 CPU-minutes, with the mismatch record's runs stopped for its length), whose circuit and layout are those of befcee5, whose `signoff run signoff/sabrel.toml` simulates gm_core extracted from its layout (Magic, capacitance only) and the bias, tune DAC, master, banks and trim as schematics, in ngspice with the kit's models at the three sign-off corners: tt (1.80 V, 27 C), slow (ss, 1.71 V, −40 C, resistors and capacitors high) and fast (ff, 1.89 V, 85 C, low). signoff's own table marks these rows "schematic", because part of each netlist is. The offset row is 30 fixed-seed mismatch samples at tt, as the sign-off runs it; adding the master to the netlist changed which draw each device takes, so its figure differs from the −16.8 / +18.1 mV of the netlist before the loop. tune_ratio of the drawn core alone comes from `signoff run signoff/gm_core.toml` in the same run, which signoff marks "layout" and which ends SIGNOFF PASS. The model rows come from the model bench in the same run: the transistor side is the filter with the extracted core, the model side the same filter with the Verilog-A model in place of the four cores. The filter's configuration ends SIGNOFF OPEN: every row is met but loop_cutoff_high, which misses at slow and is on the pending list, and all five planted faults were caught (the R_T fault by tune_ratio and model_tune_ratio at fast, 2.29, and by model_agreement; the CMFB fault by power_up; the master's chopper fault by master_oscillates). A figure marked with an asterisk is not met and is listed in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ Each figure was made by `.ci/run` in a fresh clone of commit c0509e1 with an emp
 | Dynamic range, 300 mVpp full scale over the noise, low range (dynamic_range, stretch; model with the core's transistor noise) | ≥ 60 dB | 57.1 * | 57.4 * | 57.2 * |
 | The model's Gm at code 63 over code 0, from the relation fitted to the extracted core (model_tune_ratio; model) | ≥ 2.5 | 3.10 | 3.80 | 2.61 |
 
-The tuning loop's rows are the project's own, judged in automatic mode by the loop, main_auto, master and power_auto benches: the loop bench runs the transistor master, tune DAC and bias around the extracted core, with tune_logic.sv in Icarus through d_cosim, and main_auto the whole filter with its master and logic in one transient from a warm start at codes 16 and 32. Same run, commit c0509e1; main_auto warm-starts from a stored code, the code nearest where the master alone at the corner meets its target (16 / 32 at tt, 14 / 26 at slow, 14 / 32 at fast).
+The tuning loop's rows are the project's own, judged in automatic mode by the loop, main_auto, master and power_auto benches: the loop bench runs the transistor master, tune DAC and bias around the extracted core, with tune_logic.sv in Icarus through d_cosim, and main_auto the whole filter with its master and logic in one transient from a warm start at codes 16 and 32. Same run, commit ebb8c79; main_auto warm-starts from a stored code, the code nearest where the master alone at the corner meets its target (16 / 32 at tt, 14 / 26 at slow, 14 / 32 at fast).
 
 | Row (project's) | Limit | tt | slow | fast |
 |---|---|---|---|---|
@@ -54,7 +54,7 @@ The tuning loop's rows are the project's own, judged in automatic mode by the lo
 | The master oscillates at both thresholds, code 16 (master_oscillates) | 1 | 1 | 1 | 1 |
 | Supply power, automatic mode, high range, master running (power_auto) | ≤ 4 mW | 2.70 (code 32) | — (set at tt only) | — (set at tt only) |
 
-The tune codes are the ones the cutoff search found. q_high spans 0.087 of its 0.10 window over the corners and the crossings, mostly with temperature; the design notes give how the drawn core moved it and how the capacitors were recentred. Noise and offset broken down by part, which ran on the schematic, and the attempts that led here are in doc/design_notes.md; the runs outside CI (the crossings of the specification's ranges, the loop's long records, the master's mismatch by part, headroom, and the 300-sample and slow-corner offset runs of the schematic) are in doc/runs.md, doc/crossings.md and doc/loop_records.md.
+The tune codes are the ones the cutoff search found. Since ebb8c79 the hd3 and model benches bound the tone's time step by the record's own spacing, 4.88 ns, where it was 2 ns: HD3 moved by 0.0003 dB (−48.8748 against −48.8745 dBc at tt) and the hd3 bench took 125 to 148 s a corner in CI of ebb8c79 against 331 to 425 s in CI of a1b3534; the crossings' HD3 in doc/crossings.md ran with the 2 ns bound. q_high spans 0.087 of its 0.10 window over the corners and the crossings, mostly with temperature; the design notes give how the drawn core moved it and how the capacitors were recentred. Noise and offset broken down by part, which ran on the schematic, and the attempts that led here are in doc/design_notes.md; the runs outside CI (the crossings of the specification's ranges, the loop's long records, the master's mismatch by part, headroom, and the 300-sample and slow-corner offset runs of the schematic) are in doc/runs.md, doc/crossings.md and doc/loop_records.md.
 
 ## Layout
 

@@ -151,11 +151,11 @@ power_auto, the supply power in automatic mode in the high range with the master
 
 ### The whole filter in automatic mode
 
-The main_auto bench runs the top cell, the filter with its master and tune_logic.sv in Icarus, in one transient from a warm start at a stored code, the code the loop would keep at its lock at the corner: the code nearest where the master alone at the corner meets its target at trim 8, from two codes three apart at 64 periods a threshold (F42). Until c0509e1 the warm start was the codes the loop holds at tt (16 low, 32 high), which left the filter ten codes from its own at the fast, cold crossing, where the records, which end before the logic's first decision, read 23.28 dB (`make crossings` on ab532a5). The bench runs with the main bench's two tones (f_c/10 and 5 f_c, 37.5 mV peak a side) and the main bench's record (two periods of the pass tone on 4096 points, read on exact bins). The logic waits 20 µs after the reset's release, then measures the master at the warm code: K periods at the first threshold, the switch, K periods at the second, then its first decision. In the low range the transient runs past the threshold switch and three records are read, one ending at the switch, one centred on it and one starting at it; in the high range one record lies early in the measurement, at the first threshold, because records around its switch took 536 s of CPU at tt. The switch is placed from the master's frequency at the warm code, simulated first on the tune part alone at the corner (F41). Neither range reaches the logic's first decision, about 175 µs after the release, which would cost 800 to 1100 s of CPU a range (4.5 to 5.5 s a microsecond outside the records); at a warm code that decision measures a neighbour first in any case. A code move, an unexpected threshold change, a stopped master, a step above the records' bound or a record that drifts by more than 0.1 dB fails the bench rather than giving a figure.
+The main_auto bench runs the top cell, the filter with its master and tune_logic.sv in Icarus, in one transient from a warm start at a stored code, the code the loop would keep at its lock at the corner: the code nearest where the master alone at the corner meets its target at trim 8, from two codes three apart at 64 periods a threshold (F42). Until c0509e1 the warm start was the codes the loop holds at tt (16 low, 32 high), which left the filter ten codes from its own at the fast, cold crossing, where the records, which end before the logic's first decision, read 23.28 dB (`make crossings` on ab532a5). The bench runs with the main bench's two tones (f_c/10 and 5 f_c, 37.5 mV peak a side) and the main bench's record (two periods of the pass tone on 4096 points, read on exact bins). The logic waits 20 µs after the reset's release, then measures the master at the warm code: K periods at the first threshold, the switch, K periods at the second, then its first decision. In the low range the transient runs past the threshold switch and three records are read, one ending at the switch, one centred on it and one starting at it; in the high range one record lies early in the measurement, at the first threshold, because records around its switch took 536 s of CPU at tt. The switch is placed from the master's frequency at the warm code, simulated first on the tune part alone at the corner (F41); since 63687e3 that frequency is taken from the stored code's search where it measured the warm code, the same deck's periods over the same windows, and the tune part is run again only for a code between the two measured (F43). Neither range reaches the logic's first decision, about 175 µs after the release, which would cost 800 to 1100 s of CPU a range (4.5 to 5.5 s a microsecond outside the records); at a warm code that decision measures a neighbour first in any case. A code move, an unexpected threshold change, a stopped master, a step above the records' bound or a record that drifts by more than 0.1 dB fails the bench rather than giving a figure.
 
 The main bench's bound of 40 steps a period of the stop tone holds only inside the records, through a Verilog-A device whose $bound_step tightens the step there (benches/step_bound.va); outside them the loop's 5 ns bound holds, the stop tone starts 2 µs before the first record, and the bench runs on KLU, about 1.25 times faster than the default solver here. Every step inside the records is checked against the bound. With the master off (sweeps/main_auto_control.toml, manual mode) the same deck gives 28.8952 and 36.7908 dB, the main bench's figures to four decimals.
 
-function_auto, the lowest rejection of a range's records, was 28.89, 27.78 and 28.34 dB at tt, slow and fast with the warm start at tt's codes, set by the low range, and the rejection moved by 0.002 dB across the threshold switch (`signoff sim signoff/sabrel.toml main_auto --corner C`, the circuit of fd45ef7). With the stored code it is 28.89, 28.83 and 29.10 dB (codes 16 / 32, 14 / 26 and 14 / 32; `.ci/run` of c0509e1), the main bench's 28.90, 28.30 and 29.10 within 0.53 dB, and at the crossings 28.97, 28.46, 28.52 and 28.56 dB at the slow, hot, the fast, 1.71 V and the two typical ones (codes 27 / 52, 16 / 33, 22 / 38 and 11 / 25, on c0509e1) and 28.45 dB at the fast, cold one (codes 6 / 16, on b769749, whose 32-period search found the rule's codes of `make loop_temps` there; doc/crossings.md). The 32-period search had found 15 / 33, 21 / 38 and 10 / 25 at the three crossings where the two differ by a code, with 28.83, 28.92 and 29.01 dB. The stored code's search costs 150 to 300 s of CPU a range in CI. The master's largest line at the output is the stop tone mixed with its second harmonic, f_stop − 2f0, in the passband at −72.6, −72.5 and −77.0 dBc against the pass tone at the tt code (low range, first threshold; −72.6, −73.8 and −77.4 dBc at the stored codes in CI of c0509e1), and −87 to −92 dBc in the high range; the master's own harmonics are at −92 to −106 dBc over a floor of −116 to −131 dBc. The line follows the master's frequency across the corners (2.5363 MHz at slow against 2.5333 predicted, 2.5064 at fast against 2.5074) and falls to −94 to −106 dBc at the same frequency in the record at the second threshold, and with the master off it reads −136.5 dBc there. Whether part of it is numerical, tied to the master's switching, would need a run with a halved step bound, which was not made.
+function_auto, the lowest rejection of a range's records, was 28.89, 27.78 and 28.34 dB at tt, slow and fast with the warm start at tt's codes, set by the low range, and the rejection moved by 0.002 dB across the threshold switch (`signoff sim signoff/sabrel.toml main_auto --corner C`, the circuit of fd45ef7). With the stored code it is 28.89, 28.83 and 29.10 dB (codes 16 / 32, 14 / 26 and 14 / 32; `.ci/run` of ebb8c79), the main bench's 28.90, 28.30 and 29.10 within 0.53 dB, and at the crossings 28.97, 28.46, 28.52 and 28.56 dB at the slow, hot, the fast, 1.71 V and the two typical ones (codes 27 / 52, 16 / 33, 22 / 38 and 11 / 25, on c0509e1) and 28.45 dB at the fast, cold one (codes 6 / 16, on b769749, whose 32-period search found the rule's codes of `make loop_temps` there; doc/crossings.md). The 32-period search had found 15 / 33, 21 / 38 and 10 / 25 at the three crossings where the two differ by a code, with 28.83, 28.92 and 29.01 dB. The stored code's search costs 150 to 300 s of CPU a range in CI. The master's largest line at the output is the stop tone mixed with its second harmonic, f_stop − 2f0, in the passband at −72.6, −72.5 and −77.0 dBc against the pass tone at the tt code (low range, first threshold; −72.6, −73.8 and −77.4 dBc at the stored codes in CI of ebb8c79), and −87 to −92 dBc in the high range; the master's own harmonics are at −92 to −106 dBc over a floor of −116 to −131 dBc. The line follows the master's frequency across the corners (2.5363 MHz at slow against 2.5333 predicted, 2.5064 at fast against 2.5074) and falls to −94 to −106 dBc at the same frequency in the record at the second threshold, and with the master off it reads −136.5 dBc there. Whether part of it is numerical, tied to the master's switching, would need a run with a halved step bound, which was not made.
 
 ### The long records
 
@@ -400,11 +400,11 @@ The runs that CI does not make are recorded in doc/runs.md with their commands a
 | F40 | HD3 is −43.3 dBc at the fast, cold crossing at its code in use, 6, against the −46 dBc stretch goal; the −40 dBc row is met (`signoff sim sweeps/crossings.toml hd3 --corner fast_cold`, circuit of fd45ef7) | The input pair compresses by 1.49% at full scale (0.59 I_B peak, R_S 15% low and cold), and at code 6 the unbalanced mirrors' expansion, which grows with R_T·I_T, cancels only 0.26 pp of it; the CMFB split adds 0.41 pp | Open, listed in signoff/pending; candidates in "HD3 at low tune codes" |
 | F41 | main_auto failed at the slow, hot crossing: one period of the master at the second threshold in its records (`make crossings` on befcee5) | The bench placed the logic's threshold switch from the master's frequency typed in from tt, with 12% of spread for a slower master; at code 16 at slow_hot the master runs at 2.84 MHz against 3.61 at tt, 21% slower, so the switch came after the records | The bench first runs the tune part alone at the warm code at the corner (the long records' master deck, 64 periods, about 18 s) and places the switch from that frequency: the switch then comes 0.18 µs (tt) and 0.15 µs (slow_hot) after the prediction, and function_auto is 28.89 dB at tt, unchanged, and 32.96 dB at slow_hot (`signoff sim signoff/sabrel.toml main_auto --corner tt`, `signoff sim sweeps/crossings.toml main_auto --corner slow_hot`, work tree of 5e2866d) |
 | F42 | main_auto's first search for its stored code (32 periods a threshold, codes one apart) stopped `.ci/run` of 5d8fc32 at fast: D read 989.2 at code 16 and 990.8 at 17, where they fall some 25 counts apart | On the 5 ns step bound the single periods scatter by 3 to 4 ns in a pattern set by where the steps fall, and the mean of 32 did not average it down as one over √32: T1 at code 17 read 258.4 ns where the trend of its neighbours puts it near 262.7. The same code also reads D up to 12 counts (1.1%) apart in two sessions of 64 periods (1061.8 in `make loop_temps` on ab532a5, 1073.7 in the stored-code search, ff, 1.89 V, 85 C, code 32), well past the count_noise of about 2.5 counts that the records print from the single periods' spread | The stored code comes from two codes three apart at 64 periods, about 60 to 90 counts apart, rounded from the fit in log D: 16 / 32 at tt, 14 / 26 at slow and 14 / 33 at fast (scratch runs of the search on c0509e1's bench against CI's netlists), within a code of the loop bench's 16 / 32, 14 / 26 and 14 / 32. The mismatch record, started at 32 periods to halve its time, was stopped before a sample finished and returned to 64 |
-| F43 | CI_TIME_PLACEHOLDER |
+| F43 | `.ci/run` of 39019a0 took 31 min 13 s of wall time on 8 cores (202.7 CPU-minutes), over the 30 minutes CI is held to; the rows took 1620 s and the planted faults 220 s. The first mending, on a1b3534, took 32 min 33 s (219.2 CPU-minutes; rows 1699 s, faults 224 s) | CI is bound by the cores, not by one chain: after the locked rows' benches (about 520 s), the loop and main_auto benches at three corners, each running its two ranges side by side, with power_auto and the master, kept 14 to 20 ngspice runs on 8 cores, and ngspice's cpu for the same work rose with that load (the loop bench's 629 / 691 s at tt in the run of a1b3534 against 560 / 616 s in that of 39019a0, the same circuit and deck). main_auto's stored-code search (c0509e1) had added about 1,100 s of ngspice cpu and lay on its longest chain, with the master alone at the warm code run again after it. On a1b3534 the search's codes ran a session each, side by side, which made more runs than cores at once and cost more cpu; that run also took the system's Python 3.13 and numpy 2.5.5 (a cleared environment), where the others took the machine's default Python 3.11, and its figures differ in the fourth digit (hd3 −48.8743 against −48.8745 dBc at tt) and the offset's 3σ by 1.6 mV. signoff ran each planted fault's corners one after another (the run folders' times), so the R_T fault's three model benches, each ending in a 35 µs tone on a 2 ns step bound, took 218 s | main_auto takes the master alone at the warm code from its search, whose sessions hold the same deck's periods over the same windows (identical figures at tt, 63687e3), and keeps one session a round; power_auto reads its window at 22 to 32 µs after the logic's settling wait, in a 32 µs transient in place of 50 µs (2.70178 against 2.70177 mW at tt); the hd3 and model benches bound their tone's step by the record's spacing, 4.88 ns (HD3 −48.8748 against −48.8745 dBc, dynamic_range 57.1254 dB unchanged, tt, ebb8c79, and the model's tone in 54% of the cpu); pytest and gm_core's sign-off run beside the filter's. `.ci/run` of ebb8c79 in a fresh clone with an empty HOME then took 27 min 51 s (187.7 CPU-minutes; rows 1484 s, faults 174 s), with HD3 −48.8748, −49.2647 and −50.2065 dBc (−48.8745 at tt in CI of 39019a0), power_auto 2.70178 mW, and every row of the README's tables as CI of 39019a0 gave it to the digits printed there (loop_cutoff_high 5.71563% at slow in both); the locked rows' benches ended at about 390 s in place of 520, mostly from the hd3 bench (125 to 148 s a corner against 331 to 425) |
 | F44 | The first 30-sample run of `make loop_mismatch` (JOBS=8, in a clean clone of 39019a0) stopped: all eight samples of its first wave ended with a KeyError after about 35 minutes each, once their master sessions at 27 C were done | The bench prints each master code with its D and the filter's cutoff there; the master's codes are both ranges' (14 to 19 and 30 to 35 in sample 1), and since c700a22 the filter's cutoff is swept only at every fourth code and within twelve codes of each range's own target, so the low range had no cutoff at code 30. The proof runs swept all 64 codes, and the windowed sweep had not run a whole sample | The line prints "f_c not swept" for such a code (a1b3534); the figures never used those codes. The run was stopped and started again on a1b3534 |
 
 ## Open items
 
 Every row that a transistor bench judges is met at the three corners and at the five crossings with gm_core drawn and extracted, noise and offset included. The Verilog-A model meets model_agreement within 0.96% at the three corners, and the planted R_T fault is caught by tune_ratio, model_agreement and model_tune_ratio. Open, and listed in signoff/pending: the static common-mode error at the slow, hot crossing (F23; 15.9 mV against the 15 mV aimed for, with no row missed), and the dynamic range stretch row, 57.1 dB at tt against 60, bound by the power row ("The model"). Margins to watch: q_high 0.670 at slow and 0.757 at fast against 0.66 to 0.76, the spread of 0.087 being nearly the window; tune_ratio 2.58 at the fast, 1.71 V crossing against 2.5; the straight slaves 34.6 mV from triode at code 63 at the same crossing (F31); HD3 −48.9 dBc against the −46 dBc stretch goal. The offset runs of 300 samples and at the slow corner have not been repeated on the drawn core. The tune devices are not segmented (rule 3); the noise row does not need it.
 
-The tuning loop is closed in ngspice on the transistor master, tune DAC and bias with the logic in Icarus: loop_cutoff_low is met at the three corners (0.86%, 2.30% and 1.07%, `.ci/run` of c0509e1), at the five crossings (0.31 to 1.66%, `make crossings` on ab532a5) and at the nine conditions of the record over temperature (within 2.30%, `make loop_temps` on ab532a5), the loop locks at each, and power_auto is 2.70 mW at tt. loop_cutoff_high misses at slow (5.72%), at the slow, hot and fast, cold crossings (6.19 and 8.28%) and at five of the nine conditions over temperature (up to −8.29%), and is pending with its bound, the cores' excess phase. The whole filter runs in automatic mode with its master and logic from the code the loop keeps at its lock, and function_auto is met at the three corners (28.83 dB or more) and the five crossings (28.45 dB or more) with the master's largest line at the output 72 dB below the pass tone. HD3 at the fast, cold crossing, −43.3 dBc at its code 6, misses the −46 dBc stretch goal (F40, "HD3 at low tune codes"), and typical_low is 0.55 dB inside it. The mismatch record is built but not run in full: by part the master against the filter is 2.50% (low) and 3.17% (high) at one sigma (master_shares, af448f3), against the plan's 1.2 to 1.5% and beyond the trim's ±4% at 3σ, so the record is expected to show trims at the ends of their range and high-range errors past 3%; the master's string, R_S and a trim range that covers 3σ are the levers. The logic's sign-off is open (signoff/pending).
+The tuning loop is closed in ngspice on the transistor master, tune DAC and bias with the logic in Icarus: loop_cutoff_low is met at the three corners (0.86%, 2.30% and 1.07%, `.ci/run` of ebb8c79), at the five crossings (0.31 to 1.66%, `make crossings` on ab532a5) and at the nine conditions of the record over temperature (within 2.30%, `make loop_temps` on ab532a5), the loop locks at each, and power_auto is 2.70 mW at tt. loop_cutoff_high misses at slow (5.72%), at the slow, hot and fast, cold crossings (6.19 and 8.28%) and at five of the nine conditions over temperature (up to −8.29%), and is pending with its bound, the cores' excess phase. The whole filter runs in automatic mode with its master and logic from the code the loop keeps at its lock, and function_auto is met at the three corners (28.83 dB or more) and the five crossings (28.45 dB or more) with the master's largest line at the output 72 dB below the pass tone. HD3 at the fast, cold crossing, −43.3 dBc at its code 6, misses the −46 dBc stretch goal (F40, "HD3 at low tune codes"), and typical_low is 0.55 dB inside it. The mismatch record is built but not run in full: by part the master against the filter is 2.50% (low) and 3.17% (high) at one sigma (master_shares, af448f3), against the plan's 1.2 to 1.5% and beyond the trim's ±4% at 3σ, so the record is expected to show trims at the ends of their range and high-range errors past 3%; the master's string, R_S and a trim range that covers 3σ are the levers. The logic's sign-off is open (signoff/pending).

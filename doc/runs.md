@@ -30,6 +30,7 @@ The tune sinks' change to nfet_01v8_lvt moved the mismatch draws of the whole ci
 | Commit | Netlists | Rows | Other findings | Status |
 |---|---|---|---|---|
 | ab532a5 (the circuit of befcee5); main_auto from c0509e1 (four crossings) and b769749 (fast_cold) | gm_core extracted; every transistor bench, in full | 88 pass, 2 miss: loop_cutoff_high 6.19% at slow_hot (code 52) and 8.28% at fast_cold (code 16); HD3's stretch −43.29 dBc at fast_cold; loop_cutoff_low 1.57 / 0.31 / 1.33 / 0.88 / 1.66%; function_auto with the stored code 28.97 / 28.46 / 28.45 / 28.52 / 28.56 dB (slow_hot / fast_low_supply / fast_cold / typical_high / typical_low) | with the warm start at tt's codes, on ab532a5, function_auto missed at fast_cold (23.28 dB at code 16, where the loop keeps 6); its folders are kept as main_auto_tt_codes beside the table's, and the 32-period search's as main_auto_32_periods; at fast_cold the loop took 1525 / 1925 s of CPU a range and main_auto 2691 s, under the limit by count of time points | kept: doc/crossings.md, written from the run folders by the script's own writer |
+| 63687e3 and ebb8c79 | main_auto at fast_cold on the final stored-code search (`python3 sweeps/crossings.py --crossing fast_cold --bench main_auto`), beside the mismatch record; on 63687e3 also main_auto and power_auto at the other four crossings | no figure: each run was stopped to leave the cores to the mismatch record, the last on ebb8c79 in its second search round (at ff, 1.89 V, −40 C a session of two codes took 24 minutes beside the record's 31 runs, against 3.7 and 4.3 minutes at tt in CI of 39019a0) | | stopped; main_auto at fast_cold stays on its 32-period search of b769749 in doc/crossings.md (signoff/pending, loop_crossings) |
 | befcee5 | gm_core extracted; every transistor bench | 66 pass, 1 miss, 5 not measured: loop_cutoff_high 6.19% at slow_hot (code 52); the loop and main_auto past the 1500 s run limit at fast_cold and main_auto's records misplaced at slow_hot (no figure); HD3's stretch −43.3 dBc at fast_cold; loop_cutoff_low 1.57 / 0.31 / 0.88% at slow_hot / fast_low_supply / typical_high; function_auto 28.46 / 31.08 dB at fast_low_supply / typical_high | stopped at the end of the stop: fast_cold's power_auto and the whole typical_low crossing did not finish | partial, superseded by the run on ab532a5 |
 | b3289cc (circuit and layout of 2887567) | gm_core extracted | 50 pass, 0 miss; q_high 0.671 to 0.756 | the straight slaves 34.6 mV from triode at code 63 at the fast, 1.71 V crossing (F31); tune_ratio 2.58 there; static common-mode error 15.9 mV at the slow, hot crossing (F23) | kept: doc/crossings.md |
 | 96926a0 | gm_core extracted | 50 pass, 0 miss; q_high 0.672 to 0.757 | the straight slaves 34.8 mV from triode at code 63 at the fast, 1.71 V crossing; static common-mode error 15.9 mV at the slow, hot crossing | superseded by the masters' 8 µm fingers |
