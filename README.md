@@ -98,7 +98,7 @@ The project needs a machine with ngspice 45 (with d_cosim), OpenVAF, Magic, Icar
 
 ```
 make          # sets up, draws gm_core, compiles the model, then runs the filter at typical, three benches side by side: the tune-code search, the two-tone rejection and the model's agreement
-make test     # sets up, runs pytest (the tune logic's Icarus bench among them), draws gm_core, compiles the model and the logic, then runs `signoff run` on every configuration in signoff/
+make test     # sets up, draws gm_core, compiles the model and the logic, then runs `signoff run` on every configuration in signoff/ with pytest (the tune logic's Icarus bench among them) beside it; the other configurations' output and pytest's are printed after the filter's
 ```
 
 `.ci/run` installs what it needs and calls `make test`, then prints `signoff/pending`. `make layout` draws gm_core into build/gds/gm_core.gds, `make model` compiles the Verilog-A model into build/osdi/sabrel_gm.osdi, and `make rtl` compiles tune_logic.sv for Icarus into build/rtl/tune_logic.vvp. Other targets, run outside CI: `make headroom` prints every device's V_DS less its V_DSsat at the slow corner; `make offset300` runs the offset bench over 300 mismatch samples and `make offset_slow` over 30 at the slow corner; `make offset_shares` prints each matched device's share of the output offset; `make loop_targets` prints the tuning loop's targets and trim steps from the tt design; `make loop_temps` and `make loop_mismatch` apply the logic's decision rule to static sweeps of the filter and the master over temperature and over 30 mismatch samples and write doc/loop_records.md (`make loop_mismatch` takes about 24 CPU-hours); `make crossings` runs every transistor bench but the offset bench's mismatch samples (main, main_auto, cutoff, hd3, noise, cmfb, tune, startup, cm_static, headroom, power, power_auto, master and loop) at the crossings of the specification's ranges and writes doc/crossings.md; `make devices` compares the candidate mirror devices and writes doc/mirror_devices.md; `make gmid` sweeps the gm/ID tables and `make plots` draws them and the layout picture; `make twotone` runs the long two-tone record on the model, and `make datasheet` runs the model bench at the three corners and draws the datasheet's curves.
