@@ -168,7 +168,7 @@ The plan was reviewed before design by reading it against the specification and 
      - CI time; the whole circuit not shown doing its job with its logic
      - Long records from static sweeps with the logic's decision rule applied, outside CI; main_auto runs the whole filter, master and logic in one transient
      - ``make loop_mismatch``, ``make loop_temps``; main_auto with function_auto at every corner
-     - main_auto covered: function_auto 28.89, 28.83 and 29.10 dB at tt, slow and fast from the stored code (F42), the low range's records across the logic's threshold switch, the master's largest line at the output −72.6 to −77.4 dBc (main_auto bench; CI of ebb8c79), and 28.45 to 28.97 dB at the crossings (``make crossings`` on ab532a5 with main_auto on c0509e1 at four crossings and an earlier version of its search at the fast, cold one; signoff/pending, loop_crossings). ``make loop_temps`` ran in full on ab532a5 (doc/loop_records.md), and the logic picked the rule's code in all four of its loop transients. ``make loop_mismatch`` is open (signoff/pending): its 30-sample run has not been made; by part the master against the filter is 2.50 and 3.17% at one sigma (master_shares, af448f3), past the plan's 1.2 to 1.5%
+     - main_auto covered: function_auto 28.89, 28.83 and 29.10 dB at tt, slow and fast from the stored code (F42), the low range's records across the logic's threshold switch, the master's largest line at the output −72.6 to −77.4 dBc (main_auto bench; CI of ebb8c79), and 28.45 to 28.97 dB at the crossings (``make crossings`` on ab532a5 with main_auto on c0509e1 at four crossings and an earlier version of its search at the fast, cold one; signoff/pending, loop_crossings). ``make loop_temps`` ran in full on ab532a5 (doc/loop_records.md), and the logic picked the rule's code in all four of its loop transients. ``make loop_mismatch`` is open (signoff/pending): its 30-sample run on a1b3534 had not ended; in the five samples that had, the low range held within 3% with the trim and the high range missed in all five, by up to +8.16% (doc/runs.md), and one sample failed (F45); by part the master against the filter is 2.50 and 3.17% at one sigma (master_shares, af448f3), past the plan's 1.2 to 1.5%. CI time: ``.ci/run`` of ebb8c79 took 27 min 51 s on 8 cores, after 31 min 13 s on 39019a0 (F43)
    * - E4
      - The high range's drift comes mostly from the code dependence of f_c/(Gm/C_M), not from the fixed-code f0 shift, so a Gm/C master misses the high range at cold corners.
      - loop_cutoff_high fails

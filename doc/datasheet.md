@@ -67,7 +67,7 @@ The loop's master is one gm_core as drawn, integrating ±25 mV about vcm onto 4.
 | The master's largest line at the output, against the pass tone (f_stop − 2f0, low range) | as above | −72.6 dBc | −73.8 dBc | −77.4 dBc | |
 | Supply power, automatic mode, high range | master and filter, as above | 2.70 mW (32) | | | ≤ 4 mW |
 
-The figures come from the loop, main_auto and power_auto benches in `.ci/run` of commit ebb8c79. The stored code is the one the loop keeps at its lock at the corner: main_auto finds it from the master alone, as the nearest code to where the master meets its target. The high range misses at slow because the cores' excess phase at 10 MHz makes the filter's cutoff move against the master's Gm/C with code and temperature; the design notes give the breakdown. In automatic mode the master runs beside the filter on the shared bias and tune lines: its strongest line at the output is the stop tone mixed with the master's second harmonic, which falls in the passband, 72 dB or more below a pass tone of 37.5 mV a side. Over temperature without mismatch (`make loop_temps` on ab532a5, doc/loop_records.md) the low range holds within 2.30% of 2 MHz at tt from −40 to 85 C and at the corners' process and supply at both temperature ends; the high range misses at five of those nine conditions, by up to −8.29% (ff, 1.89 V, −40 C). Under mismatch the master and the filter stand 2.50% (low) and 3.17% (high) of f_c apart at one sigma before the trim (master_shares bench, first-order, design notes), so the trim's ±4% does not take out a 3σ sample; two samples of the long records showed 4 to 6%, and the full 30-sample record is still to run.
+The figures come from the loop, main_auto and power_auto benches in `.ci/run` of commit ebb8c79. The stored code is the one the loop keeps at its lock at the corner: main_auto finds it from the master alone, as the nearest code to where the master meets its target. The high range misses at slow because the cores' excess phase at 10 MHz makes the filter's cutoff move against the master's Gm/C with code and temperature; the design notes give the breakdown. In automatic mode the master runs beside the filter on the shared bias and tune lines: its strongest line at the output is the stop tone mixed with the master's second harmonic, which falls in the passband, 72 dB or more below a pass tone of 37.5 mV a side. Over temperature without mismatch (`make loop_temps` on ab532a5, doc/loop_records.md) the low range holds within 2.30% of 2 MHz at tt from −40 to 85 C and at the corners' process and supply at both temperature ends; the high range misses at five of those nine conditions, by up to −8.29% (ff, 1.89 V, −40 C). Under mismatch the master and the filter stand 2.50% (low) and 3.17% (high) of f_c apart at one sigma before the trim (master_shares bench, first-order, design notes), so the trim's ±4% does not take out a 3σ sample; in the five samples of the 30-sample record that had ended (a1b3534, doc/runs.md), the trim found at 27 C held the low range within 3% at −40, 27 and 85 C, and the high range missed in every one, by up to +8.16% at 85 C; the full record is still to end.
 
 ## Curves
 

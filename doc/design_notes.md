@@ -171,7 +171,7 @@ Proof runs at tt (work tree before d24798e): the rule picked the loop bench's co
 
 Without mismatch the high range lands at code 21 at −40 C with a master term of −5.37%, and at code 41 at 85 C with +4.11%, the code dependence of f_c/(Gm/C_M) that design review E4 expected and the loop bench found at slow. At trim 8 and 27 C the two samples' master terms were +3.49 and −3.94% (low) and +5.43 and −6.07% (high), far past the plan's 1.2 to 1.5% σ for the master against the filter; in sample 2 the master's T1 fell 18% while D fell 2.9%. Both trims went to an end of the range. The trim took the low range's master term from 5.3% to 0.44% (two samples) at 27 C, where it holds at the temperature ends, but the high range's only from 8.1% to 3.6%, because ±8 steps of 0.5% do not reach. The worst error with the trim was −2.22% low and −9.28% high (sample 2, −40 C: the reference's master term −5.37, the mismatch's share −6.51, the trim's move +2.90, quantization −0.30). `make loop_temps JOBS=3` on ab532a5 (static sweeps, no mismatch, trim 8; the circuit of befcee5; its table is doc/loop_records.md, which the script writes) ran all nine conditions and the loop bench's transients at tt at −40 and 85 C. The low range holds within 2.30% at every condition: −0.89 to +0.69% at tt from −40 to 85 C, −2.30% at slow, −1.57% at ss, 1.71 V, 85 C, +1.32% at ff, 1.89 V, −40 C (code 6) and +1.25% at fast. The high range misses at five of the nine: −6.74% at tt, −40 C, +3.54% at tt, 85 C, −5.73% at slow, +6.18% at ss, 1.71 V, 85 C and −8.29% at ff, 1.89 V, −40 C (code 16), each its master term (−5.37, +4.11, −4.93, +6.19 and −6.98%) with quantization, the code dependence of f_c/(Gm/C_M) that the high-range work on the cores' excess phase takes on. The rule and the logic picked the same code in all four of the loop bench's transients (10 and 21 at −40 C, 21 and 41 at 85 C, with the loop's errors −0.88, −6.73, −0.19 and +3.56%). At fast the rule picks 15 in the low range where the loop bench in CI held 14 (1.07%), the target lying near the middle of the two codes (decision margin 0.6 counts). The fast, cold condition's master took 2059 s of CPU for 8 codes, against about 50 s a code elsewhere: at ff and −40 C the master's transient keeps 1.6 times the time points of tt's (28,000 against 17,100 a code in the first session) and costs about three times the CPU a point (the loop bench there took 1525 and 1925 s a range in `make crossings` on ab532a5, against 310 to 501 s at the other four crossings).
 
-Two samples are not the mismatch record. A sample cost about 45 CPU-minutes in the proof runs (three temperatures, the master at about 45 s a code, the filter's sweep of all 128 codes about 4.4 minutes a temperature, most of it the operating point at each code). Since c700a22 the record sweeps the filter's cutoff at every fourth code and then at every code within twelve of where it meets the target, in one pipe-mode session a temperature, about 70 operating points instead of 128 and within 0.03% of the full sweep at tt (against the temperature record's tt run on ab532a5), which puts the 30 samples and the reference at about 13 CPU-hours by the proof runs' master time; a try at 32 periods a threshold, to halve the master's share, was stopped before a sample finished (F42). The 30-sample run has not been made.
+Two samples are not the mismatch record. A sample cost about 45 CPU-minutes in the proof runs (three temperatures, the master at about 45 s a code, the filter's sweep of all 128 codes about 4.4 minutes a temperature, most of it the operating point at each code). Since c700a22 the record sweeps the filter's cutoff at every fourth code and then at every code within twelve of where it meets the target, in one pipe-mode session a temperature, about 70 operating points instead of 128 and within 0.03% of the full sweep at tt (against the temperature record's tt run on ab532a5), which puts the 30 samples and the reference at about 13 CPU-hours by the proof runs' master time; a try at 32 periods a threshold, to halve the master's share, was stopped before a sample finished (F42). The 30-sample run on a1b3534 (all samples at once) had not ended when this work stopped; the first run, on 39019a0, stopped on a print of the bench (F44). Of its samples, the reference and five had ended and one had failed (F45), and the record's writer put them in a partial table under build/ (doc/runs.md): with the trim found at 27 C (0, 5, 5, 4 and 6) the low range held within ±3% in all five at all three temperatures (worst −2.84%, +4.11% at trim 8), and the high range missed in all five, worst +8.16% at 85 C (sample 4: the master term without mismatch +4.11, the mismatch's share +6.02, the trim's move −1.65, quantization −0.31). At 27 C the trim took the master term's σ over the five from 1.09 to 0.59% (low) and from 1.58 to 0.44% (high); at −40 and 85 C the high range's master term without mismatch, −5.37 and +4.11%, is the larger part, the excess phase that the next high-range work takes on.
 
 ### The master against the filter under mismatch, by part
 
@@ -402,9 +402,10 @@ The runs that CI does not make are recorded in doc/runs.md with their commands a
 | F42 | main_auto's first search for its stored code (32 periods a threshold, codes one apart) stopped `.ci/run` of 5d8fc32 at fast: D read 989.2 at code 16 and 990.8 at 17, where they fall some 25 counts apart | On the 5 ns step bound the single periods scatter by 3 to 4 ns in a pattern set by where the steps fall, and the mean of 32 did not average it down as one over √32: T1 at code 17 read 258.4 ns where the trend of its neighbours puts it near 262.7. The same code also reads D up to 12 counts (1.1%) apart in two sessions of 64 periods (1061.8 in `make loop_temps` on ab532a5, 1073.7 in the stored-code search, ff, 1.89 V, 85 C, code 32), well past the count_noise of about 2.5 counts that the records print from the single periods' spread | The stored code comes from two codes three apart at 64 periods, about 60 to 90 counts apart, rounded from the fit in log D: 16 / 32 at tt, 14 / 26 at slow and 14 / 33 at fast (scratch runs of the search on c0509e1's bench against CI's netlists), within a code of the loop bench's 16 / 32, 14 / 26 and 14 / 32. The mismatch record, started at 32 periods to halve its time, was stopped before a sample finished and returned to 64 |
 | F43 | `.ci/run` of 39019a0 took 31 min 13 s of wall time on 8 cores (202.7 CPU-minutes), over the 30 minutes CI is held to; the rows took 1620 s and the planted faults 220 s. The first mending, on a1b3534, took 32 min 33 s (219.2 CPU-minutes; rows 1699 s, faults 224 s) | CI is bound by the cores, not by one chain: after the locked rows' benches (about 520 s), the loop and main_auto benches at three corners, each running its two ranges side by side, with power_auto and the master, kept 14 to 20 ngspice runs on 8 cores, and ngspice's cpu for the same work rose with that load (the loop bench's 629 / 691 s at tt in the run of a1b3534 against 560 / 616 s in that of 39019a0, the same circuit and deck). main_auto's stored-code search (c0509e1) had added about 1,100 s of ngspice cpu and lay on its longest chain, with the master alone at the warm code run again after it. On a1b3534 the search's codes ran a session each, side by side, which made more runs than cores at once and cost more cpu; that run also took the system's Python 3.13 and numpy 2.5.5 (a cleared environment), where the others took the machine's default Python 3.11, and its figures differ in the fourth digit (hd3 −48.8743 against −48.8745 dBc at tt) and the offset's 3σ by 1.6 mV. signoff ran each planted fault's corners one after another (the run folders' times), so the R_T fault's three model benches, each ending in a 35 µs tone on a 2 ns step bound, took 218 s | main_auto takes the master alone at the warm code from its search, whose sessions hold the same deck's periods over the same windows (identical figures at tt, 63687e3), and keeps one session a round; power_auto reads its window at 22 to 32 µs after the logic's settling wait, in a 32 µs transient in place of 50 µs (2.70178 against 2.70177 mW at tt); the hd3 and model benches bound their tone's step by the record's spacing, 4.88 ns (HD3 −48.8748 against −48.8745 dBc, dynamic_range 57.1254 dB unchanged, tt, ebb8c79, and the model's tone in 54% of the cpu); pytest and gm_core's sign-off run beside the filter's. `.ci/run` of ebb8c79 in a fresh clone with an empty HOME then took 27 min 51 s (187.7 CPU-minutes; rows 1484 s, faults 174 s), with HD3 −48.8748, −49.2647 and −50.2065 dBc (−48.8745 at tt in CI of 39019a0), power_auto 2.70178 mW, and every row of the README's tables as CI of 39019a0 gave it to the digits printed there (loop_cutoff_high 5.71563% at slow in both); the locked rows' benches ended at about 390 s in place of 520, mostly from the hd3 bench (125 to 148 s a corner against 331 to 425) |
 | F44 | The first 30-sample run of `make loop_mismatch` (JOBS=8, in a clean clone of 39019a0) stopped: all eight samples of its first wave ended with a KeyError after about 35 minutes each, once their master sessions at 27 C were done | The bench prints each master code with its D and the filter's cutoff there; the master's codes are both ranges' (14 to 19 and 30 to 35 in sample 1), and since c700a22 the filter's cutoff is swept only at every fourth code and within twelve codes of each range's own target, so the low range had no cutoff at code 30. The proof runs swept all 64 codes, and the windowed sweep had not run a whole sample | The line prints "f_c not swept" for such a code (a1b3534); the figures never used those codes. The run was stopped and started again on a1b3534 |
+| F45 | Sample 3 of the mismatch record (a1b3534) failed at 85 C: "D does not fall with the code: 766.43 at code 39, 771.20 at 40" | D should fall by about 15 counts from code 39 to code 40 (some 2% a code) and rose by 4.8: the 64-period means on the 5 ns step bound scatter by about that much (F42: one code read 12 counts apart in two sessions). The rule's table refuses a D that does not fall, so the sample gives no figure | Open: the failed sample stays in the record as failed. A tighter step bound for the master sessions, or D fitted over more codes than the two about the pick, would take it on; neither was tried |
 
 ## Open items
 
 Every row that a transistor bench judges is met at the three corners and at the five crossings with gm_core drawn and extracted, noise and offset included. The Verilog-A model meets model_agreement within 0.96% at the three corners, and the planted R_T fault is caught by tune_ratio, model_agreement and model_tune_ratio. Open, and listed in signoff/pending: the static common-mode error at the slow, hot crossing (F23; 15.9 mV against the 15 mV aimed for, with no row missed), and the dynamic range stretch row, 57.1 dB at tt against 60, bound by the power row ("The model"). Margins to watch: q_high 0.670 at slow and 0.757 at fast against 0.66 to 0.76, the spread of 0.087 being nearly the window; tune_ratio 2.58 at the fast, 1.71 V crossing against 2.5; the straight slaves 34.6 mV from triode at code 63 at the same crossing (F31); HD3 −48.9 dBc against the −46 dBc stretch goal. The offset runs of 300 samples and at the slow corner have not been repeated on the drawn core. The tune devices are not segmented (rule 3); the noise row does not need it.
 
-The tuning loop is closed in ngspice on the transistor master, tune DAC and bias with the logic in Icarus: loop_cutoff_low is met at the three corners (0.86%, 2.30% and 1.07%, `.ci/run` of ebb8c79), at the five crossings (0.31 to 1.66%, `make crossings` on ab532a5) and at the nine conditions of the record over temperature (within 2.30%, `make loop_temps` on ab532a5), the loop locks at each, and power_auto is 2.70 mW at tt. loop_cutoff_high misses at slow (5.72%), at the slow, hot and fast, cold crossings (6.19 and 8.28%) and at five of the nine conditions over temperature (up to −8.29%), and is pending with its bound, the cores' excess phase. The whole filter runs in automatic mode with its master and logic from the code the loop keeps at its lock, and function_auto is met at the three corners (28.83 dB or more) and the five crossings (28.45 dB or more) with the master's largest line at the output 72 dB below the pass tone. HD3 at the fast, cold crossing, −43.3 dBc at its code 6, misses the −46 dBc stretch goal (F40, "HD3 at low tune codes"), and typical_low is 0.55 dB inside it. The mismatch record is built but not run in full: by part the master against the filter is 2.50% (low) and 3.17% (high) at one sigma (master_shares, af448f3), against the plan's 1.2 to 1.5% and beyond the trim's ±4% at 3σ, so the record is expected to show trims at the ends of their range and high-range errors past 3%; the master's string, R_S and a trim range that covers 3σ are the levers. The logic's sign-off is open (signoff/pending).
+The tuning loop is closed in ngspice on the transistor master, tune DAC and bias with the logic in Icarus: loop_cutoff_low is met at the three corners (0.86%, 2.30% and 1.07%, `.ci/run` of ebb8c79), at the five crossings (0.31 to 1.66%, `make crossings` on ab532a5) and at the nine conditions of the record over temperature (within 2.30%, `make loop_temps` on ab532a5), the loop locks at each, and power_auto is 2.70 mW at tt. loop_cutoff_high misses at slow (5.72%), at the slow, hot and fast, cold crossings (6.19 and 8.28%) and at five of the nine conditions over temperature (up to −8.29%), and is pending with its bound, the cores' excess phase. The whole filter runs in automatic mode with its master and logic from the code the loop keeps at its lock, and function_auto is met at the three corners (28.83 dB or more) and the five crossings (28.45 dB or more) with the master's largest line at the output 72 dB below the pass tone. HD3 at the fast, cold crossing, −43.3 dBc at its code 6, misses the −46 dBc stretch goal (F40, "HD3 at low tune codes"), and typical_low is 0.55 dB inside it. The mismatch record's 30-sample run had not ended (five samples: the low range within 3% with the trim, the high range out by up to +8.16%; doc/runs.md): by part the master against the filter is 2.50% (low) and 3.17% (high) at one sigma (master_shares, af448f3), against the plan's 1.2 to 1.5% and beyond the trim's ±4% at 3σ; in the five samples one trim of five went to an end of its range (0) and the high range missed in all five, most of it the master term without mismatch at the temperature ends; the master's string, R_S and a trim range that covers 3σ are the levers for the mismatch's share. The logic's sign-off is open (signoff/pending).

@@ -153,3 +153,4 @@ Single benches alone at tt on commit 14162ef, against the CI of fd45ef7 (design 
 | befcee5 | `make loop_temps JOBS=2`, in a clean checkout | tt at −40 / 0 / 27 / 55 / 85 C: low codes 10 / 14 / 16 / 19 / 21 at −0.89 / +0.22 / −0.87 / +0.69 / −0.20%, high codes 21 / 28 / 32 / 36 / 41 at −6.74 / −0.87 / +0.38 / +1.29 / +3.54%; slow 14 / 26 at −2.30 / −5.73%; ss, 1.71 V, 85 C 27 / 52 at −1.57 / +6.18%; fast 15 / 32 at +1.25 / +0.79% (from each condition's bench log) | about 10 CPU-minutes a condition; the fast, cold condition's master sessions ran past 15 CPU-minutes and were stopped at the end of the stop | partial, superseded by the run on ab532a5 |
 | ab532a5 (the circuit of befcee5) | `make loop_temps JOBS=3`, in a clean checkout, the mismatch record and the crossings beside it | all nine conditions (doc/loop_records.md): low range within 2.30% everywhere (ff, 1.89 V, −40 C: code 6, +1.32%); high range outside ±3% at tt, −40 C (−6.74%), tt, 85 C (+3.54%), slow (−5.73%), ss, 1.71 V, 85 C (+6.18%) and ff, 1.89 V, −40 C (−8.29%, code 16); the loop bench's transients at tt at −40 and 85 C pick the rule's codes in both ranges (10 / 21 and 21 / 41) | 131 CPU-minutes of ngspice for the static sweeps, 66 minutes of wall time; the fast, cold condition's master 2059 s | the record; the high range's misses stay with loop_cutoff_high (signoff/pending) |
 | 39019a0 | `make loop_mismatch JOBS=8`, in a clean clone | stopped: the eight samples of the first wave each ended with a KeyError after their master sessions at 27 C (F44), and no figure was kept | about 35 minutes of wall time a sample, beside single benches and two crossings runs | failed; mended in a1b3534 |
+| a1b3534 | `make loop_mismatch JOBS=30`, in a clean clone, the 30 samples and the reference at once from 01:09 UTC; every run stopped (SIGSTOP) for the 29 minutes of the CI of ebb8c79, then samples 16 to 30 from 03:05 and 9 to 15 from 03:21, so that the reference and samples 1 to 8 could end within this work | partial, not the record: the reference and five samples ended (1, 4, 5, 7, 8), sample 3 failed (F45: D rose from code 39 to 40 at 85 C), samples 2 and 6 had not ended; written by the record's own writer to build/loop_records/loop_records.md from those folders. With the trim found at 27 C (0, 5, 5, 4 and 6; 8 without mismatch) the low range stays within ±3% in all five at all three temperatures (worst −2.84%, sample 4 at −40 C; +4.11% at trim 8), and the high range misses in all five (worst +8.16%, sample 4 at 85 C: the master term without mismatch +4.11, the mismatch's share +6.02, the trim's move −1.65, quantization −0.31; +10.12% at trim 8). At 27 C the trim takes the master term's σ over the samples from 1.09 to 0.59% (low) and from 1.58 to 0.44% (high) | 3249 to 3641 s of ngspice CPU a sample | partial; the run was left going at the end of this work, samples 9 to 30 resumed (signoff/pending, loop_mismatch) |
