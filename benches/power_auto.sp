@@ -49,8 +49,9 @@ save vdd#branch xdut.osc xdut.master_en xdut.tc5 xdut.tc4 xdut.tc3 xdut.tc2 xdut
 set xtrtol=7
 tran 5n 32u
 
-* the master runs from the reset's release at 2 us; the window starts when the logic's own wait for the
-* master and the tune lines to settle (START_CYCLES, 20 us) ends, and holds ten periods of the tone, all
+* the master runs from the reset's release at 2 us; the window starts at 22 us, 0.4 us before the logic's
+* own wait for the master and the tune lines to settle (START_CYCLES, 20 us after two synchroniser and
+* one idle clock) ends, and holds ten periods of the tone, all
 * at code 32 since the logic's first decision comes some 150 us later (a window at 30 to 50 us read
 * the same power, 2.70 mW at tt, in a transient 18 us longer)
 meas tran supply_current avg i(vdd) from=22u to=32u
