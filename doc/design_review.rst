@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by reading it against the specification and working concrete cases through it. The findings below are the project's record of each fault, its fix, and the test or run that covers it. R1 to R8 come from the first review of the plan; S1 to S3 from a second review; D1 to D5 from the review of the noise and offset rules after the first cut was measured; L1 to L4 from working the drawn core's extraction through the rows; M1 to M3 from working the model's fit and the R_T fault through the model bench; E1 to E5 from working the tuning loop's plan through the drawn filter's measured drift and the error budget at the codes in use. Status says whether the covering run exists now. From commit 96926a0 the filter's benches simulate gm_core extracted from its layout.
+The plan was reviewed before design by reading it against the specification and working concrete cases through it. The findings below are the project's record of each fault, its fix, and the test or run that covers it. R1 to R8 come from the first review of the plan; S1 to S3 from a second review; D1 to D5 from the review of the noise and offset rules after the first cut was measured; L1 to L4 from working the drawn core's extraction through the rows; M1 to M3 from working the model's fit and the R_T fault through the model bench; E1 to E5 from working the tuning loop's plan through the drawn filter's measured drift and the error budget at the codes in use. U1 from reading the datasheet as the IP's user. Status says whether the covering run exists now. From commit 96926a0 the filter's benches simulate gm_core extracted from its layout.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +181,9 @@ The plan was reviewed before design by reading it against the specification and 
      - Aim at a lag that tracks (a compensation following the mirrors' g_m/C, a mostly MIM node A in the high range, or a Q loop on the master), not a small one
      - offset bench and q_high at the corners and crossings, with the loop bench's high range
      - Not started: it belongs to the high range's excess-phase work, after this loop
+   * - U1
+     - The datasheet named a one-span fit the high range's pole Q, and never said a manual code holds only where found.
+     - a user misreads passband and drift
+     - Rows named for the fit; sentences on both
+     - None: documents only
+     - Done

@@ -522,6 +522,8 @@ def find_code(setting, range_name, every_code=False):
     _, best = fine[near.index(choice["code"])]
     f, gain = best["frequency"], best["gain"]
     choice["peaking_db"] = response.peaking_db(f, gain)
+    # q is the Q of a second-order fit to the gain from the fine sweep's start (target/100) up to 3 f_c;
+    # the high range's response is not second order, so there it depends on that span
     choice["f0"], choice["q"], _ = response.fit_lowpass(f, gain, f_max=3 * choice["fc"])
     if every_code:
         choice["fc_all"] = [fc[code] for code in CODES]

@@ -1,6 +1,6 @@
 # Sabrel
 
-Sabrel is a second-order gm-C channel-select low-pass filter for the baseband of a narrowband receiver on SKY130. It has a 2 MHz and a 10 MHz range, and a 6-bit tune code sets the cutoff within each range across the spread of the chip's resistors and capacitors. Four identical tunable transconductors form a fully differential Tow-Thomas biquad with a Q of 0.707. Each transconductor is a resistively degenerated PMOS pair feeding two unbalanced NMOS current mirrors, whose gain is set by a tune current through a resistor in the mirror's gate loop (structure "b" of Bonteanu, "On the Use of Controlled Gain Current Mirrors in the Implementation of Tuneable Transconductors", Bulletin of the Polytechnic Institute of Iași, 2017, sections 2 and 3). Every block is transistors and the kit's resistors and capacitors, with no ideal element inside the IP.
+Sabrel is a second-order gm-C channel-select low-pass filter for the baseband of a narrowband receiver on SKY130. It has a 2 MHz and a 10 MHz range, and a 6-bit tune code sets the cutoff within each range across the spread of the chip's resistors and capacitors; in manual mode a code holds the cutoff only at the temperature and supply where it was chosen. Four identical tunable transconductors form a fully differential Tow-Thomas biquad with a Q of 0.707. Each transconductor is a resistively degenerated PMOS pair feeding two unbalanced NMOS current mirrors, whose gain is set by a tune current through a resistor in the mirror's gate loop (structure "b" of Bonteanu, "On the Use of Controlled Gain Current Mirrors in the Implementation of Tuneable Transconductors", Bulletin of the Polytechnic Institute of Iași, 2017, sections 2 and 3). Every block is transistors and the kit's resistors and capacitors, with no ideal element inside the IP.
 
 This is the second cut of the transconductor, drawn, with its Verilog-A model and a master-slave tuning loop. One transconductor with its common-mode feedback (gm_core) is laid out by a short script, clean in DRC, matched in LVS, and every bench of the filter simulates it as extracted from its layout, the other blocks as schematics. Every row of the specification that a transistor bench judges is met at the three sign-off corners in manual mode, noise and offset included, and the model, fitted to the extracted core at each corner and code, agrees with the transistors' cutoff within 0.96%. In automatic mode a master built from the same drawn core, timed against a 16 MHz reference by synthesizable logic, sets the code that the filter shares, so the cutoff holds in use over temperature: the low range's cutoff lands within 2.3% of 2 MHz at the three corners, and the high range's within 0.8% at tt and fast but 5.7% off at slow, where the cores' excess phase binds. The whole filter runs in automatic mode with its master beside it, warm-started from the code the loop keeps at the corner, and still rejects the main bench's stop tone by 28.8 dB or more at the three corners, with the master's largest line at the output 72 dB below the pass tone there, and by 28.4 dB or more at the five crossings of the specification's ranges. The datasheet is [doc/datasheet.md](doc/datasheet.md). What is still open stands in `signoff/pending`: the high range's loop cutoff at slow, at two crossings and over temperature (the loop's record over temperature, run in full, holds the low range within 2.30% at all nine conditions and misses the high range at five), the loop's mismatch record (its 30-sample run had not ended: in the five samples that had, the low range holds within 3% with the trim at all three temperatures and the high range misses in each, by up to +8.16%; by part the master against the filter is 2.50 and 3.17% at one sigma, past the plan's 1.5% and the trim's ±4% at 3σ), main_auto at the fast, cold crossing on its final warm-start search, the logic's sign-off, the HD3 stretch goal at the fast, cold crossing (−43.3 dBc against −46), the dynamic range stretch goal (57.1 dB against 60, bound by the power row) and one common-mode figure at a crossing of the specification's ranges. The project needs the `signoff` sign-off tool, and only a sign-off run whose last line is `SIGNOFF PASS` is signed off. The gm_core configuration ends `SIGNOFF PASS`; the filter's ends `SIGNOFF OPEN`, because loop_cutoff_high misses at slow and is on the pending list, so the filter is not signed off.
 
@@ -37,7 +37,7 @@ Each figure was made by `.ci/run` in a fresh clone of commit ebb8c79 with an emp
 | Static common-mode error, largest over every low-range code and codes 0 and 63 of the high range (no row; printed by the startup bench on 2887567, now by the cm_static bench outside CI, which repeats 7.4 at tt on 14162ef) | | 7.4 | 10.9 | 2.3 |
 | f_c rises with every code, both ranges (tune_rises) | 1 | 1 | 1 | 1 |
 | Passband peaking, low / high range (peaking_low, peaking_high) | ≤ 0.5 dB | 0.002 / 0 | 0 / 0 | 0.007 / 0 |
-| Fitted pole Q, low / high range (q_low, q_high) | 0.66 to 0.76 | 0.719 / 0.712 | 0.709 / 0.670 | 0.726 / 0.757 |
+| Q of a second-order fit to the gain up to 3 f_c, low / high range (q_low, q_high); the high range's response is not second order, so its figure depends on the fit's span | 0.66 to 0.76 | 0.719 / 0.712 | 0.709 / 0.670 | 0.726 / 0.757 |
 | Model against transistors, −3 dB frequency at the found code, low / high range (model_agreement; model) | ≤ 4 % | +0.06 / +0.91 | +0.12 / +0.90 | −0.24 / +0.99 |
 | Dynamic range, 300 mVpp full scale over the noise, low range (dynamic_range, stretch; model with the core's transistor noise) | ≥ 60 dB | 57.1 * | 57.4 * | 57.2 * |
 | The model's Gm at code 63 over code 0, from the relation fitted to the extracted core (model_tune_ratio; model) | ≥ 2.5 | 3.10 | 3.80 | 2.61 |

@@ -10,7 +10,7 @@ Sabrel is a fully differential second-order gm-C low-pass filter for the channel
 | voutp, voutn | output | low-pass output, common mode at vcm, for 0.2 pF per side |
 | vcm | output | common-mode reference for the driving stage, 0.65 V at 1.8 V, high impedance |
 | range | input | static; low selects 2 MHz, high selects 10 MHz |
-| code5 to code0 | input | static binary tune code; 0 is the lowest Gm. In automatic mode a nonzero code at rst_n's release is the loop's warm start |
+| code5 to code0 | input | static binary tune code; 0 is the lowest Gm. In manual mode a code holds the cutoff within 3% only at the temperature and supply where it was chosen, so a code set once needs automatic mode or a new search at the operating conditions. In automatic mode a nonzero code at rst_n's release is the loop's warm start |
 | clk | input | the loop's reference clock, 16 MHz ±100 ppm |
 | auto | input | static; low: manual mode, the code pins set the code and the master is off; high: automatic mode |
 | rst_n | input | the loop's reset, active low; on its release in automatic mode the loop searches, then tracks |
@@ -37,7 +37,7 @@ The transistor and model figures come from `signoff run signoff/sabrel.toml` in 
 |---|---|---|---|---|---|
 | Low-range cutoff error from 2.0 MHz (code) | extracted core | 0.86 % (16) | 0.86 % (15) | 1.07 % (14) | ≤ 3 % |
 | High-range cutoff error from 10 MHz (code) | extracted core | 0.38 % (32) | 0.73 % (28) | 0.80 % (32) | ≤ 3 % |
-| Pole Q, low / high range | extracted core | 0.719 / 0.712 | 0.709 / 0.670 | 0.726 / 0.757 | 0.66 to 0.76 |
+| Q of a second-order fit to the gain up to 3 f_c, low / high range | extracted core | 0.719 / 0.712 | 0.709 / 0.670 | 0.726 / 0.757 | 0.66 to 0.76 |
 | Rejection of 5 f_c against f_c/10, both ranges | extracted core | 28.90 dB | 28.30 dB | 29.10 dB | ≥ 25 dB |
 | HD3, 300 mVpp at 200 kHz, low range | extracted core | −48.9 dBc | −49.3 dBc | −50.2 dBc | ≤ −40 dBc |
 | Output noise, 1 kHz to 2 MHz, low range | extracted core | 148.5 µVrms | 143.8 µVrms | 147.9 µVrms | ≤ 250 µVrms |
@@ -52,7 +52,7 @@ The transistor and model figures come from `signoff run signoff/sabrel.toml` in 
 | Dynamic range, 300 mVpp full scale over the noise, low range | model | 57.1 dB | 57.4 dB | 57.2 dB | stretch ≥ 60 dB, not met |
 | IM3, two tones of 143 mVpp at 0.9 and 1.1 MHz, low range | model | −45.6 dBc | | | |
 
-The offset and power rows are set at tt alone, as the specification sets them. The dynamic range stretch goal is not met; the design notes give the bound. HD3 grows as the tune code falls, since the mirrors' expansion that offsets the input pair's compression grows with the tune current: at the fast, cold crossing (ff, 1.89 V, −40 C, passives low), where the search finds code 6, it is −43.3 dBc, within the −40 dBc row but not the −46 dBc stretch goal (hd3 bench outside CI, design notes "HD3 at low tune codes").
+The Q row is a least-squares fit of a second-order low-pass to the gain in dB at the found code, from a hundredth of the target cutoff up to three times the measured cutoff. The high range's response is not second order. The cores' parasitic poles droop its passband and steepen its fall beyond f_c, so its fitted Q depends on the span of the fit and is not the Q of the filter's poles. The offset and power rows are set at tt alone, as the specification sets them. The dynamic range stretch goal is not met; the design notes give the bound. HD3 grows as the tune code falls, since the mirrors' expansion that offsets the input pair's compression grows with the tune current: at the fast, cold crossing (ff, 1.89 V, −40 C, passives low), where the search finds code 6, it is −43.3 dBc, within the −40 dBc row but not the −46 dBc stretch goal (hd3 bench outside CI, design notes "HD3 at low tune codes").
 
 ## Automatic mode
 
@@ -67,7 +67,7 @@ The loop's master is one gm_core as drawn, integrating ±25 mV about vcm onto 4.
 | The master's largest line at the output, against the pass tone (f_stop − 2f0, low range) | as above | −72.6 dBc | −73.8 dBc | −77.4 dBc | |
 | Supply power, automatic mode, high range | master and filter, as above | 2.70 mW (32) | | | ≤ 4 mW |
 
-The figures come from the loop, main_auto and power_auto benches in `.ci/run` of commit ebb8c79. The stored code is the one the loop keeps at its lock at the corner: main_auto finds it from the master alone, as the nearest code to where the master meets its target. The high range misses at slow because the cores' excess phase at 10 MHz makes the filter's cutoff move against the master's Gm/C with code and temperature; the design notes give the breakdown. In automatic mode the master runs beside the filter on the shared bias and tune lines: its strongest line at the output is the stop tone mixed with the master's second harmonic, which falls in the passband, 72 dB or more below a pass tone of 37.5 mV a side. Over temperature without mismatch (`make loop_temps` on ab532a5, doc/loop_records.md) the low range holds within 2.30% of 2 MHz at tt from −40 to 85 C and at the corners' process and supply at both temperature ends; the high range misses at five of those nine conditions, by up to −8.29% (ff, 1.89 V, −40 C). Under mismatch the master and the filter stand 2.50% (low) and 3.17% (high) of f_c apart at one sigma before the trim (master_shares bench, first-order, design notes), so the trim's ±4% does not take out a 3σ sample; in the five samples of the 30-sample record that had ended (a1b3534, doc/runs.md), the trim found at 27 C held the low range within 3% at −40, 27 and 85 C, and the high range missed in every one, by up to +8.16% at 85 C; the full record is still to end.
+The figures come from the loop, main_auto and power_auto benches in `.ci/run` of commit ebb8c79. The stored code is the one the loop keeps at its lock at the corner: main_auto finds it from the master alone, as the nearest code to where the master meets its target. The high range misses at slow because the cores' excess phase at 10 MHz makes the filter's cutoff move against the master's Gm/C with code and temperature; the design notes give the breakdown. In automatic mode the master runs beside the filter on the shared bias and tune lines: its strongest line at the output is the stop tone mixed with the master's second harmonic, which falls in the passband, 72 dB or more below a pass tone of 37.5 mV a side. Over temperature without mismatch (`make loop_temps` on ab532a5, doc/loop_records.md) the low range holds within 2.30% of 2 MHz at tt from −40 to 85 C and at the corners' process and supply at both temperature ends; the high range misses at five of those nine conditions, by up to −8.29% (ff, 1.89 V, −40 C). In the same record the code the loop picks at tt and 1.8 V moves from 10 at −40 C to 21 at 85 C in the low range, and from 21 to 41 in the high range, which is why a code held in manual mode does not hold the cutoff over temperature. Under mismatch the master and the filter stand 2.50% (low) and 3.17% (high) of f_c apart at one sigma before the trim (master_shares bench, first-order, design notes), so the trim's ±4% does not take out a 3σ sample; in the five samples of the 30-sample record that had ended (a1b3534, doc/runs.md), the trim found at 27 C held the low range within 3% at −40, 27 and 85 C, and the high range missed in every one, by up to +8.16% at 85 C; the full record is still to end.
 
 ## Curves
 
