@@ -1,6 +1,6 @@
 # Sabrel
 
-Sabrel is a second-order gm-C channel-select low-pass filter for the baseband of a narrowband receiver on SKY130. It has a 2 MHz and a 10 MHz range, and a 6-bit tune code sets the cutoff within each range across the spread of the chip's resistors and capacitors; in manual mode a code holds the cutoff only at the temperature and supply where it was chosen. Four identical tunable transconductors form a fully differential Tow-Thomas biquad with a Q of 0.707. Each transconductor is a resistively degenerated PMOS pair feeding two unbalanced NMOS current mirrors, whose gain is set by a tune current through a resistor in the mirror's gate loop (structure "b" of Bonteanu, "On the Use of Controlled Gain Current Mirrors in the Implementation of Tuneable Transconductors", Bulletin of the Polytechnic Institute of Iași, 2017, sections 2 and 3). Every block is transistors and the kit's resistors and capacitors, with no ideal element inside the IP.
+Sabrel is a second-order gm-C channel-select low-pass filter for the baseband of a narrowband receiver on SKY130. It has a 2 MHz and a 10 MHz range, and a 6-bit tune code sets the cutoff within each range across the spread of the chip's resistors and capacitors; in manual mode a code holds the cutoff only near the temperature where it was chosen. Four identical tunable transconductors form a fully differential Tow-Thomas biquad with a Q of 0.707. Each transconductor is a resistively degenerated PMOS pair feeding two unbalanced NMOS current mirrors, whose gain is set by a tune current through a resistor in the mirror's gate loop (structure "b" of Bonteanu, "On the Use of Controlled Gain Current Mirrors in the Implementation of Tuneable Transconductors", Bulletin of the Polytechnic Institute of Iași, 2017, sections 2 and 3). Every block is transistors and the kit's resistors and capacitors, with no ideal element inside the IP.
 
 This is the second cut of the transconductor, drawn, with its Verilog-A model and a master-slave tuning loop. One transconductor with its common-mode feedback (gm_core) is laid out by a short script, clean in DRC, matched in LVS, and every bench of the filter simulates it as extracted from its layout, the other blocks as schematics. Every row of the specification that a transistor bench judges is met at the three sign-off corners in manual mode, noise and offset included, and the model, fitted to the extracted core at each corner and code, agrees with the transistors' cutoff within 0.96%. In automatic mode a master built from the same drawn core, timed against a 16 MHz reference by synthesizable logic, sets the code that the filter shares, so the cutoff holds in use over temperature: the low range's cutoff lands within 2.3% of 2 MHz at the three corners, and the high range's within 0.8% at tt and fast but 5.7% off at slow, where the cores' excess phase binds. The whole filter runs in automatic mode with its master beside it, warm-started from the code the loop keeps at the corner, and still rejects the main bench's stop tone by 28.8 dB or more at the three corners, with the master's largest line at the output 72 dB below the pass tone there, and by 28.4 dB or more at the five crossings of the specification's ranges. The datasheet is [doc/datasheet.md](doc/datasheet.md). What is still open stands in `signoff/pending`: the high range's loop cutoff at slow, at two crossings and over temperature (the loop's record over temperature, run in full, holds the low range within 2.30% at all nine conditions and misses the high range at five), the loop's mismatch record (its 30-sample run had not ended: in the five samples that had, the low range holds within 3% with the trim at all three temperatures and the high range misses in each, by up to +8.16%; by part the master against the filter is 2.50 and 3.17% at one sigma, past the plan's 1.5% and the trim's ±4% at 3σ), main_auto at the fast, cold crossing on its final warm-start search, the logic's sign-off, the HD3 stretch goal at the fast, cold crossing (−43.3 dBc against −46), the dynamic range stretch goal (57.1 dB against 60, bound by the power row) and one common-mode figure at a crossing of the specification's ranges. The project needs the `signoff` sign-off tool, and only a sign-off run whose last line is `SIGNOFF PASS` is signed off. The gm_core configuration ends `SIGNOFF PASS`; the filter's ends `SIGNOFF OPEN`, because loop_cutoff_high misses at slow and is on the pending list, so the filter is not signed off.
 
@@ -114,6 +114,6 @@ make test     # sets up, draws gm_core, compiles the model and the logic, then r
 | benches/ | the testbenches, plain ngspice decks and Python command benches |
 | sabrel/ | the measurement code (coherent FFT, cutoff, Q fit, noise integration, offset, the loop's periods), the model's fits, the loop's decision rule and the bench plumbing |
 | signoff/ | the sign-off configurations (sabrel, the whole filter; gm_core, the drawn core alone), the locked limits and the pending list |
-| sweeps/, doc/gmid/ | the gm/ID sweep, the mirror-device comparison, the crossings runner, the loop's long records, the HD3 benches outside CI (sweeps/hd3.toml), the main_auto control and the datasheet's plots, with the tables and pictures they write |
+| sweeps/, doc/gmid/ | the gm/ID sweep, the mirror-device comparison, the crossings runner, the loop's long records, the HD3 benches outside CI (sweeps/hd3.toml), the manual code over the supply (sweeps/supply.toml), the main_auto control and the datasheet's plots, with the tables and pictures they write |
 | doc/ | the datasheet with its curves, design notes, the review table, the runs outside CI, the crossings, the device comparison and the layout picture |
 | tests/ | pytest cases, their inputs in tests/cases/, planted faults in tests/faults/ |

@@ -10,7 +10,7 @@ Sabrel is a fully differential second-order gm-C low-pass filter for the channel
 | voutp, voutn | output | low-pass output, common mode at vcm, for 0.2 pF per side |
 | vcm | output | common-mode reference for the driving stage, 0.65 V at 1.8 V, high impedance |
 | range | input | static; low selects 2 MHz, high selects 10 MHz |
-| code5 to code0 | input | static binary tune code; 0 is the lowest Gm. In manual mode a code holds the cutoff within 3% only at the temperature and supply where it was chosen, so a code set once needs automatic mode or a new search at the operating conditions. In automatic mode a nonzero code at rst_n's release is the loop's warm start |
+| code5 to code0 | input | static binary tune code; 0 is the lowest Gm. In manual mode a code holds the cutoff within 3% only near the temperature where it was chosen (Automatic mode below gives the code's move with temperature and with the supply), so a code set once needs automatic mode or a new search at the operating temperature. In automatic mode a nonzero code at rst_n's release is the loop's warm start |
 | clk | input | the loop's reference clock, 16 MHz ±100 ppm |
 | auto | input | static; low: manual mode, the code pins set the code and the master is off; high: automatic mode |
 | rst_n | input | the loop's reset, active low; on its release in automatic mode the loop searches, then tracks |
@@ -67,7 +67,7 @@ The loop's master is one gm_core as drawn, integrating ±25 mV about vcm onto 4.
 | The master's largest line at the output, against the pass tone (f_stop − 2f0, low range) | as above | −72.6 dBc | −73.8 dBc | −77.4 dBc | |
 | Supply power, automatic mode, high range | master and filter, as above | 2.70 mW (32) | | | ≤ 4 mW |
 
-The figures come from the loop, main_auto and power_auto benches in `.ci/run` of commit ebb8c79. The stored code is the one the loop keeps at its lock at the corner: main_auto finds it from the master alone, as the nearest code to where the master meets its target. The high range misses at slow because the cores' excess phase at 10 MHz makes the filter's cutoff move against the master's Gm/C with code and temperature; the design notes give the breakdown. In automatic mode the master runs beside the filter on the shared bias and tune lines: its strongest line at the output is the stop tone mixed with the master's second harmonic, which falls in the passband, 72 dB or more below a pass tone of 37.5 mV a side. Over temperature without mismatch (`make loop_temps` on ab532a5, doc/loop_records.md) the low range holds within 2.30% of 2 MHz at tt from −40 to 85 C and at the corners' process and supply at both temperature ends; the high range misses at five of those nine conditions, by up to −8.29% (ff, 1.89 V, −40 C). In the same record the code the loop picks at tt and 1.8 V moves from 10 at −40 C to 21 at 85 C in the low range, and from 21 to 41 in the high range, which is why a code held in manual mode does not hold the cutoff over temperature. Under mismatch the master and the filter stand 2.50% (low) and 3.17% (high) of f_c apart at one sigma before the trim (master_shares bench, first-order, design notes), so the trim's ±4% does not take out a 3σ sample; in the five samples of the 30-sample record that had ended (a1b3534, doc/runs.md), the trim found at 27 C held the low range within 3% at −40, 27 and 85 C, and the high range missed in every one, by up to +8.16% at 85 C; the full record is still to end.
+The figures come from the loop, main_auto and power_auto benches in `.ci/run` of commit ebb8c79. The stored code is the one the loop keeps at its lock at the corner: main_auto finds it from the master alone, as the nearest code to where the master meets its target. The high range misses at slow because the cores' excess phase at 10 MHz makes the filter's cutoff move against the master's Gm/C with code and temperature; the design notes give the breakdown. In automatic mode the master runs beside the filter on the shared bias and tune lines: its strongest line at the output is the stop tone mixed with the master's second harmonic, which falls in the passband, 72 dB or more below a pass tone of 37.5 mV a side. Over temperature without mismatch (`make loop_temps` on ab532a5, doc/loop_records.md) the low range holds within 2.30% of 2 MHz at tt from −40 to 85 C and at the corners' process and supply at both temperature ends; the high range misses at five of those nine conditions, by up to −8.29% (ff, 1.89 V, −40 C). In the same record the code the loop picks at tt and 1.8 V moves from 10 at −40 C to 21 at 85 C in the low range, and from 21 to 41 in the high range, which is why a code held in manual mode does not hold the cutoff over temperature. The supply alone moves it little: at tt and 27 C the codes found at 1.8 V, 16 and 32, give 1.971 to 1.993 MHz and 9.997 to 10.073 MHz from 1.71 to 1.89 V, within 1.47% of 2 MHz and 0.73% of 10 MHz (cutoff bench, `signoff sim sweeps/supply.toml cutoff --corner tt_1v71,tt,tt_1v89` on d65be44, gm_core extracted; at 1.71 V the search picks 17 in the low range, and code 16's figure there is read from the bench's fine sweep of the neighbouring codes). Under mismatch the master and the filter stand 2.50% (low) and 3.17% (high) of f_c apart at one sigma before the trim (master_shares bench, first-order, design notes), so the trim's ±4% does not take out a 3σ sample; in the five samples of the 30-sample record that had ended (a1b3534, doc/runs.md), the trim found at 27 C held the low range within 3% at −40, 27 and 85 C, and the high range missed in every one, by up to +8.16% at 85 C; the full record is still to end.
 
 ## Curves
 

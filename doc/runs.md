@@ -117,6 +117,18 @@ Before its three entries went into the configuration, the patch tests/faults/rt_
 | tt, the stored code's two codes each in an ngspice of its own side by side and the master alone taken from that search (`signoff sim signoff/sabrel.toml main_auto --corner tt`, 63687e3, beside the first mismatch run) | 28.892 dB, stored codes 16 / 32 from the same D (1040.9 / 972.8 and 1062.8 / 1012.8) | 36.789 dB | −72.6 dBc | 1080 s in all, the search 125 / 133 s; about 12.5 minutes of wall time against 15.9 in CI of 39019a0 | met, the figures of c0509e1 to every printed digit |
 | `.ci/run` of 5d8fc32, the 32-period search | failed at fast: D 989.2 at code 16 and 990.8 at 17 (F42) | | | | failed; mended in c0509e1 |
 
+## A manual-mode code over the supply
+
+`signoff sim sweeps/supply.toml cutoff --corner tt_1v71,tt,tt_1v89 -j 3` on d65be44, gm_core extracted, the other blocks schematic, without mismatch: the cutoff bench at tt and 27 C at 1.71, 1.8 and 1.89 V. The bench prints the code its search finds and that code's cutoff; the cutoffs of the neighbouring codes are read from its fine sweep (fine_low.txt, fine_high.txt in the run folder, 200 points a decade), which sweeps the found code and the codes on either side.
+
+| Supply (V) | Low range: found code, f_c (MHz) | Code 16, f_c (MHz) | High range: found code, f_c (MHz) | Code 32, f_c (MHz) |
+|---|---|---|---|---|
+| 1.71 | 17, 2.0220 | 1.9707 | 32, 9.9971 | 9.9971 |
+| 1.8 | 16, 1.9828 | 1.9828 | 32, 10.038 | 10.038 |
+| 1.89 | 16, 1.9925 | 1.9925 | 32, 10.073 | 10.073 |
+
+The codes found at 1.8 V hold within 1.47% of 2 MHz and 0.73% of 10 MHz over the supply at tt and 27 C. Over temperature the code moves far more (the loop's record over temperature below), so a manual code holds only near the temperature where it was found. The supply's ends at the other corners and temperatures were not run in manual mode.
+
 ## HD3 at low tune codes
 
 On the circuit of fd45ef7 (the circuit since), gm_core extracted, outside CI. The hd3 bench at a fixed code: `signoff sim sweeps/crossings.toml hd3 --corner C --at code=N`; hd3_core and hd3_nodes: `signoff sim sweeps/hd3.toml BENCH --corner C [--at code=N]`.
